@@ -1,0 +1,161 @@
+Half-select margins and write margin of the cell
+
+.include benches/vbias_load.spice
+
+* supplies; the trim moves them to 1.2 V and back
+vsupply vddm 0 {vdd}
+vperiph vddp 0 {vdd}
+
+* bias generator, trimmed in retention in this run, then active as in a write
+iref vddm iref 200n
+vcode code 0 0
+btrim0 trimh0 0 v = v(vddm) * (v(code) + 0.25 - 2 * floor((v(code) + 0.25) / 2))
+btrim1 trimh1 0 v = v(vddm) * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
+btrim2 trimh2 0 v = v(vddm) * floor((v(code) + 0.25) / 4)
+rtrim0 trimh0 trim0 1k
+rtrim1 trimh1 trim1 1k
+rtrim2 trimh2 trim2 1k
+vact actlevel 0 0
+ract actlevel act 1k
+xbias iref trim0 trim1 trim2 act vbias vddm 0 vgnd_bias
+xload vbias vddm 0 vbias_load
+btemp temperature 0 v=temper
+
+* bench levels for the bias extremes, set after the trim
+vhigh biashigh 0 0.3
+vlow biaslow 0 0.3
+
+* control levels through 1 kOhm
+vhigh_logic logic1 0 {vdd}
+rwwlon logic1 wwlon 1k
+rsel logic1 selon 1k
+rzero zero 0 1k
+
+* row half-select: WWL high, VGND at VSS, BL and BLB held at VDDM
+xprerow blrow blbrow rblrow zero zero zero zero vddm 0 precharge_write
+xswrow vgndrow biaslow zero vddm 0 vgnd_switch
+xrow blrow blbrow rblrow wwlon zero vgndrow vddm 0 bitcell
+
+* column half-select: WWL low, VGND at the high bias, BL (din=0) or BLB (din=1) dipped
+xprebl blcol0 blbcol0 rblcol0 selon selon zero zero vddm 0 precharge_write
+xswbl vgndcol0 biashigh selon vddm 0 vgnd_switch
+xcolbl blcol0 blbcol0 rblcol0 zero zero vgndcol0 vddm 0 bitcell
+xpreblb blcol1 blbcol1 rblcol1 selon selon selon zero vddm 0 precharge_write
+xswblb vgndcol1 biashigh selon vddm 0 vgnd_switch
+xcolblb blcol1 blbcol1 rblcol1 zero zero vgndcol1 vddm 0 bitcell
+
+* write trip: WWL high, VGND at the low bias, one bit line ramped down slowly
+vsweep sweep 0 pwl(0 {vdd} 2n {vdd} 102n 0.3)
+xswwr vgndwr biaslow selon vddm 0 vgnd_switch
+xwrone vddm sweep rblwr1 wwlon zero vgndwr vddm 0 bitcell
+xwrzero sweep vddm rblwr0 wwlon zero vgndwr vddm 0 bitcell
+vrblwr1 rblwr1 0 {vdd}
+vrblwr0 rblwr0 0 {vdd}
+.ic v(xwrone.q)=0 v(xwrone.qb)=1 v(xwrzero.q)=1 v(xwrzero.qb)=0
+
+* butterfly probes: each storage node opens onto vforce when its resistor is shorted
+vforce force 0 0
+rqrow force xrow.q 1e15
+rqbrow force xrow.qb 1e15
+rqbl force xcolbl.q 1e15
+rqbbl force xcolbl.qb 1e15
+rqblb force xcolblb.q 1e15
+rqbblb force xcolblb.qb 1e15
+
+.control
+* corner temperature and supply, read before anything moves them
+op
+let cornertemp = v(temperature)
+let cornervdd = v(vddm)
+set tcorner = "$&cornertemp"
+set vcorner = "$&cornervdd"
+
+* trim at 27 C, 1.2 V: the code nearest 300 mV
+option temp=27
+alter vsupply dc=1.2
+alter vperiph dc=1.2
+dc vcode 0 7 1
+let codeerror = abs(v(vbias) - 0.3)
+set bestcode = 0
+let best = 0
+let index = 1
+while index < 8
+  if codeerror[index] < codeerror[best]
+    let best = index
+  end
+  let index = index + 1
+end
+let trimvolt = v(vbias)[best]
+set bestcode = "$&best"
+set trimvolt = "$&trimvolt"
+let trimmv = 1000 * trimvolt
+echo "trim_code = $bestcode"
+echo "vbias_27c_mv = $&trimmv"
+
+* back to the corner with the chosen code, active mode
+alter vcode dc = $bestcode
+option temp=$tcorner
+alter vsupply dc=$vcorner
+alter vperiph dc=$vcorner
+alter vact dc=$vcorner
+op
+
+* Extremes at this temperature: trim quantisation (half of an 8.5% step) scaled by
+* this sample's own drift and supply change, plus 10 mV of ripple on the high side
+let vbiascorner = v(vbias)
+let drift = vbiascorner / $trimvolt
+let biashigh = max(vbiascorner, 0.31275 * drift) + 0.010
+let biaslow = min(vbiascorner, 0.28725 * drift)
+alter vhigh dc = $&biashigh
+alter vlow dc = $&biaslow
+let vbiasmv = 1000 * vbiascorner
+let highmv = 1000 * biashigh
+let lowmv = 1000 * biaslow
+echo "vbias_mv = $&vbiasmv"
+echo "vbias_high_mv = $&highmv"
+echo "vbias_low_mv = $&lowmv"
+
+* Write trips: a 9 mV/ns ramp from the old state, slow against the cell.
+* A DC sweep can start from the metastable point, so it is not used here.
+tran 1n 102n
+meas tran tripone find v(sweep) when v(xwrone.q)=v(xwrone.qb) cross=1
+meas tran tripzero find v(sweep) when v(xwrzero.q)=v(xwrzero.qb) cross=1
+
+* dip floors produced by the write driver, before the ramp starts
+meas tran floorbl find v(blcol0) at=1n
+meas tran floorblb find v(blbcol1) at=1n
+let floorblmv = 1000 * floorbl
+let floorblbmv = 1000 * floorblb
+let floormv = min(floorblmv, floorblbmv)
+echo "dip_floor_bl_mv = $&floorblmv"
+echo "dip_floor_blb_mv = $&floorblbmv"
+echo "dip_floor_mv = $&floormv"
+let marginone = 1000 * (tripone - floorblb)
+let marginzero = 1000 * (tripzero - floorbl)
+let writemargin = min(marginone, marginzero)
+let tripmv = 1000 * min(tripone, tripzero)
+echo "write_trip_mv = $&tripmv"
+echo "write_margin_mv = $&writemargin"
+
+* butterfly curves: Q forced, QB read
+alter rqrow 1e-3
+alter rqbl 1e-3
+alter rqblb 1e-3
+dc vforce 0 $vcorner 0.01
+wrdata row_qb.txt v(xrow.qb)
+wrdata colbl_qb.txt v(xcolbl.qb)
+wrdata colblb_qb.txt v(xcolblb.qb)
+
+* QB forced, Q read
+alter rqrow 1e15
+alter rqbl 1e15
+alter rqblb 1e15
+alter rqbrow 1e-3
+alter rqbbl 1e-3
+alter rqbblb 1e-3
+dc vforce 0 $vcorner 0.01
+wrdata row_q.txt v(xrow.q)
+wrdata colbl_q.txt v(xcolbl.q)
+wrdata colblb_q.txt v(xcolblb.q)
+.endc
+.end

@@ -1,0 +1,120 @@
+Design failures
+===============
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix now in the design.
+
+Cell and column
+---------------
+
+Junction areas in the wrong unit
+   Early cell decks gave ``as`` and ``ad`` as ``0.051u`` instead of ``0.051p``. The huge junctions froze the
+   storage nodes in transient. Junction areas are now written in square micrometres (``p``).
+
+Write trip taken from an operating point
+   With WWL on and VGND at the bias, the operating point lands on the cell's metastable point
+   (Q = QB = 0.70 V) and ``.nodeset`` does not move it, so the trip looked immediate. The write trip is now
+   found with a slow bit-line ramp from an ``.ic`` state, in both write directions.
+
+Trim values lost between operating points
+   Every ``op`` makes a new plot and the vectors made with ``let`` go with the old one. The half-select
+   bench keeps them in ``set`` variables and does the trim as one DC sweep of a code source.
+
+Fixed dip floors failed at the corners
+   A diode stack spread from 0.80 to 1.18 V, so at ss_cold the floor lay above VDDM and there was no dip. A
+   PMOS keeper against an NMOS sink kept the drop nearly constant, and the write failed at ff_hot (margin
+   -27 mV). An rhigh divider onto an NMOS sink moved the wrong way, because ss pairs with wcs resistors and ff
+   with bcs. The floor is now an rhigh divider onto a diode, which brings its slope against VDDM from 0.81
+   down to 0.56.
+
+Slow dip at ss_cold
+   A 100 kOhm divider loaded by 16 storage nodes took about 1.5 ns, and a write of '1' failed in a 3 ns pulse
+   (BLB reached only 0.94 V). The divider resistance was cut by 2.5 times.
+
+Row half-select cliff at ss_cold
+   With WAX at 0.2/2.45 one sample in 20 gave 67 mV (row sigma 60 mV). Larger pull-ups (0.3/0.6) and WAX at
+   0.2/3.0 bring the row sigma to about 22 mV.
+
+Longer offset diode lowered the floor
+   Enlarging the floor's offset diode to 2/0.26 for matching lowered the floor by 45 mV, because Vt falls at
+   longer L in this process. It stays at 1.0/0.13.
+
+Bias generator
+--------------
+
+String current high and supply dependent
+   Weak-inversion DIBL in the NMOS 1:4 mirror moved the string current by 12% and by 7% across supply, even
+   at L of 4 to 20 um. A resistor-biased cascode and narrow, long mirror units bring it to 0.4% across supply.
+
+Slow start-up
+   About 2 pF of copy gates on the PMOS cascode bias behind its 4 MOhm resistor gave a 26 us start-up. The
+   copies were made smaller.
+
+Tap kicked on active entry
+   The refill and active-tail switches kicked the PMOS reference by 7 mV, which is 20% more string current in
+   weak inversion, and the tap rose 50 mV for 6 us. Those sources now hang on their own always-on bias leg.
+
+Refill far below its design current
+   A PMOS series switch passing 0.3 V had about 0.35 V of gate drive, so the refill gave 0.05 to 1.1 uA instead
+   of 4 uA. NMOS switches replace it.
+
+Copies off by 4 to 5 times
+   Copies from a small diode, and a single wide tail device, missed their ratios through geometry dependence
+   in weak inversion. Every copy now uses the diode's unit geometry, repeated.
+
+VBIAS moved with supply at ff
+   Gate tunnelling of the on mux switches, about 0.26 nA each into the string, moved VBIAS by 2.5% across
+   supply. The mux switches are now of minimum area.
+
+Retention phase margin 43 degrees at ff_hot
+   Output-node capacitance of the shunt, the detector and the input pair lowered the OTA output pole. All
+   three were made smaller.
+
+Trim cover of 1.7 mV at fs
+   rhigh's effective width is 0.42 um rather than 0.46 um, and the mirror current spreads by 0.5% over
+   process. The string was recalculated.
+
+Loop run voided at ff_hot
+   A settling measure found no crossing because the dip stayed under 5 mV. The measure is now guarded.
+
+Two shift fixes reverted
+   A longer OTA load gained 1 mV of active shift and took retention phase margin to 48 degrees. A second
+   shunt switched in by ``act`` cut the shift to 0 to 2 mV, but its gate still loaded the OTA output in
+   retention and the phase margin fell to 42.5 degrees. Both were taken out.
+
+Sequencer, row decoder and readout
+----------------------------------
+
+Sequencer outputs undriven
+   Yosys left the active-high-reset flops unmapped and its clean-up removed them. The RTL now writes the
+   reset active low, the Liberty file is read as a library, and the flops are legalised before mapping.
+
+Duplicated reset inverters
+   ABC kept one reset inverter a flop (26 of them). A merge pass after flop mapping takes the sequencer from
+   59 to 36 cells.
+
+Parameter name clash
+   An ngspice parameter named ``ln`` clashed with the built-in function. It was renamed.
+
+Pulses too short
+   The single-stage estimate underrated the delay chain, so t_wp was 1.7 ns and t_rp 2.2 ns. The chain
+   devices went from L = 1.8 to 2.6 um.
+
+RET to word-line fall too slow
+   RET to WWL low took 0.54 ns, leaving 1 ns of margin to ``retd``. A stronger internal RET driver and a
+   longer ``retd`` chain leave 1.6 to 2.3 ns.
+
+Word-line load underestimated
+   WAX is long (0.2/3.0), so a WWL carries about 80 fF rather than 16 minimum gates, and ``wpulse`` fell only
+   0.1 ns after WWL. The WWL driver and the write pulse buffer were made larger and the ``wpulse`` tail longer.
+
+Reset missed at time zero in Icarus
+   With RET high from time zero the RTL flops stayed unknown, because the edge-triggered reset saw no edge.
+   The logic bench raises RET at 1 ns.
+
+Logic bench passed a mutant
+   A mutant that ignored ``ready`` passed, because a write was requested in the blocked cycle. A blocked read
+   was added.
+
+Clock-gate race in zero-delay simulation
+   An enable built from ``ready`` changed in the same time step as the gate's latch closed. The enable is now
+   WE alone, since loading the data register in the blocked cycle does no harm.
