@@ -118,3 +118,30 @@ Logic bench passed a mutant
 Clock-gate race in zero-delay simulation
    An enable built from ``ready`` changed in the same time step as the gate's latch closed. The enable is now
    WE alone, since loading the data register in the blocked cycle does no harm.
+
+Whole macro
+-----------
+
+Trim search by operating points of the whole macro
+   The first pattern benches searched the trim code with eight operating points of the whole macro. Every
+   cell landed on its metastable point (Q = QB = 0.81 V) in spite of its ``.nodeset``, the crowbar current
+   pulled VBIAS to 0.46 V at every code, and each point took about a minute. The whole-macro benches now run
+   through ``bharm/macro.py``, which sweeps the codes on the generator with its array load in retention at
+   27 C and 1.20 V, as production does, and then runs the macro deck from power-up with that code.
+
+Time step too small at IREF
+   The transient stopped with 'Timestep too small' and the IREF node named, at power-up with a 100 ns ramp and
+   later at random points of the active phase. The node was an ideal current source into a few gate
+   capacitances. The bench now gives IREF its own supply and a 1 GOhm source impedance, the top carries the
+   estimated 100 fF of the IREF line across the chip, and the supplies ramp over 1 us. The same deck then ran
+   through with a 10 ns step limit.
+
+Four read errors in a coarse power run
+   The first power run at tt read 0x00 from a word written with 0x5A (row 9, written after a read of row 6).
+   The same cycles run with a 2 ns step limit and reltol = 1e-4 wrote and read the word correctly, so the
+   miss came from the 10 ns step limit and not from the circuit. After the input edges were moved onto the
+   CLK fall (fewer separate breakpoints) the same bench at the same settings read every word correctly. A
+   pattern run at each corner with the tighter settings has not been made yet.
+
+Power-up state check
+   ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.
