@@ -130,11 +130,13 @@ Trim search by operating points of the whole macro
    27 C and 1.20 V, as production does, and then runs the macro deck from power-up with that code.
 
 Time step too small at IREF
-   The transient stopped with 'Timestep too small' and the IREF node named, at power-up with a 100 ns ramp and
-   later at random points of the active phase. The node was an ideal current source into a few gate
-   capacitances. The bench now gives IREF its own supply and a 1 GOhm source impedance, the top carries the
-   estimated 100 fF of the IREF line across the chip, and the supplies ramp over 1 us. The same deck then ran
-   through with a 10 ns step limit.
+   The transient stopped with 'Timestep too small', naming the IREF node, at power-up with a 100 ns ramp and
+   later at random points of the active phase. The bench now gives IREF its own supply and a 1 GOhm source
+   impedance, the top carries the estimated 100 fF of the IREF line across the chip, and the supplies ramp
+   over 1 us. That cured the run at tt, but with a 10 ns step limit the pattern runs still stopped the same
+   way at the four other corners, at power-up in the cold and in the first active cycles when hot. A 2 ns
+   step limit, or reltol = 1e-4, carried the same decks through. The decks use the 2 ns limit, which was the
+   cheaper of the two (714 s against 950 s on the same deck).
 
 Four read errors in a coarse power run
    The first power run at tt read 0x00 from a word written with 0x5A (row 9, written after a read of row 6).

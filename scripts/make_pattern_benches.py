@@ -216,7 +216,7 @@ def state_check(words, time):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, seq, control, initial=None, step="10n", extra_saves=()):
+def deck(title, seq, control, initial=None, step="2n", extra_saves=()):
     text = [f"BHARM {title}", GENERATED, INCLUDES, sources(seq)]
     if initial is None:
         initial = {address: 0x00 for address in range(32)}
@@ -230,8 +230,8 @@ def deck(title, seq, control, initial=None, step="10n", extra_saves=()):
                 saved += [f"v({CELL_NODE.format(column=column, row=row, node=node)})" for node in ("q", "qb")]
     text.append(".control")
     text.append("save " + " ".join(saved))
-    # Gear integration: the trapezoidal rule rang on the latches' nodes; the step limit is large because
-    # the quiet phases are long, and the edges hold the step down by truncation error
+    # Gear integration, and a 2 ns step limit: with 10 ns the runs stopped with 'Timestep too small' at the
+    # corners, and one coarse run missed a write
     text.append("option method=gear")
     text.append(f"tran 1n {ns(seq.end())} 0 {step} uic")
     text.append(SUPPLY_LEVELS)
