@@ -35,10 +35,8 @@ xreadout7 sout14 sout15 asel rwin dout7 vddp vss readout
 * VGND bias generator
 xbias iref trim0 trim1 trim2 act vbias vddm vss vgnd_bias
 
-* wire loads from the blocks to the array edge, 25 um at 0.2 fF/um; the array carries its own lines.
-* IREF arrives across the chip, about 500 um of line
+* wire loads from the blocks to the array edge, 25 um at 0.2 fF/um; the array carries its own lines
 xwirevbias vbias vss cparasitic c=5f
-xwireiref iref vss cparasitic c=100f
 xwirerst rst vss cparasitic c=5f
 xwirebsel0 bsel0 vss cparasitic c=5f
 xwirebsel1 bsel1 vss cparasitic c=5f

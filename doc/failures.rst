@@ -129,21 +129,35 @@ Trim search by operating points of the whole macro
    through ``bharm/macro.py``, which sweeps the codes on the generator with its array load in retention at
    27 C and 1.20 V, as production does, and then runs the macro deck from power-up with that code.
 
-Time step too small at IREF
-   The transient stopped with 'Timestep too small', naming the IREF node, at power-up with a 100 ns ramp and
-   later at random points of the active phase. The bench now gives IREF its own supply and a 1 GOhm source
-   impedance, the top carries the estimated 100 fF of the IREF line across the chip, and the supplies ramp
-   over 1 us. That cured the run at tt, but with a 10 ns step limit the pattern runs still stopped the same
-   way at the four other corners, at power-up in the cold and in the first active cycles when hot. A 2 ns
-   step limit, or reltol = 1e-4, carried the same decks through. The decks use the 2 ns limit, which was the
-   cheaper of the two (714 s against 950 s on the same deck).
+Time step too small at IREF (open)
+   The transient stops with 'Timestep too small', naming the IREF node. It first struck at power-up with a
+   100 ns supply ramp, and a 1 us ramp cured that case. It still strikes at some corners, in the cold at
+   power-up and elsewhere in a write window about 4.3 ns after CLK rise, at a time that moves with the step
+   control. These were tried on the checkerboard deck:
 
-Four read errors in a coarse power run
-   The first power run at tt read 0x00 from a word written with 0x5A (row 9, written after a read of row 6).
-   The same cycles run with a 2 ns step limit and reltol = 1e-4 wrote and read the word correctly, so the
-   miss came from the 10 ns step limit and not from the circuit. After the input edges were moved onto the
-   CLK fall (fewer separate breakpoints) the same bench at the same settings read every word correctly. A
-   pattern run at each corner with the tighter settings has not been made yet.
+   - IREF on its own supply with a 1 GOhm source impedance and a 100 fF line load: the typical power and
+     RET-during-write runs went through, but the typical checkerboard then stopped at 10.6 us;
+   - a 2 ns step limit: the typical checkerboard stopped in a write window, at 8.72 or 8.32 us depending on
+     the printed step;
+   - ``itl4 = 100`` and a 1 pF IREF load: both stopped in a write window;
+   - trapezoidal integration with a 2 ns limit got past the point where Gear stopped, and was not run further.
+
+   The decks stay with the configuration whose typical checkerboard ran to its end (IREF drawn from VDDM with
+   no line load, inputs 15 ns ahead of CLK rise, Gear, 10 ns step limit), and the rows whose runs stop stand
+   in ``signoff/pending``. The cause is not yet found. The write window is where the bias-low detect switches
+   the 4 uA refill on, whose bias leg shares a cascode gate with IREF, so that leg is the first place to look.
+
+Four read errors in the power run
+   The power run at tt reads 0x00 from a word written with 0x5A (row 9, written after a read of row 6). The
+   same cycles run with a 2 ns step limit and reltol = 1e-4 wrote and read the word correctly, and so did a
+   coarse run with the inputs moved onto the CLK fall, so the miss comes from the 10 ns step limit rather
+   than the circuit. The power bench still prints ``errors = 4``; no row of the specification reads it.
 
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.
+
+Reads at ss_cold (open)
+   The access run at ss_cold read 16 wrong bits over its four reads and lost 2 DOUT bits in the 2 us with
+   the clock stopped high, while its access time came out at 3.05 ns. The same bench is clean at tt, ff_hot
+   and fs_hot. The cause is not yet found. The first things to check are the '0' read against the read
+   window (t_rp is 4.07 ns at ss_cold) and the sense latch's keeper against a slow RBL.

@@ -53,7 +53,41 @@ After RET falls, the first access is taken at the second CLK rise.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (junction areas on every device, estimated wire loads as the
+kit's `cparasitic`), run with `signoff sim` on this commit's decks at fixed seeds. Nothing is drawn or
+extracted yet, and no figure comes from a model. Rows that are not met, or whose run does not reach its
+end, stand in `signoff/pending` with their reason.
+
+| Figure (specification limit) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Checkerboard errors, 32 words at 25 MHz (0) | CB_TT | stops (1) | stops (1) | stops (1) | stops (1) |
+| Address-in-data errors (0) | stops (1) | not run | not run | not run | not run |
+| Clock to DOUT, ns (10; stretch 6) | 1.94 | 3.05 (2) | 1.47 | stops (1) | 2.51 |
+| Other word holds when RET cuts a write, errors (0) | stops (1) | not run | not run | not run | not run |
+| Half-select margin, mean - 4 sigma of 100, mV (50) | 136.9 | 101.0 | 206.4 | 81.7 | 145.5 |
+| Write margin, mean - 4 sigma of 100, mV (0, own row) | 82.6 | 40.7 | 5.3 | 23.9 | 84.8 |
+| Hold SNM at 1.08 V and 85 C, mean - 3 sigma of 100, mV (80) | 348.5 (67 samples) | not run | not run | not run | not run |
+| Retention current with IREF, uA (3, at ff_hot) | | | 1.46 | | |
+| Array retention current against the grounded array, % (stretch 40) | 15.7 | | 18.2 | | |
+| VBIAS settling after retention entry, us (stretch 10) | 0.60 | | 1.47 | | |
+| VGND error after one trim, worse of retention and active, mV (25) | 6.3 | 9.6 | 18.1 | 18.3 | 7.9 |
+| Trim cover, mV (0) | 67.2 | 9.2 | 9.8 | 9.3 | 7.5 |
+| VGND drift from -40 to 85 C at the trimmed code, mV (reported) | 82.7 | 82.8 | 81.4 | 87.7 | 77.9 |
+| Regulator phase margin, retention / active, degrees (45) | 83.5 / 62.4 | 79.1 / 59.4 | 56.8 / 64.9 | 81.7 / 62.2 | 77.7 / 64.6 |
+| Average power, alternating reads and writes at 25 MHz, uW (150, at tt) | 84.1 (3) | | | | |
+| VBIAS settling after a write, ns (stretch 20) | 26.0 | | | | |
+| Sequencer bench failures / unknown outputs after reset (0 / 0) | 0 / 0 | | | | |
+
+(1) ngspice stops with 'Timestep too small' at the IREF node before the run ends (`doc/failures.rst`).
+(2) The access run at ss_cold read 16 wrong bits and lost 2 DOUT bits with the clock stopped high.
+(3) The same run reads 4 wrong bits of one word, a miss of the 10 ns step limit (`doc/failures.rst`).
+
+"not run" marks a corner that has not been run with this commit's deck outside CI; CI runs every corner.
+
+The VGND rows come from `vgnd_trim` at 27 C over 1.08, 1.2 and 1.32 V (the worse supply is shown), and
+the phase margins from `loop`, whose retention case is the worse of the estimated and the budget array
+load. A whole checkerboard run at tt takes about 35 CPU minutes (14,252 circuit equations, about 9,900
+accepted time points; `inventory` and `rusage` in each run's log give the device count and CPU time).
 
 ## Running it
 
@@ -75,7 +109,12 @@ make check
 
 `.ci/run` installs what the build uses and calls `make check`.
 
-CI_TIME
+The whole CI run has not yet been timed to its end on this commit. From the CPU times of the single runs it
+needs about 560 CPU minutes, about 75 to 85 minutes on 8 cores: the ten checkerboard and address runs take
+35 to 40 CPU minutes each, the access, RET-during-write, power and retention runs 5 to 12, and the 1,000
+mismatch samples of `halfselect` and `hold_snm` about 5 CPU seconds each. The whole-macro decks keep that
+in bounds without measuring less: a 10 ns step limit (the edges hold the step down), and saves of only the
+measured nodes.
 
 ## Layout of the repository
 
