@@ -60,7 +60,7 @@ end, stand in `signoff/pending` with their reason.
 
 | Figure (specification limit) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Checkerboard errors, 32 words at 25 MHz (0) | CB_TT | stops (1) | stops (1) | stops (1) | stops (1) |
+| Checkerboard errors, 32 words at 25 MHz (0) | 0 | stops (1) | stops (1) | stops (1) | 0 |
 | Address-in-data errors (0) | stops (1) | not run | not run | not run | not run |
 | Clock to DOUT, ns (10; stretch 6) | 1.94 | 3.05 (2) | 1.47 | stops (1) | 2.51 |
 | Other word holds when RET cuts a write, errors (0) | stops (1) | not run | not run | not run | not run |
