@@ -239,39 +239,32 @@ def deck(title, seq, control, initial=None, step="10n", extra_saves=()):
     return "\n".join(text)
 
 
-def checkerboard():
-    """Physical checkerboard: cell (row, column) holds (row + column) mod 2, so a word is 0x00 or 0xFF."""
+def pattern_pass(title, pattern, clock_running):
+    """Every word written with its pattern from the complement, a retention, then every word read back."""
     seq = Sequence()
-    pattern = {}
-    for address in range(32):
-        row, word = address >> 1, address & 1
-        pattern[address] = 0xFF if (row + word) % 2 else 0x00
     first_write = seq.time + PERIOD / 2
     for address in range(32):
         seq.cycle(address, pattern[address])
-    seq.retention(T_RETENTION, clock_running=False)
+    seq.retention(T_RETENTION, clock_running=clock_running)
     for address in range(32):
         seq.cycle(address, expect=pattern[address])
     complement = {a: 0xFF ^ d for a, d in pattern.items()}
     control = state_check(complement, first_write - 1e-9) + read_checks(seq)
-    return deck("checkerboard over all 32 words, retention with the clock stopped between the passes",
-                seq, control, initial=complement)
+    return deck(title, seq, control, initial=complement)
+
+
+def checkerboard():
+    """Physical checkerboard: cell (row, column) holds (row + column) mod 2, so a word is 0x00 or 0xFF."""
+    pattern = {a: 0xFF if ((a >> 1) + (a & 1)) % 2 else 0x00 for a in range(32)}
+    return pattern_pass("checkerboard over all 32 words, retention with the clock stopped between the passes",
+                        pattern, clock_running=False)
 
 
 def address_in_data():
     """Each word holds its own address in both nibbles' order: data = address * 8 + (address >> 2), mod 256."""
-    seq = Sequence()
     pattern = {a: ((a << 3) | (a >> 2)) & 0xFF for a in range(32)}
-    first_write = seq.time + PERIOD / 2
-    for address in range(32):
-        seq.cycle(address, pattern[address])
-    seq.retention(T_RETENTION, clock_running=True)
-    for address in range(32):
-        seq.cycle(address, expect=pattern[address])
-    complement = {a: 0xFF ^ d for a, d in pattern.items()}
-    control = state_check(complement, first_write - 1e-9) + read_checks(seq)
-    return deck("address in data over all 32 words, retention with the clock running between the passes",
-                seq, control, initial=complement)
+    return pattern_pass("address in data over all 32 words, retention with the clock running between the passes",
+                        pattern, clock_running=True)
 
 
 def access():
