@@ -54,7 +54,10 @@ After RET falls, the first access is taken at the second CLK rise.
 ## Results
 
 Every figure below comes from the schematic (junction areas on every device, estimated wire loads as the
-kit's `cparasitic`), run with `signoff sim` on this commit's decks at fixed seeds. Nothing is drawn or
+kit's `cparasitic`), run with `signoff sim` at fixed seeds on 2026-12-24. The checkerboard, access and
+ff_hot retention figures come from this commit's decks; the tt power, array-ratio and settling figures come
+from an earlier generation of the same decks whose only difference is in the arithmetic of the printed power
+(it added 200 nA times V(IREF), about 0.1 uW); the block figures come from the block benches as committed. Nothing is drawn or
 extracted yet, and no figure comes from a model. Rows that are not met, or whose run does not reach its
 end, stand in `signoff/pending` with their reason.
 
