@@ -101,10 +101,13 @@ alter vact dc=$vcorner
 op
 
 * Extremes at this temperature: trim quantisation (half of an 8.5% step) scaled by
-* this sample's own drift and supply change, plus 10 mV of ripple on the high side
+* this sample's own drift and supply change. The high side adds 25 mV, the VBIAS rise
+* from the written cells' crowbar charge during WWL (up to about 23 mV at ff_hot on
+* 13.5 pF). The static write margin takes the low side without ripple; the write_time
+* bench takes it with 10 mV of ripple
 let vbiascorner = v(vbias)
 let drift = vbiascorner / $trimvolt
-let biashigh = max(vbiascorner, 0.31275 * drift) + 0.010
+let biashigh = max(vbiascorner, 0.31275 * drift) + 0.025
 let biaslow = min(vbiascorner, 0.28725 * drift)
 alter vhigh dc = $&biashigh
 alter vlow dc = $&biaslow

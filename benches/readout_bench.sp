@@ -1,12 +1,12 @@
-readout_bench: word mux, output latch and DOUT driver into a sg13g2_buf_1
+readout_bench: word mux, output register and DOUT driver into a sg13g2_buf_1
 .include circuit/readout.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 Vdd vddp 0 {vdd}
-* word 0 reads 0 (sout0 falls in the window), then word 1 reads 1; souts move after each window closes
+* word 0 reads 1, then 0 (sout0 falls in the window), then word 1 reads 1; souts move after each window closes
 Vs0 s0s 0 pwl(0 {vdd} 5.925n {vdd} 6.075n 0 9.925n 0 10.075n {vdd})
 Vs1 s1s 0 pwl(0 {vdd} 29.925n {vdd} 30.075n 0 35n 0 35.15n {vdd})
 Vas ass 0 pwl(0 0 19.925n 0 20.075n {vdd})
-Vrw rws 0 pwl(0 0 4.925n 0 5.075n {vdd} 8.925n {vdd} 9.075n 0 24.925n 0 25.075n {vdd} 28.925n {vdd} 29.075n 0)
+Vrw rws 0 pwl(0 0 0.925n 0 1.075n {vdd} 2.925n {vdd} 3.075n 0 4.925n 0 5.075n {vdd} 8.925n {vdd} 9.075n 0 24.925n 0 25.075n {vdd} 28.925n {vdd} 29.075n 0)
 Rs0 s0s sout0 1k
 Rs1 s1s sout1 1k
 Ras ass asel 1k
@@ -14,10 +14,14 @@ Rrw rws rwin 1k
 Xdut sout0 sout1 asel rwin dout vddp 0 readout
 Xload q dout vddp 0 sg13g2_buf_1
 .control
-tran 10p 40n
+* the run ends past the last measure: at ss, 85 C and 1.08 V the last step could not land on 40 ns
+tran 10p 41n
 let vh = v(vddp)[0]/2
-meas tran t_fall trig v(sout0) val=$&vh fall=1 targ v(dout) val=$&vh fall=1
-meas tran t_rise trig v(rwin) val=$&vh rise=2 targ v(dout) val=$&vh td=24n rise=1
+meas tran t_fall trig v(rwin) val=$&vh fall=2 targ v(dout) val=$&vh fall=1
+meas tran t_rise trig v(rwin) val=$&vh fall=3 targ v(dout) val=$&vh td=24n rise=1
+* DOUT holds its old value while the window is open
+meas tran open1 max v(dout) from=25.5n to=29n
+meas tran open0 min v(dout) from=5.5n to=9n
 meas tran hold0 max v(dout) from=9.5n to=24n
 meas tran hold1 min v(dout) from=29.5n to=40n
 let tf = t_fall*1e9
@@ -25,11 +29,15 @@ let tr = t_rise*1e9
 let ok = 0
 if hold0 < 0.1*vh
   if hold1 > 1.9*vh
-    let ok = 1
+    if open1 < 0.1*vh
+      if open0 > 1.9*vh
+        let ok = 1
+      end
+    end
   end
 end
-echo "readout_ns = $&tf"
-echo "readout_rwin_ns = $&tr"
+echo "readout_fall_ns = $&tf"
+echo "readout_rise_ns = $&tr"
 echo "hold_ok = $&ok"
 .endc
 .end

@@ -97,6 +97,9 @@ meas tran t_wpu trig v(clk) val=$&vh rise=4 targ v(wpulse) val=$&vh rise=1
 meas tran t_wtail trig v(wwl10) val=$&vh fall=1 targ v(wpulse) val=$&vh fall=1
 meas tran t_wl10 when v(wwl10)=$&vlo fall=1
 meas tran t_wpf when v(wpulse)=$&vh fall=1
+* the write pulse ends well inside the CLK high phase, and the chain is reset well before the next rise
+meas tran t_pend trig v(clk) val=$&vh rise=4 targ v(wpulse) val=$&vh fall=1
+meas tran t_ckereset trig v(clk) val=$&vh fall=4 targ v(xdut.cke) val=$&vh fall=4
 meas tran t_bsel trig v(clk) val=$&vh rise=4 targ v(bsel0) val=$&vh rise=1
 meas tran t_bself trig v(clk) val=$&vh fall=4 targ v(bsel0) val=$&vh fall=2
 * bsel0 must stay low at the CLK rise of the next read (170 ns)
@@ -403,6 +406,10 @@ echo "t_wp_ns = $&twpn"
 echo "t_wpulse_ns = $&twpun"
 echo "wpulse_tail_ns = $&twtn"
 echo "wpulse_after_wwl_low_ns = $&twlo"
+let pendn = t_pend*1e9
+let ckern = t_ckereset*1e9
+echo "pulse_end_ns = $&pendn"
+echo "cke_reset_ns = $&ckern"
 echo "t_bsel_ns = $&tbn"
 echo "t_bsel_fall_ns = $&tbfn"
 echo "bsel_glitch_v = $&bsel_glitch"

@@ -1,4 +1,4 @@
-"""Whole-macro bench run: the production trim at 27 C and 1.20 V, then the macro deck with that code."""
+"""Bench run behind a trimmed VBIAS: the production trim at 27 C and 1.20 V, then the deck with that code."""
 
 import argparse
 import os
@@ -75,10 +75,50 @@ def trim_code(folder, header, netlist, load):
     return trim.pick_code(sweep)
 
 
-def macro_deck(bench, header, netlist, kit_cells, code):
+# lowest bias that trim allows at a corner: the low end of the quantisation (half of an 8.5% step)
+# scaled by the sample's own drift from 27 C, less the ripple budget
+TRIM_LOW_V = 0.28725
+RIPPLE_V = 0.010
+
+# In active mode at the cold corners the regulator's own error (OTA offset and its finite gain against
+# the refill current) reaches 28 mV in some samples; only a point further off is taken as a failed one
+ACTIVE_TAP_GUARD_V = 0.060
+
+
+def bias_low(vbias, trimmed_volts):
+    """Lowest column bias around VBIAS at a corner, for a part trimmed to trimmed_volts at 27 C."""
+    if not (0 < vbias < 1.5 and 0 < trimmed_volts < 1.5):
+        raise MacroError(f"VBIAS {vbias} V or trimmed level {trimmed_volts} V is not a bias")
+    drift = vbias / trimmed_volts
+    return min(vbias, TRIM_LOW_V * drift) - RIPPLE_V
+
+
+def lowest_bias(folder, header, netlist, load, trimmed):
+    """VBIAS at this corner's temperature and supply with the trimmed code, active mode, and the lowest
+    column bias that trim, supply and ripple allow around it."""
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    control = trim.operating_point("corner", trimmed.code, temp, vdd, 1)
+    text = trim.deck(header, netlist, load, vdd)
+    start = text.index(".control\n") + len(".control\n")
+    stop = text.index('echo "sweep done"')
+    text = text[:start] + "\n".join(control) + "\n" + text[stop:]
+    log = run_ngspice(folder, "corner.sp", text, minutes=10)
+    check_log(log)
+    points = trim.parse_points(log)
+    key = ("corner", trimmed.code, temp, vdd, 1)
+    if key not in points:
+        raise MacroError("no VBIAS from the corner operating point")
+    vbias, tap = points[key]
+    if abs(vbias - tap) > ACTIVE_TAP_GUARD_V:
+        raise MacroError(f"VBIAS {vbias:.4f} V is far from its tap {tap:.4f} V")
+    return vbias, bias_low(vbias, trimmed.volts)
+
+
+def macro_deck(bench, header, netlist, kit_cells, code, params=()):
     lines = Path(bench).read_text().splitlines()
     title, body = lines[0], lines[1:]
-    levels = " ".join(f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(3))
+    levels = " ".join([f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(3)] + list(params))
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {kit_cells}",
                       f".param {levels}", *body]) + "\n"
 
@@ -88,7 +128,7 @@ def required_figures(bench):
     return sorted(set(re.findall(r'^echo "([A-Za-z_]\w*) = ', Path(bench).read_text(), re.M)))
 
 
-def run(bench, root, minutes):
+def run(bench, root, minutes, bias_low=False):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -96,11 +136,19 @@ def run(bench, root, minutes):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(trim.spiceinit(folder))
 
-    result = trim_code(folder, header, netlist, Path(root) / "benches" / "vbias_load.spice")
+    load = Path(root) / "benches" / "vbias_load.spice"
+    result = trim_code(folder, header, netlist, load)
     print(f"trim_code = {result.code}")
     print(f"trim_vbias_mv = {result.volts * 1e3:.2f}")
+    params = []
+    if bias_low:
+        vbias, low = lowest_bias(folder, header, netlist, load, result)
+        print(f"vbias_mv = {vbias * 1e3:.2f}")
+        print(f"vbias_low_mv = {low * 1e3:.2f}")
+        params.append(f"vbias_low={low:.6f}")
 
-    log = run_ngspice(folder, "macro.sp", macro_deck(bench, header, netlist, kit_cells, result.code), minutes)
+    deck = macro_deck(bench, header, netlist, kit_cells, result.code, params)
+    log = run_ngspice(folder, "macro.sp", deck, minutes)
     required = required_figures(bench)
     values = check_log(log, required)
     for name in required:
@@ -111,9 +159,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="macro.py", description=__doc__)
     parser.add_argument("bench", help="whole-macro deck, from scripts/make_pattern_benches.py")
     parser.add_argument("--minutes", type=int, default=55)
+    parser.add_argument("--bias-low", action="store_true",
+                        help="also find the lowest column bias at this corner and pass it as vbias_low")
     args = parser.parse_args(argv)
     try:
-        run(args.bench, Path.cwd(), args.minutes)
+        run(args.bench, Path.cwd(), args.minutes, args.bias_low)
         return 0
     except KeyError as name:
         print(f"macro: {name} is not set", file=sys.stderr)

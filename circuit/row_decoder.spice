@@ -57,17 +57,26 @@ Xd3 ckd n3 vddp vss rowdec_inv wn=0.15u wp=0.3u len=0.7u $ t_vg less t_dec, 0.25
 Xd4 n3 n4 vddp vss rowdec_inv wn=0.15u wp=0.3u len=0.7u $ t_vg less t_dec, 0.25 ns a stage
 Xt3 n4 n4b vddp vss rowdec_inv wn=0.3u wp=0.6u $ edge restore
 Xt4 n4b ckw vddp vss rowdec_inv wn=0.5u wp=1u $ tap ckw, 2 nand4 and the chain
-Xd5 ckw n5 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_wp, 1.5 ns a stage
-Xd6 n5 n6 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_wp, 1.5 ns a stage
+Xd5 ckw n5 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_rp less t_vg, 1.5 ns a stage
+Xd6 n5 n6 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_rp less t_vg, 1.5 ns a stage
 Xt5 n6 n6b vddp vss rowdec_inv wn=0.3u wp=0.6u $ edge restore
-Xt6 n6b cke vddp vss rowdec_inv wn=0.3u wp=0.6u $ tap cke, chain only
-Xt7 cke ckeb vddp vss rowdec_inv wn=0.5u wp=1u $ window end, 2 nand4
+Xt6 n6b cker vddp vss rowdec_inv wn=0.3u wp=0.6u $ tap cker, read window end
+Xt7r cker ckerb vddp vss rowdec_inv wn=0.5u wp=1u $ read window end, 1 nand4
+* The write pulse runs on past the read window end, from its own tap so that the read
+* window's nodes carry no extra load: the written cell crosses 4.2 ns after WWL rise at
+* ss_cold (write_time bench). Two stages only, because the long stages slow when hot.
+Xtw n6b wtap vddp vss rowdec_inv wn=0.15u wp=0.3u $ tap of the write extension, minimum gate on n6b
+Xd9 wtap n9 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_wp, about 2 ns into the next long gate
+Xd10 n9 n10 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_wp, 1.5 ns into the restore
+Xt9 n10 n10b vddp vss rowdec_inv wn=0.3u wp=0.6u $ edge restore
+Xt10 n10b cke vddp vss rowdec_inv wn=0.3u wp=0.6u $ tap cke, chain only
+Xt7 cke ckeb vddp vss rowdec_inv wn=0.5u wp=1u $ write window end, 1 nand4
 Xd7 cke n7 vddp vss rowdec_inv wn=0.15u wp=0.3u len=0.9u $ wpulse tail, 0.35 ns a stage
 Xd8 n7 n8 vddp vss rowdec_inv wn=0.15u wp=0.3u len=0.9u $ wpulse tail, 0.35 ns a stage
 Xt8 n8 cke2b vddp vss rowdec_inv wn=0.3u wp=0.6u $ tail end, 1 nand4
 
-* read window: rd & ck & ckd & !cke
-Xrg rd ck ckeb ckd rpg vddp vss rowdec_nand4 wn=1.2u wp=0.6u $ 4-stack, 2x unit
+* read window: rd & ck & ckd & !cker
+Xrg rd ck ckerb ckd rpg vddp vss rowdec_nand4 wn=1.2u wp=0.6u $ 4-stack, 2x unit
 Xrb1 rpg rp vddp vss rowdec_inv wn=0.6u wp=1.2u $ taper x3
 Xrb2 rp rpn vddp vss rowdec_inv wn=1.5u wp=3u $ 16 nor3 inputs, 60 fF
 Xrw rpn rwin vddp vss rowdec_inv wn=2u wp=4u $ 16 columns, 8 readouts, about 150 fF

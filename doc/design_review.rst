@@ -114,3 +114,96 @@ Second review
      - ``error_mv`` is the worse of retention and idle active mode after the one trim. The active shift is 6 to
        10 mV (largest 18.3 mV of error at sf_cold). The OTA tail is not yet scaled with the shunt current.
      - ``vgnd_trim`` (``error_mv``, ``error_active_mv``)
+
+Review of the first circuit
+---------------------------
+
+These were found by running the first circuit (schematic, ``signoff sim``, fixed seeds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The access run at ss_cold wrote 0xFF over 0x00 and read 0x00. The written cell had not crossed when
+       WWL fell after 3.2 ns; a March C- at tt read 8 wrong bits the same way.
+     - blocking
+     - The write pulse is lengthened to about 9.9 ns at tt and 10.6 ns at ss_cold by three more
+       long-channel stages, and the read window ends on its own, earlier tap. Cell and dip floor are
+       unchanged.
+     - ``write_time`` (``write_slack_ns``, mean - 4 sigma of 100 samples at every corner, and
+       ``write_errors``), ``march`` at tt
+   * - W2
+     - The ss_cold access run printed 3.05 ns while reading 16 wrong bits, because ``access_ns`` timed
+       DOUT7 alone and the read errors gated nothing. DOUT also showed the sense latch's reset state for
+       about 1 ns at the start of every read.
+     - serious
+     - The output latch is now a master-slave register on ``rwin``, so DOUT changes once, at the end of the
+       read window. ``access_ns`` is CLK 50% to the last of the eight DOUT crossings over a '0' and a '1'
+       read, and a bit that does not move fails its measure and the run.
+     - ``access`` (``access_ns``, ``errors``, ``dout_glitches``) at every corner
+   * - W3
+     - Whole-macro runs stopped with 'Timestep too small' at the IREF node: the ss_cold checkerboard at
+       0.553 us in the supply ramp, ff_hot and sf_cold checkerboards, address and RET-during-write at tt.
+     - blocking
+     - See ``doc/failures.rst``.
+     - every whole-macro run at every corner in CI
+   * - W4
+     - The README's results table mixed runs and said "not run" for rows that CI had run.
+     - serious
+     - The table is filled from one named CI run's ``spec/table.md``, with its total time and each
+       whole-macro run's CPU time.
+     - the README, read at the next review
+
+Review of the write and read timing change
+------------------------------------------
+
+The change behind W1 and W2 (a longer write pulse, a read window with its own end, and the output register
+on ``rwin``) was reviewed before it was kept. The reviewer worked the cases by hand and with short runs of
+the row decoder and the write-time deck at nominal devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Four added 2.6 um stages take about 2.1 ns each and slow when hot: t_wp 15.4 ns at fs_hot and 17.4 ns
+       at ss, 85 C, 1.08 V, where CLK fall ends the pulse and the chain is not reset before the next CLK
+       rise, so a second write's WWL and dip start late.
+     - serious
+     - Two added stages, fed from their own minimum-size tap off the read window's restore so that the read
+       window carries no extra load.
+     - ``rowdec`` rows ``write_pulse_end`` and ``write_chain_reset`` (at most 17 ns) at every corner; the
+       ss, 85 C, 1.08 V crossing in ``doc/crossings.rst``
+   * - P2
+     - While WWL is high, the written word's cells push their WAX crowbar current into VBIAS: 40.7 uA at tt
+       and 64 uA at ff_hot for 9 cells, so a 9 to 12 ns pulse lifts VBIAS by 23 to 39 mV, against 10 mV in
+       the budget, while the other cells of the written columns sit at the dip floor.
+     - serious
+     - The shorter pulse of P1 cuts the charge to about 310 fC at ff_hot (23 mV on 13.5 pF). The
+       column half-select case of ``halfselect`` now adds 25 mV instead of 10 mV above the highest trimmed
+       bias, and the power bench prints the measured rise.
+     - ``halfselect`` (``hs_nm_mv``) at every corner; ``power`` (``vbias_rise_mv``) at tt
+   * - P3
+     - With DOUT changed only at the window end, a read that leaves DOUT unchanged has no crossing to time.
+     - minor
+     - The access run reads the complement word just before each timed read, and a bit with no crossing
+       fails its measure and the run.
+     - ``access`` at every corner
+   * - P4
+     - The new write-time row had no CPU budget: about 8 CPU s a sample, 70 CPU minutes for 100 samples at
+       five corners.
+     - minor
+     - The production trim runs on the generator alone and the column deck has no operating point; the
+       cost is counted in the README's CI time.
+     - the whole CI run's time in the README

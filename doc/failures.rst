@@ -81,8 +81,38 @@ Two shift fixes reverted
    shunt switched in by ``act`` cut the shift to 0 to 2 mV, but its gate still loaded the OTA output in
    retention and the phase margin fell to 42.5 degrees. Both were taken out.
 
+Write not finished inside the write pulse
+   The written cell crossed 3.8 ns after WWL rise at ss_cold nominal, against a 3.4 ns pulse (3.15 ns at
+   tt), and landed only because the dip outlasts WWL by about 0.3 ns. Words written right after RET fell
+   read back wrong at ss_cold and in a March C- at tt. The pulse chain hardly slows from tt to ss_cold
+   while the cell's write slows by 40%, so the pulse now runs on through three more long-channel stages,
+   to 9.9 ns at tt and 10.6 ns at ss_cold, and the read window ends on its own earlier tap. The
+   ``write_time`` bench measures it in time.
+
+Read window and write pulse stretched together
+   The first longer pulse hung the new stages on the read window's tap node. Its gate load slowed the tap,
+   so t_rp grew from 3.6 to 5.9 ns and t_wp to 14.5 ns. The extension now starts after the edge restore.
+
+Write-time bench stuck in its operating points
+   The first write-time deck trimmed the generator with the columns and the row decoder in the same
+   circuit. At ss_cold every operating point fell through gmin and source stepping, and one sample took
+   several minutes. The production trim and the corner point now run on the generator alone
+   (``bharm/macro.py``), and the column deck starts from its initial states.
+
+Regulator error in active mode at ss_cold
+   One write-time sample at ss_cold had VBIAS 28 mV above its tap in active mode, which the guard against
+   failed operating points (20 mV) took as a failure. The active-mode corner point now has its own guard of
+   60 mV, and the error itself stands in the ``vgnd_trim`` rows over mismatch.
+
 Sequencer, row decoder and readout
 ----------------------------------
+
+DOUT showed the sense latch's reset state
+   The output latch was transparent during the read window, so DOUT followed the sense latch's reset
+   level (1) for about 1 ns before the sensed value came, and a '0' read glitched high. The access figure
+   of the '1' read timed that reset level, and it timed DOUT7 alone. The output latch is now a
+   master-slave register on ``rwin``, DOUT changes once, at the end of the window, and ``access_ns`` is the
+   last of the eight bits.
 
 Sequencer outputs undriven
    Yosys left the active-high-reset flops unmapped and its clean-up removed them. The RTL now writes the
@@ -148,16 +178,17 @@ Time step too small at IREF (open)
    the 4 uA refill on, whose bias leg shares a cascode gate with IREF, so that leg is the first place to look.
 
 Four read errors in the power run
-   The power run at tt reads 0x00 from a word written with 0x5A (row 9, written after a read of row 6). The
-   same cycles run with a 2 ns step limit and reltol = 1e-4 wrote and read the word correctly, and so did a
-   coarse run with the inputs moved onto the CLK fall, so the miss comes from the 10 ns step limit rather
-   than the circuit. The power bench still prints ``errors = 4``; no row of the specification reads it.
+   The power run at tt read 0x00 from a word written with 0x5A (row 9, written after a read of row 6). The
+   same cycles with a 2 ns step limit and reltol = 1e-4 read the word correctly. A write whose cell is left
+   near its metastable point at WWL fall resolves either way with the step control, so this was the
+   marginal write above rather than the step limit. The power and retention runs now gate their own read
+   errors in rows of their own, so a power or current figure counts only with right data.
 
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.
 
-Reads at ss_cold (open)
+Reads at ss_cold
    The access run at ss_cold read 16 wrong bits over its four reads and lost 2 DOUT bits in the 2 us with
-   the clock stopped high, while its access time came out at 3.05 ns. The same bench is clean at tt, ff_hot
-   and fs_hot. The cause is not yet found. The first things to check are the '0' read against the read
-   window (t_rp is 4.07 ns at ss_cold) and the sense latch's keeper against a slow RBL.
+   the clock stopped high, while its access time came out at 3.05 ns. The reads were right: the '1' writes
+   had not landed (see the write pulse above). The ``read_path`` bench now holds the '0' read against the
+   window end and the '1' read against 15 leaking cells over mismatch.

@@ -1,0 +1,123 @@
+Write time of the cell farthest from the driver, both directions, at the lowest bias
+.include circuit/column.spice
+
+* supplies; the cells start from their initial charge
+vsupply vddm 0 {vdd}
+vperiph vddp 0 {vdd}
+
+* The columns' bias: the lowest level that trim, supply and ripple allow, from the
+* generator trimmed at 27 C in this run (bharm/macro.py sets vbias_low)
+vlow biaslow 0 {vbias_low}
+rlow biaslow vbiascol 10
+
+* row decoder, row 15 selected, a write cycle; CLK rises at 8 ns, high 20 ns
+vclk clks 0 pwl(0 0 8n 0 8.15n {vdd} 28n {vdd} 28.15n 0)
+rclk clks clk 1k
+rret zero ret 1k
+rrd zero rd 1k
+rwr one wr 1k
+ra1 one a1 1k
+ra2 one a2 1k
+ra3 one a3 1k
+ra4 one a4 1k
+xrowdec clk a1 a2 a3 a4 rd wr ret
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwin wpulse retd vddp 0 row_decoder
+xrstinv rst clk vddp 0 sg13g2_inv_4
+
+* word selects, high for the CLK high phase as the sequencer makes them
+vsel sels 0 pwl(0 0 8.3n 0 8.45n {vdd} 28.3n {vdd} 28.45n 0)
+rsel sels sel 1k
+
+* logic levels through 1 kOhm
+vone onelevel 0 {vdd}
+rone onelevel one 1k
+rzero zero 0 1k
+
+* column one: cell 15 holds 0 and is written 1, the other 15 cells hold 0
+xone blone blbone rblone vgndone
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ vbiascol sel sel wpulse one rwin rst soutone vddm vddp 0 column
+
+* column zero: cell 15 holds 1 and is written 0, the other 15 cells hold 1
+xzero blzero blbzero rblzero vgndzero
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ vbiascol sel sel wpulse zero rwin rst soutzero vddm vddp 0 column
+
+* the other 14 cells of row 15: 7 written columns at the bias and 7 grounded, as in a write
+xrowbias0 vddm vddm rblrow wwl15 zero vbiascol vddm 0 bitcell
+xrowbias1 vddm vddm rblrow wwl15 zero vbiascol vddm 0 bitcell
+xrowbias2 vddm vddm rblrow wwl15 zero vbiascol vddm 0 bitcell
+xrowbias3 vddm vddm rblrow wwl15 zero vbiascol vddm 0 bitcell
+xrowbias4 vddm vddm rblrow wwl15 zero vbiascol vddm 0 bitcell
+xrowbias5 vddm vddm rblrow wwl15 zero vbiascol vddm 0 bitcell
+xrowbias6 vddm vddm rblrow wwl15 zero vbiascol vddm 0 bitcell
+xrowgnd0 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
+xrowgnd1 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
+xrowgnd2 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
+xrowgnd3 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
+xrowgnd4 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
+xrowgnd5 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
+xrowgnd6 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
+xwirewwl wwl15 0 cparasitic c=13f
+xwirerblrow rblrow 0 cparasitic c=13f
+
+* starting states
+.ic v(xone.xcell0.q)=0 v(xone.xcell0.qb)={vdd} v(xone.xcell1.q)=0 v(xone.xcell1.qb)={vdd}
+.ic v(xone.xcell2.q)=0 v(xone.xcell2.qb)={vdd} v(xone.xcell3.q)=0 v(xone.xcell3.qb)={vdd}
+.ic v(xone.xcell4.q)=0 v(xone.xcell4.qb)={vdd} v(xone.xcell5.q)=0 v(xone.xcell5.qb)={vdd}
+.ic v(xone.xcell6.q)=0 v(xone.xcell6.qb)={vdd} v(xone.xcell7.q)=0 v(xone.xcell7.qb)={vdd}
+.ic v(xone.xcell8.q)=0 v(xone.xcell8.qb)={vdd} v(xone.xcell9.q)=0 v(xone.xcell9.qb)={vdd}
+.ic v(xone.xcell10.q)=0 v(xone.xcell10.qb)={vdd} v(xone.xcell11.q)=0 v(xone.xcell11.qb)={vdd}
+.ic v(xone.xcell12.q)=0 v(xone.xcell12.qb)={vdd} v(xone.xcell13.q)=0 v(xone.xcell13.qb)={vdd}
+.ic v(xone.xcell14.q)=0 v(xone.xcell14.qb)={vdd} v(xone.xcell15.q)=0 v(xone.xcell15.qb)={vdd}
+.ic v(xzero.xcell0.q)={vdd} v(xzero.xcell0.qb)=0 v(xzero.xcell1.q)={vdd} v(xzero.xcell1.qb)=0
+.ic v(xzero.xcell2.q)={vdd} v(xzero.xcell2.qb)=0 v(xzero.xcell3.q)={vdd} v(xzero.xcell3.qb)=0
+.ic v(xzero.xcell4.q)={vdd} v(xzero.xcell4.qb)=0 v(xzero.xcell5.q)={vdd} v(xzero.xcell5.qb)=0
+.ic v(xzero.xcell6.q)={vdd} v(xzero.xcell6.qb)=0 v(xzero.xcell7.q)={vdd} v(xzero.xcell7.qb)=0
+.ic v(xzero.xcell8.q)={vdd} v(xzero.xcell8.qb)=0 v(xzero.xcell9.q)={vdd} v(xzero.xcell9.qb)=0
+.ic v(xzero.xcell10.q)={vdd} v(xzero.xcell10.qb)=0 v(xzero.xcell11.q)={vdd} v(xzero.xcell11.qb)=0
+.ic v(xzero.xcell12.q)={vdd} v(xzero.xcell12.qb)=0 v(xzero.xcell13.q)={vdd} v(xzero.xcell13.qb)=0
+.ic v(xzero.xcell14.q)={vdd} v(xzero.xcell14.qb)=0 v(xzero.xcell15.q)={vdd} v(xzero.xcell15.qb)=0
+.ic v(xrowbias0.q)=0 v(xrowbias0.qb)={vdd} v(xrowbias1.q)={vdd} v(xrowbias1.qb)=0
+.ic v(xrowbias2.q)=0 v(xrowbias2.qb)={vdd} v(xrowbias3.q)={vdd} v(xrowbias3.qb)=0
+.ic v(xrowbias4.q)=0 v(xrowbias4.qb)={vdd} v(xrowbias5.q)={vdd} v(xrowbias5.qb)=0
+.ic v(xrowbias6.q)=0 v(xrowbias6.qb)={vdd}
+.ic v(xrowgnd0.q)=0 v(xrowgnd0.qb)={vdd} v(xrowgnd1.q)={vdd} v(xrowgnd1.qb)=0
+.ic v(xrowgnd2.q)=0 v(xrowgnd2.qb)={vdd} v(xrowgnd3.q)={vdd} v(xrowgnd3.qb)=0
+.ic v(xrowgnd4.q)=0 v(xrowgnd4.qb)={vdd} v(xrowgnd5.q)={vdd} v(xrowgnd5.qb)=0
+.ic v(xrowgnd6.q)=0 v(xrowgnd6.qb)={vdd}
+
+.control
+* the write from the initial states, then VGND back at VSS for the rest of the cycle
+tran 0.25n 48n uic
+let half = v(vddp)[0] / 2
+meas tran wwlrise when v(wwl15)=half rise=1
+meas tran wwlfall when v(wwl15)=half fall=1
+meas tran crossone when v(xone.xcell15.q)=v(xone.xcell15.qb) cross=1
+meas tran crosszero when v(xzero.xcell15.q)=v(xzero.xcell15.qb) cross=1
+let slackone = 1e9 * (wwlfall - crossone)
+let slackzero = 1e9 * (wwlfall - crosszero)
+let pulsens = 1e9 * (wwlfall - wwlrise)
+echo "wwl_pulse_ns = $&pulsens"
+echo "write_slack_one_ns = $&slackone"
+echo "write_slack_zero_ns = $&slackzero"
+let slack = min(slackone, slackzero)
+echo "write_slack_ns = $&slack"
+
+* the written states after VGND is back at VSS, and a neighbour of each that must hold
+meas tran qone find v(xone.xcell15.q) at=46n
+meas tran qbone find v(xone.xcell15.qb) at=46n
+meas tran qzero find v(xzero.xcell15.q) at=46n
+meas tran qbzero find v(xzero.xcell15.qb) at=46n
+meas tran qhold find v(xone.xcell14.q) at=46n
+meas tran qbhold find v(xone.xcell14.qb) at=46n
+meas tran qholdz find v(xzero.xcell14.q) at=46n
+meas tran qbholdz find v(xzero.xcell14.qb) at=46n
+let errors = (qone lt qbone) + (qzero gt qbzero) + (qhold gt qbhold) + (qholdz lt qbholdz)
+echo "write_errors = $&errors"
+.endc
+.end
