@@ -15,7 +15,7 @@ BITS = 8
 
 # row decoder timing at tt, from its own bench: WWL rise after CLK rise, and the write pulse
 T_WWL = 1.76e-9
-T_WRITE_PULSE = 3.13e-9
+T_WRITE_PULSE = 6.30e-9
 
 # hierarchy of the cell storage nodes, for the power-up state and its check
 CELL_NODE = "xtop.xarray.xcolumn{column}.xcell{row}.{node}"
@@ -267,6 +267,36 @@ def address_in_data():
                         pattern, clock_running=True)
 
 
+def crossing_times(name, time, edge):
+    """Control lines that time every DOUT bit's 50% crossing after the CLK rise at time."""
+    lines = []
+    for bit in range(BITS):
+        lines.append(f"meas tran {name}{bit} trig v(clk) val=$half rise=1 td={ns(time - 1e-9)} "
+                     f"targ v(dout{bit}) val=$half {edge}=1 td={ns(time - 1e-9)}")
+    lines.append(f"let {name} = " + "max(" * (BITS - 1) + f"{name}0, "
+                 + ", ".join(f"{name}{bit})" for bit in range(1, BITS)))
+    return lines
+
+
+def single_change(name, time, edge):
+    """Count DOUT bits that move more than once in the read cycle at time: before their crossing each
+    bit must stay at the old level, after it at the new one."""
+    old_level, new_level = ("min", "max") if edge == "fall" else ("max", "min")
+    lines = []
+    for bit in range(BITS):
+        cross = f"{name}{bit}"
+        lines += [f"let {cross}_at = {time:.6e} + {cross}",
+                  f"let {cross}_early = {cross}_at - 0.2e-9",
+                  f"let {cross}_late = {cross}_at + 0.2e-9",
+                  f"meas tran {cross}_old {old_level} v(dout{bit}) from={ns(time)} to=$&{cross}_early",
+                  f"meas tran {cross}_new {new_level} v(dout{bit}) from=$&{cross}_late to={ns(time + PERIOD - T_SAMPLE)}"]
+        if edge == "fall":
+            lines.append(f"let dout_glitches = dout_glitches + ({cross}_old lt vmid) + ({cross}_new gt vmid)")
+        else:
+            lines.append(f"let dout_glitches = dout_glitches + ({cross}_old gt vmid) + ({cross}_new lt vmid)")
+    return lines
+
+
 def access():
     """Slowest word: a '0' and a '1' read of address 31, whose columns hold 0 in every other row."""
     seq = Sequence()
@@ -276,6 +306,7 @@ def access():
     seq.cycle(31, 0xFF)
     seq.cycle(30, 0x00)
     seq.cycle(30, expect=0x00)
+    steady_read = seq.cycle(30, expect=0x00)
     one_read = seq.cycle(31, expect=0xFF)
     zero_read = seq.cycle(30, expect=0x00)
     last_read = seq.cycle(31, expect=0xFF)
@@ -289,23 +320,58 @@ def access():
     initial = {a: d for a, d in words.items()}
     initial[31] = 0x00
     initial[30] = 0xFF
-    control = state_check(initial, first - 1e-9) + read_checks(seq) + f"""
-* access: CLK 50% to DOUT 50%, '1' read of address 31 after a '0' read, and the '0' read after it
-let vmid = $half
-meas tran t_one trig v(clk) val=$half rise=1 td={ns(one_read - 1e-9)} targ v(dout7) val=$half rise=1 td={ns(one_read - 1e-9)}
-meas tran t_zero trig v(clk) val=$half rise=1 td={ns(zero_read - 1e-9)} targ v(dout7) val=$half fall=1 td={ns(zero_read - 1e-9)}
-let access_ns = max(t_one, t_zero) * 1e9
-let access_one_ns = t_one * 1e9
-echo "access_one_ns = $&access_one_ns"
-echo "access_ns = $&access_ns"
-* DOUT held through a clock stopped high and RET
-meas tran hold_min min v(dout0) from={ns(hold_from)} to={ns(hold_to)}
-meas tran hold_min7 min v(dout7) from={ns(hold_from)} to={ns(hold_to)}
-let hold_errors = (hold_min lt vmid) + (hold_min7 lt vmid)
-echo "hold_errors = $&hold_errors"
-"""
+    lines = ["* access: CLK 50% to the last DOUT bit's 50%, a '1' read of address 31 after a '0' read,",
+             "* and the '0' read after it; a bit that does not move fails its measure and the run",
+             "let vmid = $half"]
+    lines += crossing_times("t_one", one_read, "rise")
+    lines += crossing_times("t_zero", zero_read, "fall")
+    lines += ["let access_ns = max(t_one, t_zero) * 1e9",
+              "let access_one_ns = t_one * 1e9",
+              "let access_zero_ns = t_zero * 1e9",
+              'echo "access_one_ns = $&access_one_ns"',
+              'echo "access_zero_ns = $&access_zero_ns"',
+              'echo "access_ns = $&access_ns"',
+              "* DOUT moves at most once in a read: the two reads above, and a '0' read after a '0' read",
+              "let dout_glitches = 0"]
+    lines += single_change("t_one", one_read, "rise")
+    lines += single_change("t_zero", zero_read, "fall")
+    for bit in range(BITS):
+        lines += [f"meas tran steady{bit} max v(dout{bit}) from={ns(steady_read)} to={ns(steady_read + PERIOD - T_SAMPLE)}",
+                  f"let dout_glitches = dout_glitches + (steady{bit} gt vmid)"]
+    lines += ['echo "dout_glitches = $&dout_glitches"',
+              "* DOUT held through a clock stopped high and RET",
+              f"meas tran hold_min min v(dout0) from={ns(hold_from)} to={ns(hold_to)}",
+              f"meas tran hold_min7 min v(dout7) from={ns(hold_from)} to={ns(hold_to)}",
+              "let hold_errors = (hold_min lt vmid) + (hold_min7 lt vmid)",
+              'echo "hold_errors = $&hold_errors"']
+    control = state_check(initial, first - 1e-9) + read_checks(seq) + "\n".join(lines) + "\n"
     return deck("access time of the slowest word, and DOUT held with the clock stopped high", seq, control,
                 initial=initial)
+
+
+def march():
+    """March C- over both words of rows 0 and 15 in two data backgrounds, solid and 0x55."""
+    seq = Sequence()
+    addresses = [0, 1, 30, 31]
+    backgrounds = [0x00, 0x55]
+    first = seq.time + PERIOD / 2
+    for data in backgrounds:
+        inverse = 0xFF ^ data
+        for address in addresses:
+            seq.cycle(address, data)
+        for order, (old, new) in ((addresses, (data, inverse)), (addresses, (inverse, data)),
+                                  (addresses[::-1], (data, inverse)), (addresses[::-1], (inverse, data))):
+            for address in order:
+                seq.cycle(address, expect=old)
+                seq.cycle(address, new)
+        for address in addresses:
+            seq.cycle(address, expect=data)
+    initial = {a: 0x00 for a in range(32)}
+    for address in addresses:
+        initial[address] = 0xFF ^ backgrounds[0]
+    watched = {address: initial[address] for address in addresses}
+    control = state_check(watched, first - 1e-9) + read_checks(seq)
+    return deck("March C- over four words of two rows in two data backgrounds", seq, control, initial=initial)
 
 
 def power():
@@ -331,13 +397,16 @@ def power():
              'echo "power_uw = $&power_uw"',
              "* VBIAS after each write: lowest value, and settling within 5 mV of its value before the next CLK rise",
              "let settle_worst = 0",
-             "let vbias_low = 1"]
+             "let vbias_low = 1",
+             "let vbias_rise = 0"]
     for index, rise in enumerate(writes[1:]):
         name = f"w{index}"
         lines += [f"meas tran {name}_final find v(xtop.vbias) at={ns(rise + PERIOD - 1e-9)}",
                   f"meas tran {name}_min min v(xtop.vbias) from={ns(rise)} to={ns(rise + PERIOD - 1e-9)}",
                   f"meas tran {name}_max max v(xtop.vbias) from={ns(rise)} to={ns(rise + PERIOD - 1e-9)}",
+                  f"meas tran {name}_start find v(xtop.vbias) at={ns(rise)}",
                   f"let vbias_low = min(vbias_low, {name}_min)",
+                  f"let vbias_rise = max(vbias_rise, {name}_max - {name}_start)",
                   f"let {name}_dev = max({name}_final - {name}_min, {name}_max - {name}_final)",
                   f"if {name}_dev > 0.005",
                   f"  let {name}_band = v(xtop.vbias) - {name}_final",
@@ -348,7 +417,11 @@ def power():
     lines += ["let settle_ns = settle_worst * 1e9",
               "let vbias_min_mv = vbias_low * 1e3",
               'echo "settle_ns = $&settle_ns"',
-              'echo "vbias_min_mv = $&vbias_min_mv"']
+              'echo "vbias_min_mv = $&vbias_min_mv"',
+              "* the written cells' crowbar charge lifts VBIAS while the other cells of their columns sit",
+              "* at the dip floor; the half-select bench's ripple allowance must cover this rise",
+              "let vbias_rise_mv = vbias_rise * 1e3",
+              'echo "vbias_rise_mv = $&vbias_rise_mv"']
     return deck("average power with alternating writes and reads at 25 MHz", seq, "\n".join(lines) + "\n")
 
 
@@ -412,6 +485,7 @@ def main():
     (out / "power.sp").write_text(power())
     (out / "retention.sp").write_text(retention())
     (out / "ret_write.sp").write_text(ret_write())
+    (out / "march.sp").write_text(march())
 
 
 if __name__ == "__main__":
