@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables sequencer array benches signoff test check clean
+.PHONY: all tables sequencer array benches layout signoff test check clean
 
-all: tables sequencer array benches
+all: tables sequencer array benches layout
 
 tables:
 	$(PYTHON) scripts/tables.py --out build/tables
@@ -21,8 +21,21 @@ array:
 benches:
 	$(PYTHON) scripts/make_pattern_benches.py --out benches
 
+layout: build/layout/column.gds build/layout/column.spice
+
+build/layout/column.gds: layout/column.py circuit/bitcell.spice circuit/vgnd_switch.spice circuit/precharge_write.spice circuit/sense_latch.spice
+	$(PYTHON) layout/column.py
+
+build/layout/column.spice: scripts/column_schematic.py circuit/column.spice circuit/bitcell.spice circuit/vgnd_switch.spice circuit/precharge_write.spice circuit/sense_latch.spice
+	$(PYTHON) scripts/column_schematic.py
+
+# The column's run is short; it goes beside the macro's so that it fills idle cores.
 signoff: all
-	$(SIGNOFF) run signoff/bharm.toml
+	mkdir -p build
+	$(SIGNOFF) run signoff/column.toml > build/column.signoff.log 2>&1 & column=$$!; \
+	$(SIGNOFF) run signoff/bharm.toml; bharm=$$?; \
+	wait $$column; status=$$?; cat build/column.signoff.log; \
+	test $$bharm -eq 0 && test $$status -eq 0
 
 test:
 	$(PYTHON) -m pytest -q tests
