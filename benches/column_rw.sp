@@ -6,7 +6,7 @@ column_rw: the extracted column writes 0 and 1 into cell 15, the farthest from t
 * inverted) low for the CLK high phase; read: RWL and rwin from t_rd on for t_rdw; write: wsel and bsel
 * for the CLK high phase from t_sel, WWL from t_wl for t_wlw, wpulse from t_wpu to t_wpf, din at t_din.
 .param tck=40n t0=10n tedge=150p
-.param t_rd=1.11n t_rdw=3.80n t_sel=0.40n t_wl=1.76n t_wlw=9.86n t_wpu=1.52n t_wpf=11.97n t_din=0.22n
+.param t_rd=1.11n t_rdw=3.63n t_sel=0.40n t_wl=1.76n t_wlw=6.30n t_wpu=1.52n t_wpf=8.40n t_din=0.22n
 
 vvddm vddm 0 {vdd}
 vvddp vddp 0 {vdd}
