@@ -151,7 +151,10 @@ These were found by running the first circuit (schematic, ``signoff sim``, fixed
      - Whole-macro runs stopped with 'Timestep too small' at the IREF node: the ss_cold checkerboard at
        0.553 us in the supply ramp, ff_hot and sf_cold checkerboards, address and RET-during-write at tt.
      - blocking
-     - See ``doc/failures.rst``.
+     - Not fixed. The cause is a Newton step that diverges at a regeneration and is retried from the
+       diverged solution until the PSP model returns NaN. ``reltol=2e-4`` runs the ss_cold checkerboard
+       through at 1.7 times the CPU, which CI cannot afford for every pattern run, so the runs that stop
+       stay in ``signoff/pending`` (``doc/failures.rst``).
      - every whole-macro run at every corner in CI
    * - W4
      - The README's results table mixed runs and said "not run" for rows that CI had run.

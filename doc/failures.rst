@@ -159,23 +159,30 @@ Trim search by operating points of the whole macro
    through ``bharm/macro.py``, which sweeps the codes on the generator with its array load in retention at
    27 C and 1.20 V, as production does, and then runs the macro deck from power-up with that code.
 
-Time step too small at IREF (open)
-   The transient stops with 'Timestep too small', naming the IREF node. It first struck at power-up with a
-   100 ns supply ramp, and a 1 us ramp cured that case. It still strikes at some corners, in the cold at
-   power-up and elsewhere in a write window about 4.3 ns after CLK rise, at a time that moves with the step
-   control. These were tried on the checkerboard deck:
+Time step too small (cause found, mitigated only)
+   Whole-macro runs stop with 'Timestep too small ... trouble with node "iref"'. The node is a victim:
+   it is only the first node without a voltage source in the deck's order, and moving the IREF lines
+   made the message name ``clk`` instead. With ``set ngdebug`` ngspice reports the node as NaN, and
+   after the stop every PSP instance shows NaN. Trapping the first invalid floating-point operation
+   under gdb put the first NaN in a ``sqrt`` of a slightly negative number inside the PSP model's
+   junction leakage term, evaluated at an absurd voltage. Logging the solution at every Newton
+   iteration showed how it gets there. At ss_cold, 552.67 ns into the supply ramp, all 256 cells
+   regenerate together at VDDM near 0.59 V, an 8.88 ns step diverges (cell nodes at 3.56 V after two
+   iterations, then bit lines and latches at tens of volts), and ngspice retries the shorter step from
+   the diverged solution rather than the last accepted one. The PSP model has no voltage limiting, so
+   the retries reach 1e90 V and then NaN, down to the minimum step. The stops in write windows, about
+   4.4 ns after a CLK rise, follow the same chain from a write-access device.
 
-   - IREF on its own supply with a 1 GOhm source impedance and a 100 fF line load: the typical power and
-     RET-during-write runs went through, but the typical checkerboard then stopped at 10.6 us;
-   - a 2 ns step limit: the typical checkerboard stopped in a write window, at 8.72 or 8.32 us depending on
-     the printed step;
-   - ``itl4 = 100`` and a 1 pF IREF load: both stopped in a write window;
-   - trapezoidal integration with a 2 ns limit got past the point where Gear stopped, and was not run further.
-
-   The decks stay with the configuration whose typical checkerboard ran to its end (IREF drawn from VDDM with
-   no line load, inputs 15 ns ahead of CLK rise, Gear, 10 ns step limit), and the rows whose runs stop stand
-   in ``signoff/pending``. The cause is not yet found. The write window is where the bias-low detect switches
-   the 4 uA refill on, whose bias leg shares a cascode gate with IREF, so that leg is the first place to look.
+   Nothing at IREF helps (a 1 pF or 1 GOhm load, an ideal resistor for the mirror's rhigh, a separate
+   supply for the source), nor do ``rshunt``, ``gmin``, ``abstol``, ``trtol=1``, ``reltol=5e-4``,
+   trapezoidal integration or a 5 ns step limit (that full run stopped at 8.64 us in a write window).
+   ``reltol=2e-4`` with Gear ran the whole ss_cold checkerboard to its end with 0 errors in 3,669 CPU s
+   and 18,362 time points, and its first 1.2 us agree with a ``reltol=1e-4`` run within 21 mV on a 4 nA
+   node and 0.05 mV at the end. It costs about 1.7 times the default, and ten pattern runs at that cost
+   do not fit in CI's 120 minutes beside the rest, so the decks keep the default tolerance and a run
+   that stops stays in ``signoff/pending``. The stop is deterministic for a given deck and corner. A
+   cure needs ngspice to restart a failed step from the last accepted solution, or voltage limiting in
+   the model.
 
 Four read errors in the power run
    The power run at tt read 0x00 from a word written with 0x5A (row 9, written after a read of row 6). The
@@ -183,6 +190,15 @@ Four read errors in the power run
    near its metastable point at WWL fall resolves either way with the step control, so this was the
    marginal write above rather than the step limit. The power and retention runs now gate their own read
    errors in rows of their own, so a power or current figure counts only with right data.
+
+Words lost in the tt checkerboard after the write-timing change (open)
+   With the longer write pulse and the output register, the tt checkerboard reads 0x00 from words 18
+   and 30 (word 0 of rows 9 and 15), both written 0xFF; the other 30 words are right. A trace of the same
+   deck shows both cells holding 1 at the end of the write pass (9.36 us), so the loss falls in the
+   retention with the clock stopped or in the read pass before those words are read. A shortened
+   checkerboard of rows 8, 9, 14 and 15 with the same retention reads every word right, and the march at
+   tt reads its first 11 words right before it stops. The cause is not yet found, and function_typ stands
+   in ``signoff/pending``.
 
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.

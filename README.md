@@ -51,6 +51,33 @@ the analog blocks.
 After power-up, RET is held high for the power-up time t_pu (8 us in the benches) while the reservoir charges.
 After RET falls, the first access is taken at the second CLK rise.
 
+## Timing
+
+A read opens a self-timed window t_dec (1.1 ns at tt) after CLK rise. RWL of the addressed row and the
+sense latches are enabled for t_rp (3.6 ns at tt, 4.3 ns at ss_cold). The output register's master follows
+the selected sense latch while the window is open, and its slave passes the result to DOUT when the window
+closes, so DOUT changes once in a read and holds through later writes, a stopped clock and retention. We
+quote the access time as CLK 50% to the last 50% crossing of the eight DOUT bits, over a '0' and a '1' read
+of the slowest word.
+
+In a write the addressed word's 8 columns move to VBIAS at CLK rise and WWL rises t_vg (1.8 ns at tt)
+later. The write pulse t_wp runs on past the read window's end through two more long-channel stages, to
+6.3 ns at tt, 6.9 ns at ss_cold and 8.2 ns at fs_hot, and the bit-line dip outlasts it by about 0.35 ns.
+The written columns return to VSS at CLK fall. The ``write_time`` bench measures how long before WWL falls
+the written cell has crossed: 2.7 ns mean and 0.25 ns sigma over 10 samples at ss_cold, 5.1 ns and 0.17 ns at
+fs_hot (schematic, ``signoff sim`` outside CI).
+
+## The drawn column
+
+One full column (16 cells, VGND switch, precharge and write driver, sense latch) is drawn by
+``layout/column.py`` with gdstk. It is 14.2 um by 92.1 um. The cross-coupled pairs are mirrored side by
+side, every read stack has the same orientation, and the sense input sits against its keeper. It passes the
+kit's KLayout DRC, matches in netgen, and its capacitance-only extraction runs ``column_rw`` at every corner
+(``signoff/column.toml``). The extracted VGND line carries 90 fF of wiring, well above the 13 fF that the
+schematic estimates.
+
+![Column layout](doc/column_layout.png)
+
 ## Results
 
 Every figure below comes from the schematic (junction areas on every device, estimated wire loads as the
@@ -104,7 +131,8 @@ The main job, the checkerboard over all 32 words at the typical corner, with the
 make all && signoff sim signoff/bharm.toml checkerboard --corner tt && signoff sim signoff/bharm.toml access --corner tt
 ```
 
-The tests, which build everything from source, run `signoff run signoff/bharm.toml` whole and run pytest:
+The tests, which build everything from source, run `signoff run` whole on `signoff/bharm.toml` and
+`signoff/column.toml` (side by side) and run pytest:
 
 ```
 make check
@@ -126,9 +154,11 @@ measured nodes.
 | `circuit/` | One block a file: `bitcell`, `vgnd_switch`, `precharge_write`, `sense_latch`, `column`, `array` (typed out by `scripts/make_array.py`), `row_decoder`, `readout`, `vgnd_bias` and the top, `bharm`. |
 | `rtl/sequencer.sv` | The access sequencer. `scripts/synth_sequencer.py` maps it onto sg13g2_stdcell and writes `build/sequencer/sequencer.spice`. |
 | `benches/` | ngspice decks. The whole-macro decks are typed out by `scripts/make_pattern_benches.py`. |
-| `bharm/` | The production trim procedure (`trim.py`), the SNM arithmetic (`snm.py`) and the whole-macro run (`macro.py`), which trims the generator as production does and then runs the macro deck with that code. |
+| `bharm/` | The production trim procedure (`trim.py`), the SNM arithmetic (`snm.py`) and the trimmed-bias run (`macro.py`), which trims the generator as production does and then runs a deck with that code, and for `write_time` with the lowest bias around it. |
+| `layout/column.py` | The drawn column (`make layout` writes `build/layout/column.gds`; `scripts/column_schematic.py` writes its LVS netlist). `scripts/rules.py` measures LU.b and the wide-line spaces on it. |
+| `crossings/` | Corners at the crossings of the ranges, for single runs outside CI (`doc/crossings.rst`). |
 | `signoff/` | `bharm.toml` and its bench fragments, the locked limits, and `pending`, the list of what is not met or not built yet. |
 | `tb/` | Icarus testbench of the sequencer, on the RTL and on its gate netlist. |
 | `tests/` | pytest tests of the Python code; inputs in `tests/cases/`. |
-| `doc/` | `design_review.rst` (review findings and what covers them), `failures.rst` (design failures with cause and fix). |
+| `doc/` | `design_review.rst` (review findings and what covers them), `failures.rst` (design failures with cause and fix), `crossings.rst` (the crossing runs). |
 | `scripts/tables.py` | gm/ID, ID/W, fT and inverter delay tables (`make tables`, written to `build/tables/`). |
