@@ -174,6 +174,20 @@ def initial_state(words):
     return "\n".join(lines) + "\n"
 
 
+GRID_RAMP = 1e-9       # breakpoint spacing through the supply ramp
+
+
+def step_grid():
+    """A source on a node of its own whose PWL corners are breakpoints every GRID_RAMP through the supply
+    ramp. Each breakpoint cuts the step, so no step reaches across the moment when all 256 cells regenerate
+    together at VDDM near 0.6 V, where a 9 ns step diverged and stopped the cold runs (doc/failures.rst).
+    Numerics only: the macro does not see it."""
+    count = int(round(T_RAMP / GRID_RAMP))
+    points = ["0 0"] + [f"{ns(i * GRID_RAMP)} {'1m' if i % 2 else '0'}" for i in range(1, count + 1)]
+    return ("* step grid through the supply ramp (numerics only, not connected to the macro)\n"
+            "Vgrid grid 0 pwl(" + " ".join(points) + ")\nRgrid grid 0 1meg\n")
+
+
 SUPPLY_LEVELS = """* supply level and DOUT threshold
 let supply_level = v(supply)[0]
 set supply = $&supply_level
@@ -215,7 +229,7 @@ def state_check(words, time):
 
 
 def deck(title, seq, control, initial=None, step="10n", extra_saves=()):
-    text = [f"BHARM {title}", GENERATED, INCLUDES, sources(seq)]
+    text = [f"BHARM {title}", GENERATED, INCLUDES, sources(seq), step_grid()]
     if initial is None:
         initial = {address: 0x00 for address in range(32)}
     saved = [f"v(dout{b})" for b in range(BITS)] + ["v(clk)", "v(ret)", "v(xtop.vbias)", "v(iref)", "v(supply)", "i(vddm)", "i(vddp)"]
@@ -229,8 +243,8 @@ def deck(title, seq, control, initial=None, step="10n", extra_saves=()):
     text.append(".control")
     text.append("save " + " ".join(saved))
     # Gear integration; the step limit is large because the quiet phases are long, and the edges hold the
-    # step down by truncation error. Both this and a 2 ns limit still stop with 'Timestep too small' at some
-    # corners (doc/failures.rst)
+    # step down by truncation error. Runs still stop with 'Timestep too small' in some active cycles
+    # (doc/failures.rst)
     text.append("option method=gear")
     text.append(f"tran 1n {ns(seq.end())} 0 {step} uic")
     text.append(SUPPLY_LEVELS)
