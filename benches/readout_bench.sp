@@ -14,8 +14,9 @@ Rrw rws rwin 1k
 Xdut sout0 sout1 asel rwin dout vddp 0 readout
 Xload q dout vddp 0 sg13g2_buf_1
 .control
-* the run ends past the last measure: at ss, 85 C and 1.08 V the last step could not land on 40 ns
-tran 10p 41n
+* the run ends half a step off the 10 ps grid: an end on the grid is reached by summed steps that fall
+* short of it by rounding, and the sliver step left over does not converge (doc/failures.rst)
+tran 10p 41.005n
 let vh = v(vddp)[0]/2
 meas tran t_fall trig v(rwin) val=$&vh fall=2 targ v(dout) val=$&vh fall=1
 meas tran t_rise trig v(rwin) val=$&vh fall=3 targ v(dout) val=$&vh td=24n rise=1

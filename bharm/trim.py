@@ -16,8 +16,11 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.20
 DRIFT_TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0)
 
-# a regulated VBIAS sits within a few mV of its tap; more means a failed operating point
+# a regulated VBIAS sits within a few mV of its tap in retention; more means a failed operating point
 TAP_GUARD_V = 0.020
+# in active mode the regulator's own error (OTA offset and finite gain against the refill current)
+# reaches 28 mV in some mismatch samples, so only a point further off is taken as a failed one
+ACTIVE_TAP_GUARD_V = 0.060
 
 
 class TrimError(ValueError):
@@ -170,6 +173,15 @@ def parse_points(log):
     return points
 
 
+def check_points(points):
+    """Fail on a point whose VBIAS is further from its tap than the regulator can be: a failed operating point."""
+    for key, (vbias, tap) in points.items():
+        active = key[4]
+        guard = ACTIVE_TAP_GUARD_V if active else TAP_GUARD_V
+        if abs(vbias - tap) > guard:
+            raise TrimError(f"VBIAS {vbias:.4f} V is far from its tap {tap:.4f} V at {key}")
+
+
 def spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     here = Path(folder).resolve()
@@ -205,9 +217,7 @@ def bench(root):
         raise TrimError("ngspice stopped before the end of the sweep")
 
     points = parse_points(log)
-    for key, (vbias, tap) in points.items():
-        if abs(vbias - tap) > TAP_GUARD_V:
-            raise TrimError(f"VBIAS {vbias:.4f} V is far from its tap {tap:.4f} V at {key}")
+    check_points(points)
 
     def value(tag, code, temp, act):
         key = (tag, code, temp, TRIM_VDD if tag == "sweep" else vdd, act)

@@ -153,8 +153,9 @@ These were found by running the first circuit (schematic, ``signoff sim``, fixed
      - blocking
      - Not fixed. The cause is a Newton step that diverges at a regeneration and is retried from the
        diverged solution until the PSP model returns NaN. ``reltol=2e-4`` runs the ss_cold checkerboard
-       through at 1.7 times the CPU, which CI cannot afford for every pattern run, so the runs that stop
-       stay in ``signoff/pending`` (``doc/failures.rst``).
+       through at 1.7 times the CPU, which CI cannot afford for every pattern run. A 1 ns breakpoint grid
+       through the supply ramp now carries the cold runs past the power-up regeneration; the stops in
+       active cycles remain, and the runs that stop stay in ``signoff/pending`` (``doc/failures.rst``).
      - every whole-macro run at every corner in CI
    * - W4
      - The README's results table mixed runs and said "not run" for rows that CI had run.

@@ -184,6 +184,42 @@ Time step too small (cause found, mitigated only)
    cure needs ngspice to restart a failed step from the last accepted solution, or voltage limiting in
    the model.
 
+   Breakpoint grids, tried next (a PWL source on a node of its own, so the macro does not see it; each
+   breakpoint cuts the step to a tenth of the spacing):
+
+   - 1 ns through the supply ramp and 0.5 ns through every write window (1 to 8 ns after CLK rise),
+     ``signoff sim`` with this deck on a loaded machine: the ss_cold checkerboard ran past its ramp stop
+     (0.48 us) and through the write pass to 10.74 us; the fs_hot checkerboard from 8.57 to 10.99 us; the
+     ss_cold address run from 8.25 to 9.95 us. All three then stopped in read cycles or in cycles of the
+     clocked retention, which the grid did not cover, after 14,830 to 16,149 time points (2,887 to 3,462 s
+     of CPU). A grid over every cycle would cost more again, and CI cannot carry it for every pattern run.
+   - 1 ns through the supply ramp only: adopted in every whole-macro deck, since the cold runs stopped in
+     the ramp (checkerboard, RET during a write, retention and access at ss_cold and sf_cold, at 0.40 to
+     0.56 us) and it costs about 1,000 breakpoints. In the CI run of that commit every run got past the
+     ramp: access now reaches its end at sf_cold (4.95 ns, 0 errors) and retention at every corner (0
+     errors), but every checkerboard and address run, the ss_cold RET-during-write run and the tt march
+     stop in active cycles (8.25 to 10.87 us). The tt checkerboard, which had run to its end before, now
+     stops in its write pass at 9.01 us, and the tt power run reads 12 wrong bits where an earlier deck read 4: a
+     change that the macro cannot see moved both, so whether a run ends turns on the step sequence.
+
+Readout bench stopped on its last step
+   The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and
+   moving the end from 40 to 41 ns had only moved the corners where it struck. Near the end the step runs
+   at its 10 ps limit, and the time, summed over some 4,000 steps, reaches an end that lies on the 10 ps
+   grid a few ulps short. ngspice then takes a sliver step of about 1e-23 s, which does not converge (the
+   capacitor currents over so short a step are rounding noise), and cuts it until it gives up; the last
+   accepted point prints as the end time itself. Of seven ends on the grid from 40.1 to 46 ns, each failed at one
+   to three of the five corners, clean or with the planted readout fault. An end half a step off the grid
+   (41.005 ns) leaves a 5 ps last step and ran at all five corners, clean and with the fault.
+
+Trim bench voided three mismatch samples
+   The trim bench takes a point whose VBIAS lies more than 20 mV from its string tap as a failed
+   operating point. Over mismatch, 3 of the 30 samples of vgnd_trimmed_mismatch gave no value: in active
+   mode at code 0 VBIAS stood 21 to 28 mV off its tap, which is the regulator's own error against the
+   refill current, as the write-time bench had already found. Active points now fail only past 60 mV,
+   as in ``bharm/macro.py``; retention points keep 20 mV. With that, ``signoff sim`` of the row at tt
+   gave 4.6 to 20.7 mV over all 30 samples (limit 25 mV).
+
 Four read errors in the power run
    The power run at tt read 0x00 from a word written with 0x5A (row 9, written after a read of row 6). The
    same cycles with a 2 ns step limit and reltol = 1e-4 read the word correctly. A write whose cell is left
@@ -191,14 +227,23 @@ Four read errors in the power run
    marginal write above rather than the step limit. The power and retention runs now gate their own read
    errors in rows of their own, so a power or current figure counts only with right data.
 
-Words lost in the tt checkerboard after the write-timing change (open)
+Words lost in the tt checkerboard after the write-timing change (cause found, open)
    With the longer write pulse and the output register, the tt checkerboard reads 0x00 from words 18
    and 30 (word 0 of rows 9 and 15), both written 0xFF; the other 30 words are right. A trace of the same
-   deck shows both cells holding 1 at the end of the write pass (9.36 us), so the loss falls in the
-   retention with the clock stopped or in the read pass before those words are read. A shortened
-   checkerboard of rows 8, 9, 14 and 15 with the same retention reads every word right, and the march at
-   tt reads its first 11 words right before it stops. The cause is not yet found, and function_typ stands
-   in ``signoff/pending``.
+   deck (``signoff sim`` at tt, all cell nodes saved) shows the cells keep their data to the end: the row 9
+   and row 15 cells flip once, when they are written, and never again. The read goes wrong in the sense
+   latches. In the read of word 18, RBL of column 0 stays at 1.21 to 1.24 V, as a '1' read should, and no
+   input moves, yet within one 362 ps time step at 3.3 to 3.7 ns after CLK rise the latches flip (SOUT of
+   column 0, the one traced, from 1.20 to 0.53 V and then 0; all eight DOUT bits read 0), and VDDP draws
+   0.9 mA in that step. Word 30 shows the
+   same in one 288 ps step. The read of word 14, with the same history and steps of the same size (370 and
+   304 ps), keeps its latches. The latch's reset state is held only by the long keeper XMNL2, so a Newton
+   solve over a long step can land the pair in its other stable state. Nothing that was traced drives it
+   there (RBL, RWIN, the row lines and VDDP hold still before the step); the latch's inner nodes were not
+   saved, so a slow physical creep is not ruled out by this trace. This is the same numerical weakness as the time-step stops above, met in a latch rather than
+   a cell, and it is not yet mended: a stiffer keeper changes the sense trip and the read-path rows, and
+   a finer step in every read window costs what the grid above costs. function_typ and
+   checkerboard_errors stand in ``signoff/pending`` until one of them is built and run.
 
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.

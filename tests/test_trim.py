@@ -111,3 +111,16 @@ def test_deck_sets_each_code():
     # code 5 = trim2 and trim0 high
     block = text.split('echo "point sweep 4')[1].split('echo "point sweep 5')[0]
     assert "alter vtrim0 dc=1.2" in block and "alter vtrim1 dc=0.0" in block and "alter vtrim2 dc=1.2" in block
+
+
+def test_tap_guard_allows_active_offset_only():
+    # 28 mV off in active mode is a regulator offset; the same in retention is a failed point
+    trim.check_points({("active", 0, 27.0, 1.2, 1): (0.2311, 0.2027)})
+    with pytest.raises(trim.TrimError):
+        trim.check_points({("retention", 0, 27.0, 1.2, 0): (0.2311, 0.2027)})
+
+
+def test_tap_guard_fails_far_active_point_either_sign():
+    for vbias, tap in ((0.300, 0.230), (0.230, 0.300)):
+        with pytest.raises(trim.TrimError):
+            trim.check_points({("active", 3, 27.0, 1.2, 1): (vbias, tap)})
