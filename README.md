@@ -80,44 +80,129 @@ schematic estimates.
 
 ## Results
 
-Every figure below comes from the schematic (junction areas on every device, estimated wire loads as the
-kit's `cparasitic`), run with `signoff sim` at fixed seeds on 2026-12-24. The checkerboard, access and
-ff_hot retention figures come from this commit's decks; the tt power, array-ratio and settling figures come
-from an earlier generation of the same decks whose only difference is in the arithmetic of the printed power
-(it added 200 nA times V(IREF), about 0.1 uW); the block figures come from the block benches as committed. Nothing is drawn or
-extracted yet, and no figure comes from a model. Rows that are not met, or whose run does not reach its
-end, stand in `signoff/pending` with their reason.
+Every figure below is the CI run of commit feba1c7 on 2026-12-24 (`.ci/run` on a clean clone, 8 cores,
+about 117 minutes), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
+All figures come from the schematic (junction areas on every device, estimated wire loads as the kit's
+`cparasitic`), except the column rows, which come from the extracted drawn column. No figure comes from a
+model. A row that is missed or not measured stands in `signoff/pending` with its reason.
 
-| Figure (specification limit) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| Checkerboard errors, 32 words at 25 MHz (0) | 0 | stops (1) | stops (1) | stops (1) | 0 |
-| Address-in-data errors (0) | stops (1) | not run | not run | not run | not run |
-| Clock to DOUT, ns (10; stretch 6) | 1.94 | 3.05 (2) | 1.47 | stops (1) | 2.51 |
-| Other word holds when RET cuts a write, errors (0) | stops (1) | not run | not run | not run | not run |
-| Half-select margin, mean - 4 sigma of 100, mV (50) | 136.9 | 101.0 | 206.4 | 81.7 | 145.5 |
-| Write margin, mean - 4 sigma of 100, mV (0, own row) | 82.6 | 40.7 | 5.3 | 23.9 | 84.8 |
-| Hold SNM at 1.08 V and 85 C, mean - 3 sigma of 100, mV (80) | 348.5 (67 samples) | not run | not run | not run | not run |
-| Retention current with IREF, uA (3, at ff_hot) | | | 1.46 | | |
-| Array retention current against the grounded array, % (stretch 40) | 15.7 | | 18.2 | | |
-| VBIAS settling after retention entry, us (stretch 10) | 0.60 | | 1.47 | | |
-| VGND error after one trim, worse of retention and active, mV (25) | 6.3 | 9.6 | 18.1 | 18.3 | 7.9 |
-| Trim cover, mV (0) | 67.2 | 9.2 | 9.8 | 9.3 | 7.5 |
-| VGND drift from -40 to 85 C at the trimmed code, mV (reported) | 82.7 | 82.8 | 81.4 | 87.7 | 77.9 |
-| Regulator phase margin, retention / active, degrees (45) | 83.5 / 62.4 | 79.1 / 59.4 | 56.8 / 64.9 | 81.7 / 62.2 | 77.7 / 64.6 |
-| Average power, alternating reads and writes at 25 MHz, uW (150, at tt) | 84.1 (3) | | | | |
-| VBIAS settling after a write, ns (stretch 20) | 26.0 | | | | |
-| Sequencer bench failures / unknown outputs after reset (0 / 0) | 0 / 0 | | | | |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 |  | errors |  |  |  | not measured |
+| Checkerboard over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
+| Address-in-data over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
+| Clock to valid read data | at most 10 | 6.3743 | ns | fs_hot | 4.5857 | 6.3743 | met on the schematic |
+| Clock to valid read data, stretch | at most 6 | 6.3743 | ns | fs_hot | 4.5857 | 6.3743 | missed on the schematic (stretch) |
+| hs_mean_tt | at least 50 | 166.95 | mV | tt, mean of 100 samples | 166.95 | 166.95 | met on the schematic |
+| hs_sigma_tt | no limit | 9.2766 | mV | tt, sigma of 100 samples | 9.2766 | 9.2766 | measured on the schematic (stretch) |
+| hs_mean_ss_cold | at least 50 | 128.24 | mV | ss_cold, mean of 100 samples | 128.24 | 128.24 | met on the schematic |
+| hs_sigma_ss_cold | no limit | 8.6805 | mV | ss_cold, sigma of 100 samples | 8.6805 | 8.6805 | measured on the schematic (stretch) |
+| hs_mean_ff_hot | at least 50 | 233.14 | mV | ff_hot, mean of 100 samples | 233.14 | 233.14 | met on the schematic |
+| hs_sigma_ff_hot | no limit | 8.558 | mV | ff_hot, sigma of 100 samples | 8.558 | 8.558 | measured on the schematic (stretch) |
+| hs_mean_sf_cold | at least 50 | 105.55 | mV | sf_cold, mean of 100 samples | 105.55 | 105.55 | met on the schematic |
+| hs_sigma_sf_cold | no limit | 8.082 | mV | sf_cold, sigma of 100 samples | 8.082 | 8.082 | measured on the schematic (stretch) |
+| hs_mean_fs_hot | at least 50 | 165.14 | mV | fs_hot, mean of 100 samples | 165.14 | 165.14 | met on the schematic |
+| hs_sigma_fs_hot | no limit | 6.8589 | mV | fs_hot, sigma of 100 samples | 6.8589 | 6.8589 | measured on the schematic (stretch) |
+| Retention hold SNM, mean minus 3 sigma, 1.08 V, 85 C, VGND trimmed | at least 80 | 318.15 | mV | sf_cold temp=85 vdd=1.08, 3sigma of 100 samples | 318.15 | 402.24 | met on the schematic |
+| Retention current, array and bias generator with the reference | at most 3 | 1.4578 | uA | ff_hot | 1.4578 | 1.4578 | met on the schematic |
+| Array retention current against the grounded array | at most 40 | 18.214 | % | ff_hot | 18.214 | 18.214 | met on the schematic (stretch) |
+| VGND error from 300 mV after one trim at 27 C | at most 25 | 18.312 | mV | sf_cold temp=27 vdd=1.32 | 5.49 | 18.312 | met on the schematic |
+| Trim range beyond 300 mV on its nearer side, with the rhigh spread | at least 0 | 7.466 | mV | fs_hot temp=27 vdd=1.08 | 7.466 | 67.169 | met on the schematic |
+| VGND spread before trim, at the middle code | no limit | -2.612 | mV | tt temp=27 vdd=1.2 | -76.754 | 73.679 | measured on the schematic (stretch) |
+| VGND drift from -40 to 85 C at the trimmed code | no limit | 82.74 | mV | tt temp=27 vdd=1.2 | 77.863 | 87.718 | measured on the schematic (stretch) |
+| Average power, alternating reads and writes at 25 MHz | at most 150 | 97.012 | uW | tt | 97.012 | 97.012 | met on the schematic |
+| VGND regulator phase margin, retention bias | at least 45 | 56.81 | deg | ff_hot | 56.81 | 83.465 | met on the schematic |
+| VGND regulator phase margin, active bias | at least 45 | 59.447 | deg | ss_cold | 59.447 | 64.892 | met on the schematic |
+| VGND settling within 5 mV after retention entry | at most 10 | 2.2538 | us | fs_hot | 0.57506 | 2.2538 | met on the schematic (stretch) |
+| VGND settling within 5 mV after a write | at most 20 | 21.989 | ns | tt | 21.989 | 21.989 | missed on the schematic (stretch) |
+| Model access time against transistors | at most 15 |  | % |  |  |  | not measured |
+| March test on the model | at most 0 |  | errors |  |  |  | not measured |
+| Inverse checkerboard on the model | at most 0 |  | errors |  |  |  | not measured |
+| VGND excursion from -40 to 85 C at the trimmed code, model | no limit |  | mV |  |  |  | not measured (stretch) |
+| logic_bench | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| logic_reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| flow_routed | at most 0 |  | violations |  |  |  | not measured |
+| flow_setup | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold | at least 0 |  | ns |  |  |  | not measured |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 120.4 | mV | tt, mean of 100 samples | 120.4 | 120.4 | met on the schematic |
+| write_margin_sigma_tt | no limit | 9.4478 | mV | tt, sigma of 100 samples | 9.4478 | 9.4478 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 79.15 | mV | ss_cold, mean of 100 samples | 79.15 | 79.15 | met on the schematic |
+| write_margin_sigma_ss_cold | no limit | 9.6195 | mV | ss_cold, sigma of 100 samples | 9.6195 | 9.6195 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 49.063 | mV | ff_hot, mean of 100 samples | 49.063 | 49.063 | met on the schematic |
+| write_margin_sigma_ff_hot | no limit | 10.866 | mV | ff_hot, sigma of 100 samples | 10.866 | 10.866 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 57.087 | mV | sf_cold, mean of 100 samples | 57.087 | 57.087 | met on the schematic |
+| write_margin_sigma_sf_cold | no limit | 8.2917 | mV | sf_cold, sigma of 100 samples | 8.2917 | 8.2917 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 121.54 | mV | fs_hot, mean of 100 samples | 121.54 | 121.54 | met on the schematic |
+| write_margin_sigma_fs_hot | no limit | 9.1832 | mV | fs_hot, sigma of 100 samples | 9.1832 | 9.1832 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 3.6958 | ns | tt, mean of 100 samples | 3.6958 | 3.6958 | met on the schematic |
+| write_time_sigma_tt | no limit | 0.1196 | ns | tt, sigma of 100 samples | 0.1196 | 0.1196 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.7057 | ns | ss_cold, mean of 100 samples | 2.7057 | 2.7057 | met on the schematic |
+| write_time_sigma_ss_cold | no limit | 0.18734 | ns | ss_cold, sigma of 100 samples | 0.18734 | 0.18734 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 3.2936 | ns | ff_hot, mean of 100 samples | 3.2936 | 3.2936 | met on the schematic |
+| write_time_sigma_ff_hot | no limit | 0.18587 | ns | ff_hot, sigma of 100 samples | 0.18587 | 0.18587 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.6316 | ns | sf_cold, mean of 100 samples | 2.6316 | 2.6316 | met on the schematic |
+| write_time_sigma_sf_cold | no limit | 0.17974 | ns | sf_cold, sigma of 100 samples | 0.17974 | 0.17974 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 5.1361 | ns | fs_hot, mean of 100 samples | 5.1361 | 5.1361 | met on the schematic |
+| write_time_sigma_fs_hot | no limit | 0.12909 | ns | fs_hot, sigma of 100 samples | 0.12909 | 0.12909 | measured on the schematic (stretch) |
+| The written cell holds its new value and its neighbour its old one once VGND is back at VSS, every sample | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
+| Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.8773 | ns | tt sample 30 | 2.8773 | 3.3105 | met on the schematic |
+| A '0' and a '1' read of row 15 against 15 cells holding the other value, every one of 30 samples | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
+| VGND error from 300 mV after one trim at 27 C, every one of 30 mismatch samples | at most 25 |  | mV |  |  |  | not measured |
+| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 10.979 | ns | fs_hot | 8.2137 | 10.979 | met on the schematic |
+| CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 12.575 | ns | fs_hot | 8.9184 | 12.575 | met on the schematic |
+| DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 |  | pass |  |  |  | not measured |
+| The other word of a row holds when RET cuts a write at WWL rise, mid-pulse and WWL fall | at most 0 |  | errors |  |  |  | not measured |
+| DOUT holds a read 1 through 2 us of clock stopped high and RET | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| Every cell powers up in the complement of the checkerboard data written into it | at most 0 |  | cells |  |  |  | not measured |
+| Every cell powers up in the complement of the address-in-data word written into it | at most 0 |  | cells |  |  |  | not measured |
+| Every read of the access run returns the word written, so that its access time counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| March C- over both words of rows 0 and 15 in the solid and 0x55 backgrounds, whole macro | at most 0 |  | errors |  |  |  | not measured |
+| The march words power up in the complement of their first write | at most 0 |  | cells |  |  |  | not measured |
+| Every read of the power run returns the word written, so that its power figure counts | at most 0 | 12 | errors | tt | 12 | 12 | missed on the schematic |
+| The word read in the retention run returns what was written, so that its current figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 
-(1) ngspice stops with 'Timestep too small' at the IREF node before the run ends (`doc/failures.rst`).
-(2) The access run at ss_cold read 16 wrong bits and lost 2 DOUT bits with the clock stopped high.
-(3) The same run reads 4 wrong bits of one word, a miss of the 10 ns step limit (`doc/failures.rst`).
+The drawn column (`signoff/column.toml`):
 
-"not run" marks a corner that has not been run with this commit's deck outside CI; CI runs every corner.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| The extracted column writes 0 and 1 into its cell farthest from the driver and reads both back at 25 MHz, its other 15 cells holding the opposite data | at most 0 | 0 | errors | tt | 0 | 0 | met |
+| Every N+ area outside NWell lies within 20 um of a contacted substrate tie (LU.b) | at most 0 |  | violations |  |  |  | not measured |
+| Lines wider than the wide-line widths keep the wider space beside them (M1.e/f, Mn.e/f, TM2 wide) | at most 0 |  | violations |  |  |  | not measured |
 
-The VGND rows come from `vgnd_trim` at 27 C over 1.08, 1.2 and 1.32 V (the worse supply is shown), and
-the phase margins from `loop`, whose retention case is the worse of the estimated and the budget array
-load. A whole checkerboard run at tt takes about 35 CPU minutes (14,252 circuit equations, about 9,900
-accepted time points; `inventory` and `rusage` in each run's log give the device count and CPU time).
+CPU time of each whole-macro run in that CI run (ngspice's total analysis time, one thread each):
+
+| Bench | Corner | CPU s | Time points | End |
+|---|---|---|---|---|
+| access | ff_hot | 670 | 6969 | runs to its end |
+| access | fs_hot | 688 | 6828 | runs to its end |
+| access | sf_cold | 671 | 6762 | runs to its end |
+| access | ss_cold | 670 | 6810 | runs to its end |
+| access | tt | 657 | 6833 | runs to its end |
+| checkerboard | ff_hot | 1731 | 10996 | stops at 9.12 us |
+| checkerboard | fs_hot | 2222 | 14155 | stops at 10.87 us |
+| checkerboard | sf_cold | 1079 | 8281 | stops at 8.69 us |
+| checkerboard | ss_cold | 1061 | 8162 | stops at 8.65 us |
+| checkerboard | tt | 1399 | 10148 | stops at 9.01 us |
+| address | ff_hot | 3130 | 17921 | stops at 10.70 us |
+| address | fs_hot | 910 | 8007 | stops at 8.61 us |
+| address | sf_cold | 1192 | 9292 | stops at 8.89 us |
+| address | ss_cold | 702 | 6223 | stops at 8.25 us |
+| address | tt | 1427 | 10528 | stops at 9.09 us |
+| march | tt | 2329 | 13434 | stops at 9.77 us |
+| power | tt | 1143 | 8635 | runs to its end |
+| retention | ff_hot | 685 | 7052 | runs to its end |
+| retention | fs_hot | 617 | 6900 | runs to its end |
+| retention | sf_cold | 649 | 6934 | runs to its end |
+| retention | ss_cold | 669 | 6972 | runs to its end |
+| retention | tt | 676 | 6987 | runs to its end |
+| ret_write | ff_hot | 919 | 8065 | runs to its end |
+| ret_write | fs_hot | 864 | 7694 | runs to its end |
+| ret_write | sf_cold | 870 | 7720 | runs to its end |
+| ret_write | ss_cold | 777 | 7044 | stops at 8.99 us |
+| ret_write | tt | 889 | 7856 | runs to its end |
+
+Two rows of that run were mended after it and are met in the runs named here, not in a CI run: readout_register, whose bench stopped on its last step at sf_cold and fs_hot (it now ends off the step grid; `signoff sim` at all five corners, clean and with the planted readout fault), and vgnd_trimmed_mismatch, where the trim bench took the regulator's active-mode error under mismatch for a failed operating point in 3 of 30 samples (`signoff sim` of the row at tt gave 4.6 to 20.7 mV over the 30 samples, limit 25 mV). Both are in `doc/failures.rst`. The power figure, 97.0 uW, comes from a run that read 12 wrong bits, so it counts for nothing until power_errors is met.
 
 ## Running it
 
@@ -140,12 +225,13 @@ make check
 
 `.ci/run` installs what the build uses and calls `make check`.
 
-The whole CI run has not yet been timed to its end on this commit. From the CPU times of the single runs it
-needs about 560 CPU minutes, about 75 to 85 minutes on 8 cores: the ten checkerboard and address runs take
-35 to 40 CPU minutes each, the access, RET-during-write, power and retention runs 5 to 12, and the 1,000
-mismatch samples of `halfselect` and `hold_snm` about 5 CPU seconds each. The whole-macro decks keep that
-in bounds without measuring less: a 10 ns step limit (the edges hold the step down), and saves of only the
-measured nodes.
+The CI run named under Results took about 117 minutes on 8 cores, with other runs of ours sharing the cores
+for much of it; that is over the 75 minutes that the whole CI should take. Its whole-macro runs are the long
+part (the table above gives each one's CPU time). signoff starts them in the order of the locked rows, so the
+march and RET-during-write runs, which only project rows use, start after the block samples and end the run.
+The mismatch samples of `halfselect`, `hold_snm` and `write_time`, 100 at each corner, take 5 to 11 CPU
+seconds each. The decks keep the cost down without measuring less: a 10 ns step limit (the edges hold the
+step down) and saves of only the measured nodes.
 
 ## Layout of the repository
 
