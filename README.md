@@ -227,8 +227,10 @@ make check
 
 The CI run named under Results took about 117 minutes on 8 cores, with other runs of ours sharing the cores
 for much of it; that is over the 75 minutes that the whole CI should take. Its whole-macro runs are the long
-part (the table above gives each one's CPU time). signoff starts them in the order of the locked rows, so the
-march and RET-during-write runs, which only project rows use, start after the block samples and end the run.
+part (the table above gives each one's CPU time). signoff starts the runs of the locked rows first, so the
+march and RET-during-write runs, which only project rows use, started after the block samples and ended the
+run; `signoff/bharm.toml` now includes the whole-macro rows before the other project rows, which in the next
+CI run started the march about 25 minutes sooner.
 The mismatch samples of `halfselect`, `hold_snm` and `write_time`, 100 at each corner, take 5 to 11 CPU
 seconds each. The decks keep the cost down without measuring less: a 10 ns step limit (the edges hold the
 step down) and saves of only the measured nodes.
