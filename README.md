@@ -80,8 +80,8 @@ schematic estimates.
 
 ## Results
 
-Every figure below is the CI run of commit feba1c7 on 2026-12-24 (`.ci/run` on a clean clone, 8 cores,
-about 117 minutes), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
+Every figure below is the CI run of commit e382b61 on 2026-12-24 (`.ci/run` on a clean clone, 8 cores,
+5,525 s, about 92 minutes, SIGNOFF OPEN for both configurations and 81 pytest tests passed), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
 All figures come from the schematic (junction areas on every device, estimated wire loads as the kit's
 `cparasitic`), except the column rows, which come from the extracted drawn column. No figure comes from a
 model. A row that is missed or not measured stands in `signoff/pending` with its reason.
@@ -124,6 +124,16 @@ model. A row that is missed or not measured stands in `signoff/pending` with its
 | flow_routed | at most 0 |  | violations |  |  |  | not measured |
 | flow_setup | at least 0 |  | ns |  |  |  | not measured |
 | flow_hold | at least 0 |  | ns |  |  |  | not measured |
+| March C- over both words of rows 0 and 15 in the solid and 0x55 backgrounds, whole macro | at most 0 |  | errors |  |  |  | not measured |
+| The march words power up in the complement of their first write | at most 0 |  | cells |  |  |  | not measured |
+| The other word of a row holds when RET cuts a write at WWL rise, mid-pulse and WWL fall | at most 0 |  | errors |  |  |  | not measured |
+| DOUT holds a read 1 through 2 us of clock stopped high and RET | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| Every cell powers up in the complement of the checkerboard data written into it | at most 0 |  | cells |  |  |  | not measured |
+| Every cell powers up in the complement of the address-in-data word written into it | at most 0 |  | cells |  |  |  | not measured |
+| Every read of the access run returns the word written, so that its access time counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Every read of the power run returns the word written, so that its power figure counts | at most 0 | 12 | errors | tt | 12 | 12 | missed on the schematic |
+| The word read in the retention run returns what was written, so that its current figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 120.4 | mV | tt, mean of 100 samples | 120.4 | 120.4 | met on the schematic |
 | write_margin_sigma_tt | no limit | 9.4478 | mV | tt, sigma of 100 samples | 9.4478 | 9.4478 | measured on the schematic (stretch) |
 | Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 79.15 | mV | ss_cold, mean of 100 samples | 79.15 | 79.15 | met on the schematic |
@@ -147,20 +157,10 @@ model. A row that is missed or not measured stands in `signoff/pending` with its
 | The written cell holds its new value and its neighbour its old one once VGND is back at VSS, every sample | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
 | Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.8773 | ns | tt sample 30 | 2.8773 | 3.3105 | met on the schematic |
 | A '0' and a '1' read of row 15 against 15 cells holding the other value, every one of 30 samples | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
-| VGND error from 300 mV after one trim at 27 C, every one of 30 mismatch samples | at most 25 |  | mV |  |  |  | not measured |
+| VGND error from 300 mV after one trim at 27 C, every one of 30 mismatch samples | at most 25 | 20.67 | mV | tt temp=27 vdd=1.2 sample 6 | 4.572 | 20.67 | met on the schematic |
 | CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 10.979 | ns | fs_hot | 8.2137 | 10.979 | met on the schematic |
 | CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 12.575 | ns | fs_hot | 8.9184 | 12.575 | met on the schematic |
-| DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 |  | pass |  |  |  | not measured |
-| The other word of a row holds when RET cuts a write at WWL rise, mid-pulse and WWL fall | at most 0 |  | errors |  |  |  | not measured |
-| DOUT holds a read 1 through 2 us of clock stopped high and RET | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Every cell powers up in the complement of the checkerboard data written into it | at most 0 |  | cells |  |  |  | not measured |
-| Every cell powers up in the complement of the address-in-data word written into it | at most 0 |  | cells |  |  |  | not measured |
-| Every read of the access run returns the word written, so that its access time counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| March C- over both words of rows 0 and 15 in the solid and 0x55 backgrounds, whole macro | at most 0 |  | errors |  |  |  | not measured |
-| The march words power up in the complement of their first write | at most 0 |  | cells |  |  |  | not measured |
-| Every read of the power run returns the word written, so that its power figure counts | at most 0 | 12 | errors | tt | 12 | 12 | missed on the schematic |
-| The word read in the retention run returns what was written, so that its current figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 
 The drawn column (`signoff/column.toml`):
 
@@ -174,35 +174,35 @@ CPU time of each whole-macro run in that CI run (ngspice's total analysis time, 
 
 | Bench | Corner | CPU s | Time points | End |
 |---|---|---|---|---|
-| access | ff_hot | 670 | 6969 | runs to its end |
-| access | fs_hot | 688 | 6828 | runs to its end |
-| access | sf_cold | 671 | 6762 | runs to its end |
-| access | ss_cold | 670 | 6810 | runs to its end |
-| access | tt | 657 | 6833 | runs to its end |
-| checkerboard | ff_hot | 1731 | 10996 | stops at 9.12 us |
-| checkerboard | fs_hot | 2222 | 14155 | stops at 10.87 us |
-| checkerboard | sf_cold | 1079 | 8281 | stops at 8.69 us |
-| checkerboard | ss_cold | 1061 | 8162 | stops at 8.65 us |
-| checkerboard | tt | 1399 | 10148 | stops at 9.01 us |
-| address | ff_hot | 3130 | 17921 | stops at 10.70 us |
-| address | fs_hot | 910 | 8007 | stops at 8.61 us |
-| address | sf_cold | 1192 | 9292 | stops at 8.89 us |
-| address | ss_cold | 702 | 6223 | stops at 8.25 us |
-| address | tt | 1427 | 10528 | stops at 9.09 us |
-| march | tt | 2329 | 13434 | stops at 9.77 us |
-| power | tt | 1143 | 8635 | runs to its end |
-| retention | ff_hot | 685 | 7052 | runs to its end |
-| retention | fs_hot | 617 | 6900 | runs to its end |
-| retention | sf_cold | 649 | 6934 | runs to its end |
-| retention | ss_cold | 669 | 6972 | runs to its end |
-| retention | tt | 676 | 6987 | runs to its end |
-| ret_write | ff_hot | 919 | 8065 | runs to its end |
-| ret_write | fs_hot | 864 | 7694 | runs to its end |
-| ret_write | sf_cold | 870 | 7720 | runs to its end |
-| ret_write | ss_cold | 777 | 7044 | stops at 8.99 us |
-| ret_write | tt | 889 | 7856 | runs to its end |
+| access | ff_hot | 684 | 6969 | runs to its end |
+| access | fs_hot | 699 | 6828 | runs to its end |
+| access | sf_cold | 655 | 6762 | runs to its end |
+| access | ss_cold | 686 | 6810 | runs to its end |
+| access | tt | 671 | 6833 | runs to its end |
+| checkerboard | ff_hot | 1917 | 10996 | stops at 9.12 us |
+| checkerboard | fs_hot | 2366 | 14155 | stops at 10.87 us |
+| checkerboard | sf_cold | 1255 | 8281 | stops at 8.69 us |
+| checkerboard | ss_cold | 1219 | 8162 | stops at 8.65 us |
+| checkerboard | tt | 1531 | 10148 | stops at 9.01 us |
+| address | ff_hot | 3191 | 17921 | stops at 10.70 us |
+| address | fs_hot | 940 | 8007 | stops at 8.61 us |
+| address | sf_cold | 1265 | 9292 | stops at 8.89 us |
+| address | ss_cold | 794 | 6223 | stops at 8.25 us |
+| address | tt | 1601 | 10528 | stops at 9.09 us |
+| march | tt | 2022 | 13434 | stops at 9.77 us |
+| power | tt | 1129 | 8635 | runs to its end |
+| retention | ff_hot | 682 | 7052 | runs to its end |
+| retention | fs_hot | 636 | 6900 | runs to its end |
+| retention | sf_cold | 662 | 6934 | runs to its end |
+| retention | ss_cold | 661 | 6972 | runs to its end |
+| retention | tt | 673 | 6987 | runs to its end |
+| ret_write | ff_hot | 908 | 8065 | runs to its end |
+| ret_write | fs_hot | 860 | 7694 | runs to its end |
+| ret_write | sf_cold | 881 | 7720 | runs to its end |
+| ret_write | ss_cold | 783 | 7044 | stops at 8.99 us |
+| ret_write | tt | 934 | 7856 | runs to its end |
 
-Two rows of that run were mended after it and are met in the runs named here, not in a CI run: readout_register, whose bench stopped on its last step at sf_cold and fs_hot (it now ends off the step grid; `signoff sim` at all five corners, clean and with the planted readout fault), and vgnd_trimmed_mismatch, where the trim bench took the regulator's active-mode error under mismatch for a failed operating point in 3 of 30 samples (`signoff sim` of the row at tt gave 4.6 to 20.7 mV over the 30 samples, limit 25 mV). Both are in `doc/failures.rst`. The power figure, 97.0 uW, comes from a run that read 12 wrong bits, so it counts for nothing until power_errors is met.
+The power figure, 97.0 uW, comes from a run that read 12 wrong bits, so it counts for nothing until power_errors is met. The last commit differs from e382b61 only in this README and in comments of the configuration.
 
 ## Running it
 
@@ -225,15 +225,14 @@ make check
 
 `.ci/run` installs what the build uses and calls `make check`.
 
-The CI run named under Results took about 117 minutes on 8 cores, with other runs of ours sharing the cores
-for much of it; that is over the 75 minutes that the whole CI should take. Its whole-macro runs are the long
-part (the table above gives each one's CPU time). signoff starts the runs of the locked rows first, so the
-march and RET-during-write runs, which only project rows use, started after the block samples and ended the
-run; `signoff/bharm.toml` now includes the whole-macro rows before the other project rows, which in the next
-CI run started the march about 25 minutes sooner.
-The mismatch samples of `halfselect`, `hold_snm` and `write_time`, 100 at each corner, take 5 to 11 CPU
-seconds each. The decks keep the cost down without measuring less: a 10 ns step limit (the edges hold the
-step down) and saves of only the measured nodes.
+The CI run named under Results took 5,525 s (about 92 minutes) on 8 cores, over the 75 minutes that the
+whole CI should take. Its whole-macro runs are the long part (the table above gives each one's CPU time).
+signoff starts the runs of the locked rows first and then the project rows in the order of the included
+files; `signoff/bharm.toml` includes the whole-macro rows first, so that the march, which only a project row
+uses, starts before the block samples (about 52 minutes into that run). The mismatch samples of
+`halfselect`, `hold_snm` and `write_time`, 100 at each corner, take 5 to 11 CPU seconds each. The decks keep
+the cost down without measuring less: a 10 ns step limit (the edges hold the step down) and saves of only the
+measured nodes.
 
 ## Layout of the repository
 
