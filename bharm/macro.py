@@ -80,10 +80,6 @@ def trim_code(folder, header, netlist, load):
 TRIM_LOW_V = 0.28725
 RIPPLE_V = 0.010
 
-# In active mode at the cold corners the regulator's own error (OTA offset and its finite gain against
-# the refill current) reaches 28 mV in some samples; only a point further off is taken as a failed one
-ACTIVE_TAP_GUARD_V = 0.060
-
 
 def bias_low(vbias, trimmed_volts):
     """Lowest column bias around VBIAS at a corner, for a part trimmed to trimmed_volts at 27 C."""
@@ -110,7 +106,7 @@ def lowest_bias(folder, header, netlist, load, trimmed):
     if key not in points:
         raise MacroError("no VBIAS from the corner operating point")
     vbias, tap = points[key]
-    if abs(vbias - tap) > ACTIVE_TAP_GUARD_V:
+    if abs(vbias - tap) > trim.ACTIVE_TAP_GUARD_V:
         raise MacroError(f"VBIAS {vbias:.4f} V is far from its tap {tap:.4f} V")
     return vbias, bias_low(vbias, trimmed.volts)
 
