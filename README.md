@@ -202,7 +202,7 @@ CPU time of each whole-macro run in that CI run (ngspice's total analysis time, 
 | ret_write | ss_cold | 783 | 7044 | stops at 8.99 us |
 | ret_write | tt | 934 | 7856 | runs to its end |
 
-The power figure, 97.0 uW, comes from a run that read 12 wrong bits, so it counts for nothing until power_errors is met. The last commit differs from e382b61 only in this README and in comments of the configuration.
+The power figure, 97.0 uW, comes from a run that read 12 wrong bits, so it counts for nothing until power_errors is met. Later commits change this README, comments in the configuration, and `bharm/macro.py`, which now takes its active-mode tap guard (60 mV) from `bharm/trim.py` instead of a copy of the same value; the CI run was not repeated after them.
 
 ## Running it
 
