@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Type out the whole-macro benches (regular PWL stimulus and sampling) from one cycle description."""
 import argparse
+import math
 import pathlib
 
 PERIOD = 40e-9
@@ -174,18 +175,26 @@ def initial_state(words):
     return "\n".join(lines) + "\n"
 
 
-GRID_RAMP = 1e-9       # breakpoint spacing through the supply ramp
+# Step cap. ngspice restarts a failed Newton solve from the diverged iterate, not from the last accepted
+# point, and the PSP models have no voltage limiting, so one long step that reaches into a regeneration
+# (all 256 cells in the supply ramp, a written cell, a sense latch) can end the run (doc/failures.rst).
+# A sine on a dummy capacitor keeps every step short where such events happen: ngspice's truncation
+# control takes about 7 steps a period, and no breakpoints are added (a breakpoint grid forces a 0.1x step
+# after each corner and costs more). Measured on a 1 pF dummy: 200 MHz gives 0.68 ns mean and 0.83 ns
+# longest step, 400 MHz 0.34 and 0.42 ns.
+CAP_RAMP_HZ = 200e6    # through the supply ramp
+CAP_CLOCK_HZ = 400e6   # while CLK is high: decode, write flip and sense all fall within 10 ns of CLK rise
 
 
-def step_grid():
-    """A source on a node of its own whose PWL corners are breakpoints every GRID_RAMP through the supply
-    ramp. Each breakpoint cuts the step, so no step reaches across the moment when all 256 cells regenerate
-    together at VDDM near 0.6 V, where a 9 ns step diverged and stopped the cold runs (doc/failures.rst).
-    Numerics only: the macro does not see it."""
-    count = int(round(T_RAMP / GRID_RAMP))
-    points = ["0 0"] + [f"{ns(i * GRID_RAMP)} {'1m' if i % 2 else '0'}" for i in range(1, count + 1)]
-    return ("* step grid through the supply ramp (numerics only, not connected to the macro)\n"
-            "Vgrid grid 0 pwl(" + " ".join(points) + ")\nRgrid grid 0 1meg\n")
+def step_cap():
+    """A behavioural source on a node of its own, numerics only: the macro does not see it. It reads CLK
+    through a controlled source, which draws no current."""
+    w_ramp = 2 * math.pi * CAP_RAMP_HZ
+    w_clock = 2 * math.pi * CAP_CLOCK_HZ
+    return ("* step cap (numerics only, not connected to the macro): a sine through the supply ramp, and one\n"
+            "* scaled by CLK while the clock is high\n"
+            f"Bgrid grid 0 v = ((time < {T_RAMP:g}) ? sin({w_ramp:.5g}*time) : 0) + v(clk)*sin({w_clock:.5g}*time)\n"
+            "Cgrid grid 0 1p\nRgrid grid 0 1meg\n")
 
 
 SUPPLY_LEVELS = """* supply level and DOUT threshold
@@ -229,7 +238,7 @@ def state_check(words, time):
 
 
 def deck(title, seq, control, initial=None, step="10n", extra_saves=()):
-    text = [f"BHARM {title}", GENERATED, INCLUDES, sources(seq), step_grid()]
+    text = [f"BHARM {title}", GENERATED, INCLUDES, sources(seq), step_cap()]
     if initial is None:
         initial = {address: 0x00 for address in range(32)}
     saved = [f"v(dout{b})" for b in range(BITS)] + ["v(clk)", "v(ret)", "v(xtop.vbias)", "v(iref)", "v(supply)", "i(vddm)", "i(vddp)"]
