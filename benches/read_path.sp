@@ -1,5 +1,7 @@
 Read path: a '0' read against the window end and a '1' read against 15 leaking cells
-.include circuit/column.spice
+* the schematic column with its estimated wire loads, as column_schematic: signoff/bharm.toml would put
+* the extracted drawn column in place of every instance of column in this deck
+.include circuit/array.spice
 
 * supplies
 vsupply vddm 0 {vdd}
@@ -31,13 +33,13 @@ vbias vbiascol 0 0.3
 xone blone blbone rblone vgndone
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vbiascol zero zero wpulse zero rwin rst soutone vddm vddp 0 column
++ vbiascol zero zero wpulse zero rwin rst soutone vddm vddp 0 column_schematic
 
 * column zero: cell 15 holds 0, the other 15 cells hold 1
 xzero blzero blbzero rblzero vgndzero
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vbiascol zero zero wpulse zero rwin rst soutzero vddm vddp 0 column
++ vbiascol zero zero wpulse zero rwin rst soutzero vddm vddp 0 column_schematic
 
 * the readout of the pair is the sense outputs' load
 xreadout soutone soutzero one rwin dout vddp 0 readout
