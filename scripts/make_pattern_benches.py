@@ -194,25 +194,23 @@ def initial_state(words, drawn=None):
     return "\n".join(lines) + "\n"
 
 
-# Step cap. ngspice restarts a failed Newton solve from the diverged iterate, not from the last accepted
-# point, and the PSP models have no voltage limiting, so one long step that reaches into a regeneration
-# (all 256 cells in the supply ramp, a written cell, a sense latch) can end the run (doc/failures.rst).
-# A sine on a dummy capacitor keeps every step short where such events happen: ngspice's truncation
-# control takes about 7 steps a period, and no breakpoints are added (a breakpoint grid forces a 0.1x step
-# after each corner and costs more). Measured on a 1 pF dummy: 200 MHz gives 0.68 ns mean and 0.83 ns
-# longest step, 400 MHz 0.34 and 0.42 ns.
-CAP_RAMP_HZ = 200e6    # through the supply ramp
-CAP_CLOCK_HZ = 400e6   # while CLK is high: decode, write flip and sense all fall within 10 ns of CLK rise
+# Step cap through the supply ramp. Near VDDM = 0.6 V all 256 cells regenerate together, and a 9 ns step
+# across that moment diverged and ended the cold runs: ngspice restarts a failed Newton solve from the
+# diverged iterate, and the PSP models have no voltage limiting (doc/failures.rst). A sine on a dummy
+# capacitor keeps every step of the ramp short without adding breakpoints: ngspice's truncation control
+# takes about 7 steps a period, and a 200 MHz sine on 1 pF gave 0.68 ns mean and 0.83 ns longest step.
+# It replaces a 1 ns breakpoint grid, which forced a 0.1 ns step after each corner: the first 1 us of the
+# tt access run took 4,423 time points and 335 CPU s with the grid; with the sine, the first 1.3 us of
+# eight ss_cold and sf_cold runs took 2,051 to 2,056 points and 213 to 231 CPU s, and none stopped.
+CAP_RAMP_HZ = 200e6
 
 
 def step_cap():
-    """A behavioural source on a node of its own, numerics only: the macro does not see it. It reads CLK
-    through a controlled source, which draws no current."""
+    """A behavioural source on a node of its own that the macro does not see (numerics only), active
+    through the supply ramp and zero after it."""
     w_ramp = 2 * math.pi * CAP_RAMP_HZ
-    w_clock = 2 * math.pi * CAP_CLOCK_HZ
-    return ("* step cap (numerics only, not connected to the macro): a sine through the supply ramp, and one\n"
-            "* scaled by CLK while the clock is high\n"
-            f"Bgrid grid 0 v = ((time < {T_RAMP:g}) ? sin({w_ramp:.5g}*time) : 0) + v(clk)*sin({w_clock:.5g}*time)\n"
+    return ("* step cap through the supply ramp (numerics only, not connected to the macro)\n"
+            f"Bgrid grid 0 v = (time < {T_RAMP:g}) ? sin({w_ramp:.5g}*time) : 0\n"
             "Cgrid grid 0 1p\nRgrid grid 0 1meg\n")
 
 
