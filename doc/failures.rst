@@ -202,6 +202,20 @@ Time step too small (cause found, mitigated only)
      stops in its write pass at 9.01 us, and the tt power run reads 12 wrong bits where an earlier deck read 4: a
      change that the macro cannot see moved both, so whether a run ends turns on the step sequence.
 
+   Sine step caps, tried next (a behavioural source on a node of its own, driving only a 1 pF dummy; a sine
+   of frequency f holds ngspice's steps near 1/(7f) without breakpoints):
+
+   - 200 MHz through the supply ramp: the first 1.3 us of eight runs that had stopped in the ramp before the
+     grid (access, checkerboard, retention and RET during a write, at ss_cold and sf_cold) all ran through,
+     in 2,051 to 2,056 time points and 213 to 231 CPU s each. With the 1 ns grid the first 1 us of the tt
+     access run took 4,423 points and 335 CPU s, half of that whole run. Adopted in place of the ramp grid.
+   - 400 MHz scaled by CLK, so that no step exceeds 0.42 ns while the clock is high, with the ramp cap, on
+     the decks of the CI run of e382b61: the ss_cold address run stopped at 8.003 us, 3.4 ns after RET fell
+     and before its first access (8.25 us without the cap), and the sf_cold address run at 8.610 us, 9.7 ns
+     after a CLK rise and inside the capped window (8.89 us without). The four other runs of that batch were
+     ended by hand. Newton fails there with every step under 0.42 ns, so step length alone does not decide
+     it. Not adopted.
+
 Readout bench stopped on its last step
    The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and
    moving the end from 40 to 41 ns had only moved the corners where it struck. Near the end the step runs
