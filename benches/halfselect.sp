@@ -3,8 +3,11 @@ Half-select margins and write margin of the cell
 .include benches/vbias_load.spice
 
 * supplies; the trim moves them to 1.2 V and back
+* VDDM follows vdd, the corner's supply; VDDP is vddp_v, which follows vdd unless a crossing
+* corner sets it (crossings/crossings.toml)
+.param vddp_v = {vdd}
 vsupply vddm 0 {vdd}
-vperiph vddp 0 {vdd}
+vperiph vddp 0 {vddp_v}
 
 * bias generator, trimmed in retention in this run, then active as in a write
 iref vddm iref 200n
@@ -25,8 +28,9 @@ btemp temperature 0 v=temper
 vhigh biashigh 0 0.3
 vlow biaslow 0 0.3
 
-* control levels through 1 kOhm
-vhigh_logic logic1 0 {vdd}
+* control levels through 1 kOhm, from VDDP: WWL from the row decoder, wsel, wpulse, din and bsel
+* from the sequencer and the row decoder
+vhigh_logic logic1 0 {vddp_v}
 rwwlon logic1 wwlon 1k
 rsel logic1 selon 1k
 rzero zero 0 1k
@@ -67,8 +71,10 @@ rqbblb force xcolblb.qb 1e15
 op
 let cornertemp = v(temperature)
 let cornervdd = v(vddm)
+let cornervddp = v(vddp)
 set tcorner = "$&cornertemp"
 set vcorner = "$&cornervdd"
+set vpcorner = "$&cornervddp"
 
 * trim at 27 C, 1.2 V: the code nearest 300 mV
 option temp=27
@@ -96,8 +102,8 @@ echo "vbias_27c_mv = $&trimmv"
 alter vcode dc = $bestcode
 option temp=$tcorner
 alter vsupply dc=$vcorner
-alter vperiph dc=$vcorner
-alter vact dc=$vcorner
+alter vperiph dc=$vpcorner
+alter vact dc=$vpcorner
 op
 
 * Extremes at this temperature: trim quantisation (half of an 8.5% step) scaled by

@@ -3,6 +3,9 @@ VGND regulator loop gain, start-up and write step
 .include benches/vbias_load.spice
 
 * supplies, with the loads on their own source so that the generator current reads alone
+* The generator is on VDDM (vdd); its mode input act comes from the sequencer on VDDP, vddp_v,
+* which follows vdd unless a crossing corner sets it (crossings/crossings.toml)
+.param vddp_v = {vdd}
 vret vddret 0 {vdd}
 vact vddact 0 {vdd}
 vload vddload 0 {vdd}
@@ -31,7 +34,7 @@ xload4 vbias4 vddbudget 0 vbias_load_budget
 
 * active, idle
 iref2 vddact iref2 200n
-vmode2 mode2 0 {vdd}
+vmode2 mode2 0 {vddp_v}
 rmode2 mode2 act2 1k
 xact iref2 trim0 trim1 trim2 act2 vbias2 sense2 vddact 0 vgnd_bias_core
 vprobe2 sense2 vbias2 dc 0 ac 1
@@ -40,7 +43,7 @@ xload2 vbias2 vddload 0 vbias_load
 * power-up in retention, active at 30 us, one write at 50 us draws 8 grounded VGND lines,
 * back to retention at 55 us
 iref3 vddramp iref3 200n
-vmode3 mode3 0 pwl(0 0 30u 0 30.00015u {vdd} 55u {vdd} 55.00015u 0)
+vmode3 mode3 0 pwl(0 0 30u 0 30.00015u {vddp_v} 55u {vddp_v} 55.00015u 0)
 rmode3 mode3 act3 1k
 xramp iref3 trim0 trim1 trim2 act3 vbias3 vddramp 0 vgnd_bias
 xload3 vbias3 vddramp 0 vbias_load

@@ -2,11 +2,14 @@ Read path: a '0' read against the window end and a '1' read against 15 leaking c
 .include circuit/column.spice
 
 * supplies
+* VDDM follows vdd, the corner's supply; VDDP is vddp_v, which follows vdd unless a crossing
+* corner sets it (crossings/crossings.toml)
+.param vddp_v = {vdd}
 vsupply vddm 0 {vdd}
-vperiph vddp 0 {vdd}
+vperiph vddp 0 {vddp_v}
 
 * row decoder, row 15 selected, a read cycle; CLK rises at 8 ns, high 20 ns
-vclk clks 0 pwl(0 0 8n 0 8.15n {vdd} 28n {vdd} 28.15n 0)
+vclk clks 0 pwl(0 0 8n 0 8.15n {vddp_v} 28n {vddp_v} 28.15n 0)
 rclk clks clk 1k
 rret zero ret 1k
 rrd one rd 1k
@@ -21,8 +24,8 @@ xrowdec clk a1 a2 a3 a4 rd wr ret
 + rwin wpulse retd vddp 0 row_decoder
 xrstinv rst clk vddp 0 sg13g2_inv_4
 
-* logic levels through 1 kOhm; no column is written, so every VGND stays at VSS
-vone onelevel 0 {vdd}
+* logic levels through 1 kOhm, from VDDP; no column is written, so every VGND stays at VSS
+vone onelevel 0 {vddp_v}
 rone onelevel one 1k
 rzero zero 0 1k
 vbias vbiascol 0 0.3

@@ -1,12 +1,15 @@
 readout_bench: word mux, output register and DOUT driver into a sg13g2_buf_1
 .include circuit/readout.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-Vdd vddp 0 {vdd}
+* this block is on VDDP alone; vddp_v follows vdd, the corner's supply (VDDM), unless a
+* crossing corner sets it (crossings/crossings.toml)
+.param vddp_v = {vdd}
+Vdd vddp 0 {vddp_v}
 * word 0 reads 1, then 0 (sout0 falls in the window), then word 1 reads 1; souts move after each window closes
-Vs0 s0s 0 pwl(0 {vdd} 5.925n {vdd} 6.075n 0 9.925n 0 10.075n {vdd})
-Vs1 s1s 0 pwl(0 {vdd} 29.925n {vdd} 30.075n 0 35n 0 35.15n {vdd})
-Vas ass 0 pwl(0 0 19.925n 0 20.075n {vdd})
-Vrw rws 0 pwl(0 0 0.925n 0 1.075n {vdd} 2.925n {vdd} 3.075n 0 4.925n 0 5.075n {vdd} 8.925n {vdd} 9.075n 0 24.925n 0 25.075n {vdd} 28.925n {vdd} 29.075n 0)
+Vs0 s0s 0 pwl(0 {vddp_v} 5.925n {vddp_v} 6.075n 0 9.925n 0 10.075n {vddp_v})
+Vs1 s1s 0 pwl(0 {vddp_v} 29.925n {vddp_v} 30.075n 0 35n 0 35.15n {vddp_v})
+Vas ass 0 pwl(0 0 19.925n 0 20.075n {vddp_v})
+Vrw rws 0 pwl(0 0 0.925n 0 1.075n {vddp_v} 2.925n {vddp_v} 3.075n 0 4.925n 0 5.075n {vddp_v} 8.925n {vddp_v} 9.075n 0 24.925n 0 25.075n {vddp_v} 28.925n {vddp_v} 29.075n 0)
 Rs0 s0s sout0 1k
 Rs1 s1s sout1 1k
 Ras ass asel 1k

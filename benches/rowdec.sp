@@ -2,20 +2,23 @@ rowdec: sequencer and row decoder, reads, writes and RET mid-write
 .include build/sequencer/sequencer.spice
 .include circuit/row_decoder.spice
 
-Vdd vddp 0 {vdd}
-Vds vdds 0 {vdd}
+* this block is on VDDP alone; vddp_v follows vdd, the corner's supply (VDDM), unless a
+* crossing corner sets it (crossings/crossings.toml)
+.param vddp_v = {vdd}
+Vdd vddp 0 {vddp_v}
+Vds vdds 0 {vddp_v}
 * inputs through 1 kOhm, 150 ps edges; CLK rises at 10 + 40k ns, high 20 ns
-Vclk clks 0 pulse(0 {vdd} 9.925n 150p 150p 19.85n 40n)
+Vclk clks 0 pulse(0 {vddp_v} 9.925n 150p 150p 19.85n 40n)
 Rclk clks clk 1k
-Vret rets 0 pwl(0 {vdd} 19.925n {vdd} 20.075n 0 212.725n 0 212.875n {vdd})
+Vret rets 0 pwl(0 {vddp_v} 19.925n {vddp_v} 20.075n 0 212.725n 0 212.875n {vddp_v})
 Rret rets ret 1k
 * address 0, 20, 11, 20, 31, 1 changing at 30, 70, 110, 150, 190 ns
-Va0 a0s 0 pwl(0 0 69.925n 0 70.075n {vdd} 109.925n {vdd} 110.075n 0 149.925n 0 150.075n {vdd})
-Va1 a1s 0 pwl(0 0 69.925n 0 70.075n {vdd} 109.925n {vdd} 110.075n 0 149.925n 0 150.075n {vdd} 189.925n {vdd} 190.075n 0)
-Va2 a2s 0 pwl(0 0 29.925n 0 30.075n {vdd} 69.925n {vdd} 70.075n 0 109.925n 0 110.075n {vdd} 189.925n {vdd} 190.075n 0)
-Va3 a3s 0 pwl(0 0 69.925n 0 70.075n {vdd} 109.925n {vdd} 110.075n 0 149.925n 0 150.075n {vdd} 189.925n {vdd} 190.075n 0)
-Va4 a4s 0 pwl(0 0 29.925n 0 30.075n {vdd} 69.925n {vdd} 70.075n 0 109.925n 0 110.075n {vdd} 189.925n {vdd} 190.075n 0)
-Vwe wes 0 pwl(0 0 29.925n 0 30.075n {vdd} 69.925n {vdd} 70.075n 0 109.925n 0 110.075n {vdd} 149.925n {vdd} 150.075n 0 189.925n 0 190.075n {vdd})
+Va0 a0s 0 pwl(0 0 69.925n 0 70.075n {vddp_v} 109.925n {vddp_v} 110.075n 0 149.925n 0 150.075n {vddp_v})
+Va1 a1s 0 pwl(0 0 69.925n 0 70.075n {vddp_v} 109.925n {vddp_v} 110.075n 0 149.925n 0 150.075n {vddp_v} 189.925n {vddp_v} 190.075n 0)
+Va2 a2s 0 pwl(0 0 29.925n 0 30.075n {vddp_v} 69.925n {vddp_v} 70.075n 0 109.925n 0 110.075n {vddp_v} 189.925n {vddp_v} 190.075n 0)
+Va3 a3s 0 pwl(0 0 69.925n 0 70.075n {vddp_v} 109.925n {vddp_v} 110.075n 0 149.925n 0 150.075n {vddp_v} 189.925n {vddp_v} 190.075n 0)
+Va4 a4s 0 pwl(0 0 29.925n 0 30.075n {vddp_v} 69.925n {vddp_v} 70.075n 0 109.925n 0 110.075n {vddp_v} 189.925n {vddp_v} 190.075n 0)
+Vwe wes 0 pwl(0 0 29.925n 0 30.075n {vddp_v} 69.925n {vddp_v} 70.075n 0 109.925n 0 110.075n {vddp_v} 149.925n {vddp_v} 150.075n 0 189.925n 0 190.075n {vddp_v})
 Ra0 a0s addr0 1k
 Ra1 a1s addr1 1k
 Ra2 a2s addr2 1k

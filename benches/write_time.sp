@@ -2,8 +2,11 @@ Write time of the cell farthest from the driver, both directions, at the lowest 
 .include circuit/column.spice
 
 * supplies; the cells start from their initial charge
+* VDDM follows vdd, the corner's supply; VDDP is vddp_v, which follows vdd unless a crossing
+* corner sets it (crossings/crossings.toml)
+.param vddp_v = {vdd}
 vsupply vddm 0 {vdd}
-vperiph vddp 0 {vdd}
+vperiph vddp 0 {vddp_v}
 
 * The columns' bias: the lowest level that trim, supply and ripple allow, from the
 * generator trimmed at 27 C in this run (bharm/macro.py sets vbias_low)
@@ -11,7 +14,7 @@ vlow biaslow 0 {vbias_low}
 rlow biaslow vbiascol 10
 
 * row decoder, row 15 selected, a write cycle; CLK rises at 8 ns, high 20 ns
-vclk clks 0 pwl(0 0 8n 0 8.15n {vdd} 28n {vdd} 28.15n 0)
+vclk clks 0 pwl(0 0 8n 0 8.15n {vddp_v} 28n {vddp_v} 28.15n 0)
 rclk clks clk 1k
 rret zero ret 1k
 rrd zero rd 1k
@@ -27,11 +30,11 @@ xrowdec clk a1 a2 a3 a4 rd wr ret
 xrstinv rst clk vddp 0 sg13g2_inv_4
 
 * word selects, high for the CLK high phase as the sequencer makes them
-vsel sels 0 pwl(0 0 8.3n 0 8.45n {vdd} 28.3n {vdd} 28.45n 0)
+vsel sels 0 pwl(0 0 8.3n 0 8.45n {vddp_v} 28.3n {vddp_v} 28.45n 0)
 rsel sels sel 1k
 
-* logic levels through 1 kOhm
-vone onelevel 0 {vdd}
+* logic levels through 1 kOhm, from VDDP
+vone onelevel 0 {vddp_v}
 rone onelevel one 1k
 rzero zero 0 1k
 
@@ -119,5 +122,32 @@ meas tran qholdz find v(xzero.xcell14.q) at=46n
 meas tran qbholdz find v(xzero.xcell14.qb) at=46n
 let errors = (qone lt qbone) + (qzero gt qbzero) + (qhold gt qbhold) + (qholdz lt qbholdz)
 echo "write_errors = $&errors"
+
+* the other word of row 15, half-selected (WWL high, VGND at VSS), keeps its data:
+* even cells started at q = 0, odd cells at q = 1
+meas tran qg0 find v(xrowgnd0.q) at=46n
+meas tran qbg0 find v(xrowgnd0.qb) at=46n
+meas tran qg1 find v(xrowgnd1.q) at=46n
+meas tran qbg1 find v(xrowgnd1.qb) at=46n
+meas tran qg2 find v(xrowgnd2.q) at=46n
+meas tran qbg2 find v(xrowgnd2.qb) at=46n
+meas tran qg3 find v(xrowgnd3.q) at=46n
+meas tran qbg3 find v(xrowgnd3.qb) at=46n
+meas tran qg4 find v(xrowgnd4.q) at=46n
+meas tran qbg4 find v(xrowgnd4.qb) at=46n
+meas tran qg5 find v(xrowgnd5.q) at=46n
+meas tran qbg5 find v(xrowgnd5.qb) at=46n
+meas tran qg6 find v(xrowgnd6.q) at=46n
+meas tran qbg6 find v(xrowgnd6.qb) at=46n
+let rowerrors = (qg0 gt qbg0) + (qg1 lt qbg1) + (qg2 gt qbg2) + (qg3 lt qbg3)
+let rowerrors = rowerrors + (qg4 gt qbg4) + (qg5 lt qbg5) + (qg6 gt qbg6)
+echo "row_hold_errors = $&rowerrors"
+* the least gap between the storage nodes of two of them (one of each state) from CLK rise on
+let gapzero = v(xrowgnd0.qb) - v(xrowgnd0.q)
+let gapone = v(xrowgnd1.q) - v(xrowgnd1.qb)
+meas tran gapzero_min min gapzero from=8n to=46n
+meas tran gapone_min min gapone from=8n to=46n
+let rowgap = 1000 * min(gapzero_min, gapone_min)
+echo "row_hold_min_mv = $&rowgap"
 .endc
 .end

@@ -94,7 +94,7 @@ def lowest_bias(folder, header, netlist, load, trimmed):
     column bias that trim, supply and ripple allow around it."""
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    control = trim.operating_point("corner", trimmed.code, temp, vdd, 1)
+    control = trim.operating_point("corner", trimmed.code, temp, vdd, 1, trim.periphery_vdd(vdd))
     text = trim.deck(header, netlist, load, vdd)
     start = text.index(".control\n") + len(".control\n")
     stop = text.index('echo "sweep done"')
@@ -111,12 +111,20 @@ def lowest_bias(folder, header, netlist, load, trimmed):
     return vbias, bias_low(vbias, trimmed.volts)
 
 
-def macro_deck(bench, header, netlist, kit_cells, code, params=()):
+def corner_params(header):
+    """The .param lines of signoff's header: the corner's supply and parameters."""
+    return [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+
+
+def macro_deck(bench, header, netlist, kit_cells, code, params=(), corner=()):
+    """The deck behind the header. The corner's .param lines (corner) are stated again before .end, as
+    signoff does for a deck bench, so that a corner's parameter wins over the deck's default of it."""
     lines = Path(bench).read_text().splitlines()
     title, body = lines[0], lines[1:]
     levels = " ".join([f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(3)] + list(params))
+    end = max((index for index, line in enumerate(body) if line.strip().lower() == ".end"), default=len(body))
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {kit_cells}",
-                      f".param {levels}", *body]) + "\n"
+                      f".param {levels}", *body[:end], *corner, *body[end:]]) + "\n"
 
 
 def required_figures(bench):
@@ -143,7 +151,7 @@ def run(bench, root, minutes, bias_low=False):
         print(f"vbias_low_mv = {low * 1e3:.2f}")
         params.append(f"vbias_low={low:.6f}")
 
-    deck = macro_deck(bench, header, netlist, kit_cells, result.code, params)
+    deck = macro_deck(bench, header, netlist, kit_cells, result.code, params, corner_params(header))
     log = run_ngspice(folder, "macro.sp", deck, minutes)
     required = required_figures(bench)
     values = check_log(log, required)

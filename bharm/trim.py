@@ -109,11 +109,19 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
-def operating_point(tag, code, temp, vdd, act):
+def periphery_vdd(vdd):
+    """VDDP of the run: the corner's vddp_v parameter where a crossing corner sets it, else VDDM (vdd)."""
+    value = os.environ.get("SIGNOFF_VDDP_V", "").strip()
+    return float(value) if value else vdd
+
+
+def operating_point(tag, code, temp, vdd, act, vddp=None):
+    """One operating point; act comes from the sequencer, so its high level is VDDP (vddp, default vdd)."""
+    vddp = vdd if vddp is None else vddp
     lines = [f"option temp={temp}", f"alter vsupply dc={vdd}"]
     for bit, level in enumerate(bits(code)):
         lines.append(f"alter vtrim{bit} dc={vdd * level}")
-    lines.append(f"alter vmode dc={vdd * act}")
+    lines.append(f"alter vmode dc={vddp * act}")
     lines.append("op")
     lines.append("let vb = v(vbias)")
     lines.append("let vt = v(xdut.xcore.tap)")
@@ -121,13 +129,13 @@ def operating_point(tag, code, temp, vdd, act):
     return lines
 
 
-def deck(header, netlist, load, vdd):
+def deck(header, netlist, load, vdd, vddp=None):
     control = []
     for code in CODES:
         control += operating_point("sweep", code, TRIM_TEMP, TRIM_VDD, 0)
     for code in CODES:
         control += operating_point("retention", code, TRIM_TEMP, vdd, 0)
-        control += operating_point("active", code, TRIM_TEMP, vdd, 1)
+        control += operating_point("active", code, TRIM_TEMP, vdd, 1, vddp)
         for temp in DRIFT_TEMPS:
             control += operating_point("drift", code, temp, vdd, 0)
     text = f"""VGND trim sweep
@@ -203,7 +211,7 @@ def bench(root):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(folder))
     path = folder / "trim.sp"
-    path.write_text(deck(header, netlist, load, vdd))
+    path.write_text(deck(header, netlist, load, vdd, periphery_vdd(vdd)))
 
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1500)
     log = run.stdout + run.stderr

@@ -56,6 +56,20 @@ def test_macro_deck_sets_the_trim_bits(tmp_path):
     assert lines.index(".include header.spice") < lines.index("Xtop a b bharm")
 
 
+def test_macro_deck_states_the_corner_params_again_before_end(tmp_path):
+    # a deck's default (.param vddp_v = {vdd}) must not hide a crossing corner's vddp_v
+    deck = tmp_path / "bench.sp"
+    deck.write_text("BHARM title\n.param vddp_v = {vdd}\nXtop a b bharm\n.control\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.lib models.lib mos_ss\n.param vdd=1.32\n.param vddp_v=1.08\n")
+    corner = macro.corner_params(header)
+    assert corner == [".param vdd=1.32", ".param vddp_v=1.08"]
+    lines = macro.macro_deck(deck, str(header), "cells.spice", "kit.spice", 3, (), corner).splitlines()
+    assert lines[-1] == ".end"
+    assert lines.index(".param vddp_v=1.08") > lines.index(".param vddp_v = {vdd}")
+    assert lines.index(".param vddp_v=1.08") > lines.index(".endc")
+
+
 # lowest column bias
 
 def test_bias_low_known_value():

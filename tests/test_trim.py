@@ -124,3 +124,28 @@ def test_tap_guard_fails_far_active_point_either_sign():
     for vbias, tap in ((0.300, 0.230), (0.230, 0.300)):
         with pytest.raises(trim.TrimError):
             trim.check_points({("active", 3, 27.0, 1.2, 1): (vbias, tap)})
+
+
+# VDDP against VDDM: the mode input act comes from the sequencer, on VDDP
+
+def test_act_level_is_vddp_and_defaults_to_vdd():
+    assert "alter vmode dc=1.32" in trim.operating_point("active", 3, 27.0, 1.32, 1)
+    split = trim.operating_point("active", 3, 27.0, 1.32, 1, 1.08)
+    assert "alter vsupply dc=1.32" in split and "alter vmode dc=1.08" in split
+    assert "alter vmode dc=0.0" in trim.operating_point("retention", 3, 27.0, 1.32, 0, 1.08)
+
+
+def test_deck_puts_vddp_on_the_active_points_only():
+    text = trim.deck("header.spice", "cells.spice", "load.spice", 1.08, 1.32)
+    active = text.split('echo "point retention 3')[1].split('echo "point active 3')[0]
+    assert "alter vsupply dc=1.08" in active and "alter vmode dc=1.32" in active
+    assert trim.deck("h", "c", "l", 1.2) == trim.deck("h", "c", "l", 1.2, 1.2)
+
+
+def test_periphery_vdd_from_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDP_V", raising=False)
+    assert trim.periphery_vdd(1.2) == 1.2
+    monkeypatch.setenv("SIGNOFF_VDDP_V", "")
+    assert trim.periphery_vdd(1.08) == 1.08
+    monkeypatch.setenv("SIGNOFF_VDDP_V", "1.32")
+    assert trim.periphery_vdd(1.08) == pytest.approx(1.32)
