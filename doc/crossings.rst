@@ -92,12 +92,364 @@ ss at -40 C and 1.08 V is the sign-off corner ss_cold and is not repeated here.
      - 3.06; 0
      - 3.26; 0
 
-Every block works at every crossing. One run failed first: ``readout_bench`` at ss_hot_low stopped with
-'Timestep too small' at exactly its stop time (40 ns, node ``vdd#branch``), so it gave no figure. Its run
-now ends at 41 ns, 1 ns past its last measure, and gives hold_ok = 1 with a 0.25 ns register delay.
+Every block works at every one of these four crossings. One run failed first: ``readout_bench`` at
+ss_hot_low stopped with 'Timestep too small' at exactly its stop time (40 ns, node ``vdd#branch``), so it
+gave no figure. Its run now ends at 41 ns, 1 ns past its last measure, and gives hold_ok = 1 with a 0.25 ns
+register delay.
 
-Not run: VDDM and VDDP at opposite ends of the supply range. The decks feed both supplies from ``{vdd}``, so
-a crossing of the two needs a second supply parameter in each deck; this is not built yet and is listed in
-``signoff/pending``. The rowdec bench writes in separate cycles, so two back-to-back writes at ss_hot_low
-were not run as a block bench; the whole-macro checkerboard writes 32 words back to back at the sign-off
-corners only.
+The rowdec bench writes in separate cycles, so two back-to-back writes at ss_hot_low were not run as a block
+bench; the whole-macro checkerboard writes 32 words back to back at the sign-off corners only.
+
+Supply splits
+-------------
+
+VDDM feeds the cells, the precharge and write drivers, the VGND switches and the bias generator. VDDP feeds
+the sequencer, the row decoder with its word-line drivers, the sense latches and the readout. From VDDP to
+VDDM cross WWL and RWL (into the cells), wsel, wpulse, din and rwin (into the write drivers and the RBL
+precharge), bsel (into the VGND switches) and act (into the bias generator). RBL, precharged to VDDM,
+crosses the other way into the sense latch's PMOS input, whose source is VDDP.
+
+Parameter scheme
+~~~~~~~~~~~~~~~~
+
+``vdd`` stays the corner's supply and is VDDM. Each block deck that holds VDDP or a signal from it declares
+``.param vddp_v = {vdd}`` and drives VDDP, and the inputs that come from VDDP logic, from ``{vddp_v}``. A
+corner sets the parameter with ``params = {vddp_v = ...}``. signoff writes a corner's parameters into the
+header and again after the deck, just before ``.end`` (seen in each run's ``run.sp``), so the corner's
+value wins over the deck's default, and ``--at vddp_v=...`` sweeps it the same way. With no such parameter,
+as at every sign-off corner and at the four crossings above, VDDP equals VDDM. The command benches get it
+as ``SIGNOFF_VDDP_V``: ``bharm/trim.py`` sets act's high level from it, and ``bharm/macro.py`` repeats the
+header's ``.param`` lines before the deck's ``.end``, as signoff does for a deck, so that the default in
+``write_time.sp`` does not hide the corner's value.
+
+The decks that changed:
+
+- ``rowdec`` and ``readout_bench``: these blocks are on VDDP alone, so the supply and every input move to
+  ``{vddp_v}``.
+- ``loop``: act.
+- ``halfselect``: WWL, wsel, wpulse, din, bsel and act. The trim at 1.2 V moves both supplies as before,
+  then returns each one to its own level.
+- ``read_path`` and ``write_time``: VDDP, CLK, the word selects and the address and data levels. The cells'
+  initial states stay at VDDM.
+
+``write_time`` also prints two new figures, which no row judges: ``row_hold_errors``, the cells of the other
+word of row 15 that lose their data while WWL is high and their VGND is at VSS (7 cells), and
+``row_hold_min_mv``, the smallest gap between the storage nodes of two of them from CLK rise on.
+
+These decks did not change. ``hold_snm`` is on VDDM alone, in retention with the word lines at VSS.
+``column_rw`` gets its corners from the locked ``signoff/column.limits.toml``, so there is no split corner to
+run it at. Its blocks run at the splits in ``read_path`` and ``write_time``. The whole-macro decks still
+feed both supplies from ``{vdd}``.
+
+CI results stay the same. Each changed bench was run at tt in ``signoff/bharm.toml`` before and after the
+change, with ``signoff sim signoff/bharm.toml BENCH --corner tt --samples 0`` for rowdec, readout_bench,
+loop, vgnd_trim, halfselect, read_path and write_time. Both runs printed the same figures to the last digit
+(for example, rowdec: t_wp 6.295 ns, pulse_end 8.399 ns, cke_reset 9.457 ns; halfselect: hs_nm 175.87 mV,
+write margin 124.83 mV). write_time also printed its two new figures: row_hold_errors = 0 and
+row_hold_min_mv = 919.78. ``python3 -m pytest -q tests`` gives 85 passed: the 81 tests from before and four
+new tests of the parameter in ``bharm/trim.py`` and ``bharm/macro.py``.
+
+Corners
+~~~~~~~
+
+The four sign-off device corners other than tt, with their temperatures and passives, each at both splits.
+These corners are in ``crossings/crossings.toml``.
+
+.. list-table:: Supply-split corners
+   :header-rows: 1
+
+   * - Name
+     - Devices, temperature, passives
+     - VDDM (vdd)
+     - VDDP (vddp_v)
+   * - ss_cold_vddp_low
+     - ss, -40 C, wcs
+     - 1.32 V
+     - 1.08 V
+   * - ss_cold_vddp_high
+     - ss, -40 C, wcs
+     - 1.08 V
+     - 1.32 V
+   * - ff_hot_vddp_low
+     - ff, 85 C, bcs
+     - 1.32 V
+     - 1.08 V
+   * - ff_hot_vddp_high
+     - ff, 85 C, bcs
+     - 1.08 V
+     - 1.32 V
+   * - sf_cold_vddp_low
+     - sf, -40 C, bcs
+     - 1.32 V
+     - 1.08 V
+   * - sf_cold_vddp_high
+     - sf, -40 C, bcs
+     - 1.08 V
+     - 1.32 V
+   * - fs_hot_vddp_low
+     - fs, 85 C, wcs
+     - 1.32 V
+     - 1.08 V
+   * - fs_hot_vddp_high
+     - fs, 85 C, wcs
+     - 1.08 V
+     - 1.32 V
+
+Where each split should hurt most:
+
+- VDDP low, VDDM high: WWL at 1.08 V drives the write access transistor against pull-ups at 1.32 V. The
+  write drivers' select inputs arrive at 1.08 V at gates on 1.32 V. The dip floor, 0.56 VDDM + 0.44 Vgs,
+  rises with VDDM. So the write suffers most: the static margin at ff_hot, whose VDDM and floor are already
+  high, and the write time at the slow-NMOS corners ss_cold and sf_cold. RBL, precharged to 1.32 V, sits
+  0.24 V above the sense PMOS's source, so a '0' read has further to pull it. That read suffers most at the
+  slow-PMOS corners ss_cold and fs_hot.
+- VDDP high, VDDM low: WWL at 1.32 V on cells at 1.08 V cuts the row half-select (the other word of a
+  written row), most at the cold corners ss_cold and sf_cold, which have the least half-select margin at
+  sign-off. RBL's 1.08 V precharge leaves the sense latch's PMOS input only 0.24 V from turning on, which
+  threatens a '1' read against the leakage of the hot, fast corners ff_hot and fs_hot.
+
+Results
+~~~~~~~
+
+Every run is ``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0``, made on 2026-12-25
+with this commit's blocks, on the schematic with nominal devices. The write_time runs add ``-j 1 --out
+build/signoff/wt2.NAME`` so that no two runs share a folder; neither option changes a figure. The figures
+come from the runs' own output or logs (``run.log``, ``command.log``, ``macro.log``). Limits are in
+brackets. The rowdec and readout_bench limits come from ``signoff/periphery.toml``; the loop, vgnd_trim and
+hs_nm limits from ``signoff/bharm.limits.toml``; the write margin, write_time and read_path limits from
+``signoff/cell.toml``. rowdec and readout_bench are on VDDP alone, so their
+figures are those of a single supply at VDDP.
+
+.. list-table:: VDDM 1.32 V, VDDP 1.08 V (schematic, nominal devices)
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold_vddp_low
+     - ff_hot_vddp_low
+     - sf_cold_vddp_low
+     - fs_hot_vddp_low
+   * - rowdec, t_wp / t_rp, ns
+     - 6.87 / 4.04
+     - 7.65 / 4.36
+     - 6.20 / 3.60
+     - 8.22 / 4.76
+   * - rowdec, CLK rise to pulse end / CLK fall to chain reset, ns (17)
+     - 9.5 / 10.4
+     - 10.0 / 11.0
+     - 8.4 / 9.2
+     - 11.0 / 12.6
+   * - readout_bench, hold_ok (1); register delay fall / rise, ns
+     - 1; 0.25 / 0.31
+     - 1; 0.15 / 0.20
+     - 1; 0.19 / 0.24
+     - 1; 0.21 / 0.26
+   * - loop, phase margin retention / active, degrees (45)
+     - 82.2 / 61.8
+     - 56.8 / 64.9
+     - 81.7 / 61.5
+     - 75.9 / 64.4
+   * - loop, start-up, us
+     - 6.35
+     - 4.24
+     - 5.08
+     - 6.05
+   * - vgnd_trim, error / cover, mV (25 / 0)
+     - 8.7 / 9.2
+     - 18.0 / 9.8
+     - 18.3 / 9.3
+     - 7.0 / 7.5
+   * - halfselect, hs_nm / row SNM, mV (50)
+     - 137 / 538
+     - 240 / 376
+     - 126 / 527
+     - 230 / 382
+   * - halfselect, dip floor / write trip / write margin, mV (margin 0)
+     - 1046 / 1038 / **-8.3**
+     - 1022 / 984 / **-38.1**
+     - 1055 / 1018 / **-37.0**
+     - 1010 / 1038 / 27.7
+   * - write_time, slack, ns (0); write errors (0)
+     - 0.10; 0
+     - **no figure; 1** (see below)
+     - **no figure; 2** (see below)
+     - 3.60; 0
+   * - write_time, row_hold_errors; row_hold_min_mv
+     - 0; 1149
+     - 0; 1119
+     - 0; 1145
+     - 0; 1105
+   * - read_path, slack, ns (0); errors (0); RBL of the '1' read, mV
+     - 2.96; 0; 1318
+     - 3.72; 0; 1314
+     - 2.88; 0; 1316
+     - 3.97; 0; 1315
+
+.. list-table:: VDDM 1.08 V, VDDP 1.32 V (schematic, nominal devices)
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold_vddp_high
+     - ff_hot_vddp_high
+     - sf_cold_vddp_high
+     - fs_hot_vddp_high
+   * - rowdec, t_wp / t_rp, ns
+     - 5.10 / 2.97
+     - 6.35 / 3.60
+     - 4.80 / 2.76
+     - 6.62 / 3.80
+   * - rowdec, CLK rise to pulse end / CLK fall to chain reset, ns (17)
+     - 6.9 / 7.6
+     - 8.2 / 8.9
+     - 6.4 / 7.1
+     - 8.7 / 9.7
+   * - readout_bench, hold_ok (1); register delay fall / rise, ns
+     - 1; 0.17 / 0.20
+     - 1; 0.12 / 0.14
+     - 1; 0.13 / 0.16
+     - 1; 0.15 / 0.18
+   * - loop, phase margin retention / active, degrees (45)
+     - 79.1 / 59.1
+     - 59.8 / 66.3
+     - 81.7 / 62.2
+     - 77.7 / 64.6
+   * - loop, start-up, us
+     - 7.47
+     - 4.06
+     - 4.70
+     - 5.48
+   * - vgnd_trim, error / cover, mV (25 / 0)
+     - 9.6 / 9.2
+     - 17.3 / 9.8
+     - 17.6 / 9.3
+     - 7.9 / 7.5
+   * - halfselect, hs_nm / row SNM, mV (50)
+     - **0.37** / 0.37
+     - 180 / 200
+     - **46.2** / 46.2
+     - 123 / 123
+   * - halfselect, dip floor / write trip / write margin, mV (margin 0)
+     - 898 / 1070 / 172
+     - 869 / 1004 / 135
+     - 903 / 1068 / 165
+     - 861 / 1050 / 189
+   * - write_time, slack, ns (0); write errors (0)
+     - 2.72; 0
+     - 4.09; 0
+     - 2.97; 0
+     - 4.35; 0
+   * - write_time, row_hold_errors; row_hold_min_mv
+     - 0; **52**
+     - 0; 650
+     - 0; 645
+     - 0; 580
+   * - read_path, slack, ns (0); errors (0); RBL of the '1' read, mV
+     - 2.35; 0; 1077
+     - 3.27; 0; 1074
+     - 2.25; 0; 1072
+     - 3.32; 0; 1074
+
+The row decoder, the readout, the bias generator's loop and trim, and the read path work at every split
+and meet their limits. The sense latch holds a '1' read with RBL at 1.07 V under a 1.32 V VDDP. Two
+mechanisms fail, both in the cell against its word line. The circuit was not changed.
+
+Write with VDDP low
+~~~~~~~~~~~~~~~~~~~
+
+With VDDM at 1.32 V and VDDP at 1.08 V, the dip floor is higher than the write trip at ss_cold, ff_hot and
+sf_cold. The static write margin is -8.3, -38.1 and -37.0 mV, against the write_margin_mean rows' limit of
+at least 0.
+
+The dynamic write fails at two corners:
+
+- ff_hot_vddp_low: the '1' write never crosses. The '0' write crosses 0.31 ns after WWL falls and finishes
+  on the tail of the bit-line dip.
+- sf_cold_vddp_low: neither write crosses.
+
+Each of these runs exits with an error: the crossing measures that the slack needs fail, so signoff gets no
+figure. From their ``macro.log``: ff_hot_vddp_low has write_errors = 1 and write_slack_zero_ns = -0.311 with
+a 7.72 ns WWL pulse; sf_cold_vddp_low has write_errors = 2 with a 6.25 ns WWL pulse. At ss_cold_vddp_low
+both writes complete, with 0.10 ns of slack. That is under the 0.75 ns that four sigmas take in the CI run of
+e382b61 at ss_cold (sigma 0.187 ns, 100 samples), so the write_time_m4s_ss_cold goal would not hold there.
+
+Sweeping VDDP at VDDM 1.32 V shows where this fails. The commands were ``signoff sim -j 1 --out
+build/signoff/sweep.BENCH.NAME crossings/crossings.toml BENCH --corner NAME --samples 0 --at
+vddp_v=1.14,1.2,1.26,1.32``, for halfselect and write_time at ss_cold_vddp_low, ff_hot_vddp_low and
+sf_cold_vddp_low. The 1.08 V column comes from the runs above.
+
+.. list-table:: Write against VDDP at VDDM 1.32 V: write margin, mV / write slack, ns (schematic, nominal)
+   :header-rows: 1
+
+   * - VDDP
+     - ss_cold
+     - ff_hot
+     - sf_cold
+   * - 1.08 V
+     - -8.3 / 0.10
+     - -38.1 / fails
+     - -37.0 / fails
+   * - 1.14 V
+     - 38.6 / 1.66
+     - -6.1 / 1.92
+     - -0.2 / 1.08
+   * - 1.20 V
+     - 80.8 / 2.13
+     - 14.8 / 2.74
+     - 40.1 / 1.99
+   * - 1.26 V
+     - 120.2 / 2.38
+     - 35.2 / 3.14
+     - 76.7 / 2.29
+   * - 1.32 V
+     - 157.3 / 2.48
+     - 55.2 / 3.28
+     - 112.9 / 2.58
+
+Row half-select with VDDP high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With VDDM at 1.08 V and VDDP at 1.32 V, the row SNM, and with it hs_nm, falls to 0.37 mV at ss_cold and
+46.2 mV at sf_cold. The hs_mean_ss_cold and hs_mean_sf_cold rows of ``signoff/bharm.limits.toml`` require at
+least 50 mV. At ss_cold the butterfly (``row_qb.txt``) shows why: with Q forced to 0, QB reaches only
+0.47 V, because the write access transistor, driven at 1.32 V, pulls the high node to the middle of the
+cell's supply. In the write_time run at ss_cold_vddp_high, the seven half-selected cells keep their data
+through the 5.0 ns WWL pulse (row_hold_errors = 0) with nominal devices. Their storage nodes, though, come
+within 52 mV of each other, against 838 mV with both supplies at 1.08 V. Sweeps:
+``signoff sim -j 1 --out build/signoff/sweep.BENCH.NAME crossings/crossings.toml BENCH --corner NAME
+--samples 0 --at vddp_v=1.08,1.14,1.2,1.26``, for halfselect at ss_cold_vddp_high and sf_cold_vddp_high and
+for write_time at ss_cold_vddp_high. The 1.32 V row comes from the runs above.
+
+.. list-table:: Row half-select against VDDP at VDDM 1.08 V (schematic, nominal)
+   :header-rows: 1
+
+   * - VDDP
+     - ss_cold, row SNM, mV
+     - ss_cold, row_hold_min_mv
+     - sf_cold, row SNM, mV
+   * - 1.08 V
+     - 326.7
+     - 838
+     - 387.4
+   * - 1.14 V
+     - 141.6
+     - 787
+     - 325.2
+   * - 1.20 V
+     - 19.0
+     - 713
+     - 197.2
+   * - 1.26 V
+     - 5.5
+     - 550
+     - 80.2
+   * - 1.32 V
+     - 0.37
+     - 52
+     - 46.2
+
+On the schematic with nominal devices, the static write margin holds at every device corner with VDDP up
+to 0.12 V below VDDM, but not at 0.18 V below (ff_hot and sf_cold). The dynamic write works at 0.18 V below
+VDDM at every swept corner, and fails at 0.24 V below (ff_hot and sf_cold). The row half-select keeps 50 mV at every corner with VDDP up to 0.06 V above
+VDDM, but not at 0.12 V above (ss_cold). These are single nominal runs. The sign-off rows take the mean less
+four sigmas over 100 mismatch samples, which narrows both windows. The specification lets each supply lie
+anywhere from 1.08 to 1.32 V, and the macro does not meet it with the supplies 0.24 V apart in either
+direction. ``crossing_supplies`` stays in ``signoff/pending`` with this reason.

@@ -48,6 +48,11 @@ the analog blocks.
 | VDDP | supply | Sequencer, row decoder, sense latches and readout. |
 | VSS | supply | Ground and substrate. |
 
+VDDM and VDDP may not yet be set independently across 1.08 to 1.32 V. In block runs on the schematic
+with the two supplies 0.24 V apart, VDDP at 1.08 V against VDDM at 1.32 V fails the write at ff_hot and
+sf_cold, and VDDP at 1.32 V against VDDM at 1.08 V leaves the row half-select 0.37 mV of margin at
+ss_cold. See `doc/crossings.rst`, Supply splits.
+
 After power-up, RET is held high for the power-up time t_pu (8 us in the benches) while the reservoir charges.
 After RET falls, the first access is taken at the second CLK rise.
 
@@ -202,7 +207,7 @@ CPU time of each whole-macro run in that CI run (ngspice's total analysis time, 
 | ret_write | ss_cold | 783 | 7044 | stops at 8.99 us |
 | ret_write | tt | 934 | 7856 | runs to its end |
 
-The power figure, 97.0 uW, comes from a run that read 12 wrong bits, so it counts for nothing until power_errors is met. Later commits change this README, comments in the configuration, and `bharm/macro.py`, which now takes its active-mode tap guard (60 mV) from `bharm/trim.py` instead of a copy of the same value; the CI run was not repeated after them.
+The power figure, 97.0 uW, comes from a run that read 12 wrong bits, so it counts for nothing until power_errors is met. Later commits change this README, comments in the configuration, and `bharm/macro.py`, which now takes its active-mode tap guard (60 mV) from `bharm/trim.py` instead of a copy of the same value; the CI run was not repeated after them. A later commit gives the block decks a VDDP parameter, `vddp_v`, which equals `vdd` at every sign-off corner; each changed deck printed the same figures at tt before and after it. `write_time` also prints two new figures that no row judges (`doc/crossings.rst`).
 
 ## Running it
 
