@@ -214,7 +214,7 @@ Time step too small (cause found, mitigated only)
      and before its first access (8.25 us without the cap), and the sf_cold address run at 8.610 us, 9.7 ns
      after a CLK rise and inside the capped window (8.89 us without). The four other runs of that batch were
      ended by hand. Newton fails there with every step under 0.42 ns, so step length alone does not decide
-     it. Not adopted.
+     it. Not adopted for the pattern runs; the short runs carry it (see the power run below).
 
 Readout bench stopped on its last step
    The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and
@@ -259,6 +259,21 @@ Words lost in the tt checkerboard after the write-timing change (cause found, op
    a finer step in every read window costs what the grid above costs. function_typ and
    checkerboard_errors stand in ``signoff/pending`` until one of them is built and run.
 
+Twelve read errors in the power run (cause found; the short runs carry a step cap)
+   In the CI run of e382b61 the tt power run read 0x00 from the three words written with 0xA5 at the odd
+   addresses 3, 13 and 23, in the first 400 ns after RET fell; the 0x5A words and address 1 read right.
+   The same deck with a 400 MHz step cap while CLK is high (the second sine cap above) read all 64 bits
+   right, and its trace of the write of address 3 (row 1, word 1, columns 1 and 15, ``ngspice`` on the deck
+   of that CI run) has Q and QB crossing 2.8 ns after WWL rises and 3.5 ns before it falls, with VGND at
+   354 mV and BLB down to 0.956 V. The write has margin. The wrong words come from the step sequence, as
+   with the checkerboard's latches: a failed Newton solve that restarts from a diverged iterate can
+   converge into the other state of a bistable, a cell or a latch, without ending the run. The rows gate
+   their own errors, so such a run counts as a miss, never as a figure. The short whole-macro runs (access,
+   power, RET during a write) now carry that cap; with it, ``signoff sim`` gave 0 wrong bits in the power
+   run (98.4 uW) and all five RET-during-write corners ran to their ends with 0 errors, where ss_cold and
+   sf_cold had stopped. The pattern runs do not carry it: it adds about 120 time points a cycle, and it
+   did not keep the address runs from stopping (the second sine cap above).
+
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.
 
@@ -267,3 +282,39 @@ Reads at ss_cold
    the clock stopped high, while its access time came out at 3.05 ns. The reads were right: the '1' writes
    had not landed (see the write pulse above). The ``read_path`` bench now holds the '0' read against the
    window end and the '1' read against 15 leaking cells over mismatch.
+
+Rows still unmet
+----------------
+
+Each binding row that is not met stands in ``signoff/pending``. These are the attempts on each, with what
+was changed and the figure it gave; the entries above give the detail.
+
+.. list-table:: Attempts on the rows still unmet
+   :header-rows: 1
+
+   * - Rows
+     - Attempt
+     - Figure
+   * - checkerboard_errors, function_typ, address_errors, march_typ and their power-up state rows
+       ('Timestep too small')
+     - 1. ``reltol=1e-4`` with Gear, then ``reltol=2e-4``
+     - ss_cold, ff_hot and sf_cold checkerboards to their ends, 0 errors, at 2 times the CPU; the tt march
+       still stopped at 8.80 us. ``reltol=2e-4``: the ss_cold checkerboard to its end at 1.7 times. Ten
+       pattern runs at that cost do not fit in CI.
+   * -
+     - 2. Breakpoint grids: 1 ns through the ramp and 0.5 ns through every write window; then the ramp only
+     - The first moved the stops into read and clocked-retention cycles (9.95 to 10.99 us) at 1.5 times
+       the CPU. The second (CI run of e382b61) carried every run past the ramp; every pattern run still
+       stopped, at 8.25 to 10.87 us.
+   * -
+     - 3. Sine step caps: 400 MHz while CLK is high, and 200 MHz through the ramp
+     - With every step under 0.42 ns while CLK is high the ss_cold and sf_cold address runs still
+       stopped, at 8.003 and 8.610 us. With the ramp cap in place of the grid (clean-clone CI run of
+       b2e91db), the ff_hot checkerboard runs to its end with 0 errors; the other pattern runs stop at
+       8.09 to 10.50 us.
+
+The cause is the same for all: ngspice restarts a failed Newton solve from the diverged iterate, and the
+PSP models have no voltage limiting, so a run either stops or, more rarely, lands a cell or a latch in its
+other state without stopping. Whether a given run ends turns on the step sequence, not on the circuit. A
+cure that CI can carry needs a restart from the last accepted point in the simulator, or limiting in the
+model; both lie outside this design.

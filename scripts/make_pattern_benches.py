@@ -203,14 +203,27 @@ def initial_state(words, drawn=None):
 # tt access run took 4,423 time points and 335 CPU s with the grid; with the sine, the first 1.3 us of
 # eight ss_cold and sf_cold runs took 2,051 to 2,056 points and 213 to 231 CPU s, and none stopped.
 CAP_RAMP_HZ = 200e6
+# A second sine, scaled by CLK, caps the step under 0.42 ns while the clock is high, where the decode, the
+# write flip and the sense fall. It adds about 120 time points a cycle, so only the short runs carry it
+# (access, power, RET during a write): with it the power run read 0 wrong bits where it had read 12, and
+# every RET-during-write corner ran to its end. It did not keep the long address runs from stopping
+# (doc/failures.rst).
+CAP_CLOCK_HZ = 400e6
 
 
-def step_cap():
-    """A behavioural source on a node of its own that the macro does not see (numerics only), active
-    through the supply ramp and zero after it."""
+def step_cap(clock=False):
+    """A behavioural source on a node of its own that the macro does not see (numerics only): a sine
+    through the supply ramp and, with clock, one scaled by CLK. It reads CLK through a controlled source,
+    which draws no current."""
     w_ramp = 2 * math.pi * CAP_RAMP_HZ
-    return ("* step cap through the supply ramp (numerics only, not connected to the macro)\n"
-            f"Bgrid grid 0 v = (time < {T_RAMP:g}) ? sin({w_ramp:.5g}*time) : 0\n"
+    ramp = f"(time < {T_RAMP:g}) ? sin({w_ramp:.5g}*time) : 0"
+    if not clock:
+        return ("* step cap through the supply ramp (numerics only, not connected to the macro)\n"
+                f"Bgrid grid 0 v = {ramp}\n"
+                "Cgrid grid 0 1p\nRgrid grid 0 1meg\n")
+    w_clock = 2 * math.pi * CAP_CLOCK_HZ
+    return ("* step cap through the supply ramp and while CLK is high (numerics only, not connected to the macro)\n"
+            f"Bgrid grid 0 v = ({ramp}) + v(clk)*sin({w_clock:.5g}*time)\n"
             "Cgrid grid 0 1p\nRgrid grid 0 1meg\n")
 
 
@@ -254,9 +267,9 @@ def state_check(words, time, drawn=None):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, seq, control, initial=None, step="10n", extra_saves=(), drawn=None):
+def deck(title, seq, control, initial=None, step="10n", extra_saves=(), drawn=None, clock_cap=False):
     includes = INCLUDES if drawn is None else DRAWN_INCLUDES.format(column=drawn)
-    text = [f"BHARM {title}", GENERATED, includes, sources(seq), step_cap()]
+    text = [f"BHARM {title}", GENERATED, includes, sources(seq), step_cap(clock_cap)]
     if initial is None:
         initial = {address: 0x00 for address in range(32)}
     saved = [f"v(dout{b})" for b in range(BITS)] + ["v(clk)", "v(ret)", "v(xtop.vbias)", "v(iref)", "v(supply)", "i(vddm)", "i(vddp)"]
@@ -388,7 +401,7 @@ def access():
               'echo "hold_errors = $&hold_errors"']
     control = state_check(initial, first - 1e-9, DRAWN_COLUMN) + read_checks(seq) + "\n".join(lines) + "\n"
     return deck("access time of the slowest word, and DOUT held with the clock stopped high", seq, control,
-                initial=initial, drawn=DRAWN_COLUMN)
+                initial=initial, drawn=DRAWN_COLUMN, clock_cap=True)
 
 
 def march():
@@ -464,7 +477,8 @@ def power():
               "* at the dip floor; the half-select bench's ripple allowance must cover this rise",
               "let vbias_rise_mv = vbias_rise * 1e3",
               'echo "vbias_rise_mv = $&vbias_rise_mv"']
-    return deck("average power with alternating writes and reads at 25 MHz", seq, "\n".join(lines) + "\n")
+    return deck("average power with alternating writes and reads at 25 MHz", seq, "\n".join(lines) + "\n",
+                clock_cap=True)
 
 
 def retention():
@@ -512,7 +526,7 @@ def ret_write():
         seq.cycle(2 * row + 1, 0xA5)
         seq.write_with_ret(2 * row, 0x3C, offset, 300e-9)
         seq.cycle(2 * row + 1, expect=0xA5)
-    return deck("RET during a write: the other word of the row holds", seq, read_checks(seq))
+    return deck("RET during a write: the other word of the row holds", seq, read_checks(seq), clock_cap=True)
 
 
 def main():

@@ -81,6 +81,14 @@ kit's KLayout DRC, matches in netgen, and its capacitance-only extraction runs `
 (``signoff/column.toml``). The extracted VGND line carries 90 fF of wiring, well above the 13 fF that the
 schematic estimates.
 
+The access run places the extracted column in the array among 15 schematic columns, which keep their
+estimated wire loads. It sits at column 14 (bit 7 of word 0): the row decoder drives the word lines and the
+read window from the column 0 side, so the far end is the slowest, and of the two far columns this one
+carries the '0' read of the bench, which discharges RBL and flips the sense latch. `scripts/make_array.py`
+names the schematic column `column_schematic` for the other 15 places, and `signoff/bharm.toml` gives
+`column` its layout, so signoff supplies the extracted netlist for that one place. The other whole-macro
+runs keep 16 schematic columns.
+
 ![Column layout](doc/column_layout.png)
 
 ## Results
@@ -236,8 +244,11 @@ signoff starts the runs of the locked rows first and then the project rows in th
 files; `signoff/bharm.toml` includes the whole-macro rows first, so that the march, which only a project row
 uses, starts before the block samples (about 52 minutes into that run). The mismatch samples of
 `halfselect`, `hold_snm` and `write_time`, 100 at each corner, take 5 to 11 CPU seconds each. The decks keep
-the cost down without measuring less: a 10 ns step limit (the edges hold the step down) and saves of only the
-measured nodes.
+the cost down without measuring less: a 10 ns step limit (the edges hold the step down), saves of only the
+measured nodes, and a step cap through the supply ramp from a sine on a dummy node, which replaced a 1 ns
+breakpoint grid at less than half its cost. The short whole-macro runs (access, power, RET during a write)
+also cap the step while CLK is high, which the long pattern runs cannot afford (`scripts/make_pattern_benches.py`,
+`doc/failures.rst`).
 
 ## Layout of the repository
 
