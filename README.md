@@ -93,19 +93,20 @@ runs keep 16 schematic columns.
 
 ## Results
 
-Every figure below is the CI run of commit e382b61 on 2026-12-24 (`.ci/run` on a clean clone, 8 cores,
-5,525 s, about 92 minutes, SIGNOFF OPEN for both configurations and 81 pytest tests passed), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
+Every figure below is the CI run of commit 8ff901e on 2026-12-25 (`.ci/run` on a clean clone, 8 cores,
+4,888 s, about 81 minutes, SIGNOFF OPEN for both configurations and 89 pytest tests passed), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
 All figures come from the schematic (junction areas on every device, estimated wire loads as the kit's
-`cparasitic`), except the column rows, which come from the extracted drawn column. No figure comes from a
-model. A row that is missed or not measured stands in `signoff/pending` with its reason.
+`cparasitic`), except the column rows, which come from the extracted drawn column, and the rows of the
+access run, whose array has the extracted column at column 14 among 15 schematic columns (signoff's table
+labels those 'on the schematic' too). No figure comes from a model. A row that is missed or not measured stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 |  | errors |  |  |  | not measured |
 | Checkerboard over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
 | Address-in-data over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
-| Clock to valid read data | at most 10 | 6.3743 | ns | fs_hot | 4.5857 | 6.3743 | met on the schematic |
-| Clock to valid read data, stretch | at most 6 | 6.3743 | ns | fs_hot | 4.5857 | 6.3743 | missed on the schematic (stretch) |
+| Clock to valid read data | at most 10 | 6.4263 | ns | fs_hot | 4.6682 | 6.4263 | met on the schematic |
+| Clock to valid read data, stretch | at most 6 | 6.4263 | ns | fs_hot | 4.6682 | 6.4263 | missed on the schematic (stretch) |
 | hs_mean_tt | at least 50 | 166.95 | mV | tt, mean of 100 samples | 166.95 | 166.95 | met on the schematic |
 | hs_sigma_tt | no limit | 9.2766 | mV | tt, sigma of 100 samples | 9.2766 | 9.2766 | measured on the schematic (stretch) |
 | hs_mean_ss_cold | at least 50 | 128.24 | mV | ss_cold, mean of 100 samples | 128.24 | 128.24 | met on the schematic |
@@ -123,11 +124,11 @@ model. A row that is missed or not measured stands in `signoff/pending` with its
 | Trim range beyond 300 mV on its nearer side, with the rhigh spread | at least 0 | 7.466 | mV | fs_hot temp=27 vdd=1.08 | 7.466 | 67.169 | met on the schematic |
 | VGND spread before trim, at the middle code | no limit | -2.612 | mV | tt temp=27 vdd=1.2 | -76.754 | 73.679 | measured on the schematic (stretch) |
 | VGND drift from -40 to 85 C at the trimmed code | no limit | 82.74 | mV | tt temp=27 vdd=1.2 | 77.863 | 87.718 | measured on the schematic (stretch) |
-| Average power, alternating reads and writes at 25 MHz | at most 150 | 97.012 | uW | tt | 97.012 | 97.012 | met on the schematic |
+| Average power, alternating reads and writes at 25 MHz | at most 150 | 98.441 | uW | tt | 98.441 | 98.441 | met on the schematic |
 | VGND regulator phase margin, retention bias | at least 45 | 56.81 | deg | ff_hot | 56.81 | 83.465 | met on the schematic |
 | VGND regulator phase margin, active bias | at least 45 | 59.447 | deg | ss_cold | 59.447 | 64.892 | met on the schematic |
-| VGND settling within 5 mV after retention entry | at most 10 | 2.2538 | us | fs_hot | 0.57506 | 2.2538 | met on the schematic (stretch) |
-| VGND settling within 5 mV after a write | at most 20 | 21.989 | ns | tt | 21.989 | 21.989 | missed on the schematic (stretch) |
+| VGND settling within 5 mV after retention entry | at most 10 | 2.2538 | us | fs_hot | 0.58124 | 2.2538 | met on the schematic (stretch) |
+| VGND settling within 5 mV after a write | at most 20 | 19.693 | ns | tt | 19.693 | 19.693 | met on the schematic (stretch) |
 | Model access time against transistors | at most 15 |  | % |  |  |  | not measured |
 | March test on the model | at most 0 |  | errors |  |  |  | not measured |
 | Inverse checkerboard on the model | at most 0 |  | errors |  |  |  | not measured |
@@ -139,13 +140,13 @@ model. A row that is missed or not measured stands in `signoff/pending` with its
 | flow_hold | at least 0 |  | ns |  |  |  | not measured |
 | March C- over both words of rows 0 and 15 in the solid and 0x55 backgrounds, whole macro | at most 0 |  | errors |  |  |  | not measured |
 | The march words power up in the complement of their first write | at most 0 |  | cells |  |  |  | not measured |
-| The other word of a row holds when RET cuts a write at WWL rise, mid-pulse and WWL fall | at most 0 |  | errors |  |  |  | not measured |
+| The other word of a row holds when RET cuts a write at WWL rise, mid-pulse and WWL fall | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | DOUT holds a read 1 through 2 us of clock stopped high and RET | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Every cell powers up in the complement of the checkerboard data written into it | at most 0 |  | cells |  |  |  | not measured |
 | Every cell powers up in the complement of the address-in-data word written into it | at most 0 |  | cells |  |  |  | not measured |
 | Every read of the access run returns the word written, so that its access time counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Every read of the power run returns the word written, so that its power figure counts | at most 0 | 12 | errors | tt | 12 | 12 | missed on the schematic |
+| Every read of the power run returns the word written, so that its power figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | The word read in the retention run returns what was written, so that its current figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 120.4 | mV | tt, mean of 100 samples | 120.4 | 120.4 | met on the schematic |
 | write_margin_sigma_tt | no limit | 9.4478 | mV | tt, sigma of 100 samples | 9.4478 | 9.4478 | measured on the schematic (stretch) |
@@ -187,35 +188,35 @@ CPU time of each whole-macro run in that CI run (ngspice's total analysis time, 
 
 | Bench | Corner | CPU s | Time points | End |
 |---|---|---|---|---|
-| access | ff_hot | 684 | 6969 | runs to its end |
-| access | fs_hot | 699 | 6828 | runs to its end |
-| access | sf_cold | 655 | 6762 | runs to its end |
-| access | ss_cold | 686 | 6810 | runs to its end |
-| access | tt | 671 | 6833 | runs to its end |
-| checkerboard | ff_hot | 1917 | 10996 | stops at 9.12 us |
-| checkerboard | fs_hot | 2366 | 14155 | stops at 10.87 us |
-| checkerboard | sf_cold | 1255 | 8281 | stops at 8.69 us |
-| checkerboard | ss_cold | 1219 | 8162 | stops at 8.65 us |
-| checkerboard | tt | 1531 | 10148 | stops at 9.01 us |
-| address | ff_hot | 3191 | 17921 | stops at 10.70 us |
-| address | fs_hot | 940 | 8007 | stops at 8.61 us |
-| address | sf_cold | 1265 | 9292 | stops at 8.89 us |
-| address | ss_cold | 794 | 6223 | stops at 8.25 us |
-| address | tt | 1601 | 10528 | stops at 9.09 us |
-| march | tt | 2022 | 13434 | stops at 9.77 us |
-| power | tt | 1129 | 8635 | runs to its end |
-| retention | ff_hot | 682 | 7052 | runs to its end |
-| retention | fs_hot | 636 | 6900 | runs to its end |
-| retention | sf_cold | 662 | 6934 | runs to its end |
-| retention | ss_cold | 661 | 6972 | runs to its end |
-| retention | tt | 673 | 6987 | runs to its end |
-| ret_write | ff_hot | 908 | 8065 | runs to its end |
-| ret_write | fs_hot | 860 | 7694 | runs to its end |
-| ret_write | sf_cold | 881 | 7720 | runs to its end |
-| ret_write | ss_cold | 783 | 7044 | stops at 8.99 us |
-| ret_write | tt | 934 | 7856 | runs to its end |
+| access | ff_hot | 1382 | 18039 | runs to its end |
+| access | fs_hot | 1336 | 17884 | runs to its end |
+| access | sf_cold | 1361 | 17836 | runs to its end |
+| access | ss_cold | 1370 | 17886 | runs to its end |
+| access | tt | 1374 | 17974 | runs to its end |
+| checkerboard | ff_hot | 2782 | 16828 | runs to its end |
+| checkerboard | fs_hot | 973 | 6759 | stops at 8.73 us |
+| checkerboard | sf_cold | 1677 | 10298 | stops at 10.50 us |
+| checkerboard | ss_cold | 453 | 3944 | stops at 8.17 us |
+| checkerboard | tt | 1029 | 7435 | stops at 8.85 us |
+| address | ff_hot | 1485 | 9051 | stops at 9.08 us |
+| address | fs_hot | 632 | 5324 | stops at 8.45 us |
+| address | sf_cold | 688 | 5492 | stops at 8.49 us |
+| address | ss_cold | 373 | 3590 | stops at 8.09 us |
+| address | tt | 1086 | 7839 | stops at 8.93 us |
+| march | tt | 1781 | 11803 | stops at 9.81 us |
+| power | tt | 977 | 8082 | runs to its end |
+| retention | ff_hot | 490 | 5188 | runs to its end |
+| retention | fs_hot | 439 | 5031 | runs to its end |
+| retention | sf_cold | 450 | 5067 | runs to its end |
+| retention | ss_cold | 479 | 5095 | runs to its end |
+| retention | tt | 471 | 5115 | runs to its end |
+| ret_write | ff_hot | 783 | 7029 | runs to its end |
+| ret_write | fs_hot | 712 | 6634 | runs to its end |
+| ret_write | sf_cold | 729 | 6648 | runs to its end |
+| ret_write | ss_cold | 725 | 6685 | runs to its end |
+| ret_write | tt | 756 | 6849 | runs to its end |
 
-The power figure, 97.0 uW, comes from a run that read 12 wrong bits, so it counts for nothing until power_errors is met. Later commits change this README, comments in the configuration, and `bharm/macro.py`, which now takes its active-mode tap guard (60 mV) from `bharm/trim.py` instead of a copy of the same value; the CI run was not repeated after them. A later commit gives the block decks a VDDP parameter, `vddp_v`, which equals `vdd` at every sign-off corner; each changed deck printed the same figures at tt before and after it. `write_time` also prints two new figures that no row judges (`doc/crossings.rst`).
+The commit after 8ff901e changes only this README; CI was not run again on it.
 
 ## Running it
 
@@ -238,17 +239,18 @@ make check
 
 `.ci/run` installs what the build uses and calls `make check`.
 
-The CI run named under Results took 5,525 s (about 92 minutes) on 8 cores, over the 75 minutes that the
-whole CI should take. Its whole-macro runs are the long part (the table above gives each one's CPU time).
-signoff starts the runs of the locked rows first and then the project rows in the order of the included
-files; `signoff/bharm.toml` includes the whole-macro rows first, so that the march, which only a project row
-uses, starts before the block samples (about 52 minutes into that run). The mismatch samples of
-`halfselect`, `hold_snm` and `write_time`, 100 at each corner, take 5 to 11 CPU seconds each. The decks keep
-the cost down without measuring less: a 10 ns step limit (the edges hold the step down), saves of only the
-measured nodes, and a step cap through the supply ramp from a sine on a dummy node, which replaced a 1 ns
-breakpoint grid at less than half its cost. The short whole-macro runs (access, power, RET during a write)
-also cap the step while CLK is high, which the long pattern runs cannot afford (`scripts/make_pattern_benches.py`,
-`doc/failures.rst`).
+The CI run named under Results took 4,888 s (about 81 minutes) on 8 cores, over the 75 minutes that the
+whole CI should take and under its 120-minute limit. Its whole-macro runs are the long part (the table above
+gives each one's CPU time); the access runs, which carry the step cap while CLK is high through their 2 us
+with the clock stopped high, take about 1,370 CPU s each. signoff starts the runs of the locked rows first
+and then the project rows in the order of the included files; `signoff/bharm.toml` includes the
+whole-macro rows first, so that the march, which only a project row uses, starts before the block samples.
+The mismatch samples of `halfselect`, `hold_snm` and `write_time`, 100 at each corner, take 5 to 11 CPU
+seconds each. The decks keep the cost down without measuring less: a 10 ns step limit (the edges hold the
+step down), saves of only the measured nodes, and a step cap through the supply ramp from a sine on a dummy
+node, which replaced a 1 ns breakpoint grid (a retention run took 439 to 490 CPU s with it, and 636 to 682 s
+with the grid in the CI run of e382b61). The short whole-macro runs (access, power, RET during a write) also cap the step while CLK
+is high, which the long pattern runs cannot afford (`scripts/make_pattern_benches.py`, `doc/failures.rst`).
 
 ## Layout of the repository
 
