@@ -205,10 +205,12 @@ Time step too small (cause found, mitigated only)
    Sine step caps, tried next (a behavioural source on a node of its own, driving only a 1 pF dummy; a sine
    of frequency f holds ngspice's steps near 1/(7f) without breakpoints):
 
-   - 200 MHz through the supply ramp: the first 1.3 us of eight runs that had stopped in the ramp before the
-     grid (access, checkerboard, retention and RET during a write, at ss_cold and sf_cold) all ran through,
-     in 2,051 to 2,056 time points and 213 to 231 CPU s each. With the 1 ns grid the first 1 us of the tt
-     access run took 4,423 points and 335 CPU s, half of that whole run. Adopted in place of the ramp grid.
+   - 200 MHz through the supply ramp, ``ngspice`` on the schematic decks of the CI run of e382b61 cut to
+     1.3 us: the first 1.3 us of eight runs that had stopped in the ramp before the grid (access,
+     checkerboard, retention and RET during a write, at ss_cold and sf_cold) all ran through, in 2,051 to
+     2,056 time points and 213 to 231 CPU s each. With the 1 ns grid the first 1 us of the tt access run
+     (the same deck, cut to 1 us) took 4,423 points and 335 CPU s, half of that whole run. Adopted in place
+     of the ramp grid.
    - 400 MHz scaled by CLK, so that no step exceeds 0.42 ns while the clock is high, with the ramp cap, on
      the decks of the CI run of e382b61: the ss_cold address run stopped at 8.003 us, 3.4 ns after RET fell
      and before its first access (8.25 us without the cap), and the sf_cold address run at 8.610 us, 9.7 ns

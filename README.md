@@ -216,7 +216,7 @@ CPU time of each whole-macro run in that CI run (ngspice's total analysis time, 
 | ret_write | ss_cold | 725 | 6685 | runs to its end |
 | ret_write | tt | 756 | 6849 | runs to its end |
 
-The commit after 8ff901e changes only this README; CI was not run again on it.
+The commits after 8ff901e change only this README and `doc/failures.rst`; CI was not run again on them.
 
 ## Running it
 
