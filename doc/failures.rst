@@ -218,6 +218,17 @@ Time step too small (cause found, mitigated only)
      ended by hand. Newton fails there with every step under 0.42 ns, so step length alone does not decide
      it. Not adopted for the pattern runs; the short runs carry it (see the power run below).
 
+   Current clamps, tried next: a behavioural current source from every node of the macro (the 2,042 nodes
+   that ngspice lists outside the devices' internal nodes) to one of two ammeter rails, zero from -0.4 V to
+   VDD + 0.4 V and 1 S beyond, so that an iterate that runs off gets pulled back. ``ngspice`` on the
+   schematic decks of the CI run of 8ff901e: the clamps carried no current at any accepted point, and the
+   runs still stopped, the ss_cold address run at 8.61 us (8.09 without), the ss_cold checkerboard at 8.33
+   us (8.17) and the fs_hot checkerboard at 8.57 us (8.73). The other four runs of that batch were ended by
+   hand. A clamp acts only from the iteration after the one that overshoots, and the devices' internal
+   nodes are not reachable from the netlist, so it is no limiting. Not adopted. (A first batch was void:
+   ngspice puts a brace expression into a B-source without brackets, so ``v(n)-{vdd+0.4}`` read as
+   ``v(n)-vdd+0.4``, and the clamps conducted from 0.68 V.)
+
 Readout bench stopped on its last step
    The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and
    moving the end from 40 to 41 ns had only moved the corners where it struck. Near the end the step runs
@@ -260,6 +271,20 @@ Words lost in the tt checkerboard after the write-timing change (cause found, op
    a cell, and it is not yet mended: a stiffer keeper changes the sense trip and the read-path rows, and
    a finer step in every read window costs what the grid above costs. function_typ and
    checkerboard_errors stand in ``signoff/pending`` until one of them is built and run.
+
+   The same flip came back in a short run, with every node saved. The tt retention run with a 250 ns supply
+   ramp and without the CLK-high step cap (``signoff sim`` at tt, then ``ngspice`` on its deck to 8.2 us
+   with ``save all``) wrote 0x96 into address 0, and the cells held it. It then read 0x00. In the read,
+   RBL of the '1' columns stood at 1.218 V. Their enable PMOS was on and their input PMOS was off, with its
+   gate above its source. Within one accepted 337 ps step (8123.95 to 8124.29 ns), the latches of exactly
+   those four columns went from latch = 1.20 V, latchb = 0 to latch = 0.06 V, latchb = 0.97 V. In that
+   step a node of the row decoder's window timing fell from 1.20 to 0.64 V. Nothing drives the latch in
+   that step. The latch inner nodes are now saved, so a slow creep is ruled out. ngspice starts each
+   Newton solve of the PSP devices from its last solution, accepted or not (the OSDI load reads the
+   previous iterate and has no predictor). A retried step therefore starts from the rejected attempt's
+   solution, and a bistable with a keeper this weak can converge into its other state. That rejected
+   attempt was not seen in this trace, since only accepted points are written. The retention run now
+   carries the CLK-high step cap, as the other short runs do.
 
 Twelve read errors in the power run (cause found; the short runs carry a step cap)
    In the CI run of e382b61 the tt power run read 0x00 from the three words written with 0xA5 at the odd
@@ -314,6 +339,10 @@ was changed and the figure it gave; the entries above give the detail.
        stopped, at 8.003 and 8.610 us. With the ramp cap in place of the grid (clean-clone CI run of
        b2e91db), the ff_hot checkerboard runs to its end with 0 errors; the other pattern runs stop at
        8.09 to 10.50 us.
+   * -
+     - 4. Current clamps from every node to two rails, zero inside -0.4 V to VDD + 0.4 V
+     - No clamp current at any accepted point; the ss_cold address run stopped at 8.61 us, the ss_cold
+       and fs_hot checkerboards at 8.33 and 8.57 us.
 
 The cause is the same for all: ngspice restarts a failed Newton solve from the diverged iterate, and the
 PSP models have no voltage limiting, so a run either stops or, more rarely, lands a cell or a latch in its

@@ -10,7 +10,12 @@ from make_array import DRAWN_COLUMN  # noqa: E402
 
 PERIOD = 40e-9
 EDGE = 150e-12
-T_RAMP = 1e-6          # supply ramp
+# Supply ramps. The pattern runs keep 1 us: their decks, and so their step sequences, stay as they were
+# when their stops were recorded. The short runs (access, power, retention, RET during a write) ramp in
+# 250 ns, which saved 90 to 190 CPU s a run of the 200 to 230 s that the 1 us ramp took; a power-up
+# state set by the initial charge does not depend on the ramp, and the runs wait T_POWERUP either way.
+T_RAMP = 1e-6
+T_RAMP_SHORT = 250e-9
 T_POWERUP = 8e-6       # RET high while VBIAS charges (start-up 7.5 us at ss_cold)
 T_SETUP = 15e-9        # inputs change this long before CLK rise
 T_SAMPLE = 0.5e-9      # DOUT sampled this long before the next CLK rise
@@ -38,11 +43,8 @@ INCLUDES = """.include circuit/column.spice
 
 # A deck with the drawn column takes `column` from the sign-off netlist ($SIGNOFF_NETLIST): its bench
 # lists the cell column, which signoff/bharm.toml gives its layout, so the deck does not define it
-DRAWN_INCLUDES = """* column (array position {column}) is the extracted drawn column of the sign-off netlist
-.include circuit/array.spice
-.include build/sequencer/sequencer.spice
-.include circuit/bharm.spice
-"""
+DRAWN_INCLUDES = ("* column (array position {column}) is the extracted drawn column of the sign-off netlist\n"
+                  + INCLUDES.split("\n", 1)[1])
 
 
 def cell_node(column, row, node, drawn=None):
@@ -69,20 +71,21 @@ class Wave:
         self.points.append((time, last_level))
         self.points.append((time + EDGE, level))
 
-    def pwl(self, supply_ramp=False):
+    def pwl(self, supply_ramp=None):
         text = []
         for time, level in self.points:
             value = "{vdd}" if level else "0"
             text.append(f"{ns(time)} {value}")
         if supply_ramp and self.points[0][1]:
-            text[0] = f"0 0 {ns(T_RAMP)} {{vdd}}"
+            text[0] = f"0 0 {ns(supply_ramp)} {{vdd}}"
         return " ".join(text)
 
 
 class Sequence:
     """Cycle-by-cycle stimulus of the macro's pins."""
 
-    def __init__(self):
+    def __init__(self, ramp=T_RAMP):
+        self.ramp = ramp          # supply ramp from 0
         self.clk = Wave(0)
         self.ret = Wave(1)
         self.we = Wave(0)
@@ -147,20 +150,20 @@ class Sequence:
 
 def sources(seq):
     lines = ["* supplies ramp from 0",
-             "Vddm vddm 0 pwl(0 0 {} {{vdd}})".format(ns(T_RAMP)),
-             "Vddp vddp 0 pwl(0 0 {} {{vdd}})".format(ns(T_RAMP)),
+             "Vddm vddm 0 pwl(0 0 {} {{vdd}})".format(ns(seq.ramp)),
+             "Vddp vddp 0 pwl(0 0 {} {{vdd}})".format(ns(seq.ramp)),
              "* reference current, drawn from VDDM so that I(VDDM) holds it",
              "Iref vddm iref 200n",
              "Vsupply supply 0 {vdd}",
              "",
              "* inputs through 1 kOhm, 150 ps edges"]
 
-    def pin(name, wave, ramp=False):
+    def pin(name, wave, ramp=None):
         lines.append(f"V{name} {name}_s 0 pwl({wave.pwl(ramp)})")
         lines.append(f"R{name} {name}_s {name} 1k")
 
     pin("clk", seq.clk)
-    pin("ret", seq.ret, ramp=True)
+    pin("ret", seq.ret, ramp=seq.ramp)
     pin("we", seq.we)
     for bit in range(5):
         pin(f"addr{bit}", seq.addr[bit])
@@ -205,26 +208,34 @@ def initial_state(words, drawn=None):
 CAP_RAMP_HZ = 200e6
 # A second sine, scaled by CLK, caps the step under 0.42 ns while the clock is high, where the decode, the
 # write flip and the sense fall. It adds about 120 time points a cycle, so only the short runs carry it
-# (access, power, RET during a write): with it the power run read 0 wrong bits where it had read 12, and
-# every RET-during-write corner ran to its end. It did not keep the long address runs from stopping
-# (doc/failures.rst).
+# (access, power, retention, RET during a write): with it the power run read 0 wrong bits where it had read
+# 12, and every RET-during-write corner ran to its end. It did not keep the long address runs from stopping
+# (doc/failures.rst). The access run ends it after its last read, before its 2 us with the clock stopped
+# high, where nothing switches: that cut the run from about 1,370 to 540 CPU s at every corner, with the
+# same access times to the last printed digit (signoff sim, schematic, 1 us ramp).
 CAP_CLOCK_HZ = 400e6
 
 
-def step_cap(clock=False):
+def step_cap(ramp_end=T_RAMP, clock=False, clock_until=None):
     """A behavioural source on a node of its own that the macro does not see (numerics only): a sine
-    through the supply ramp and, with clock, one scaled by CLK. It reads CLK through a controlled source,
-    which draws no current."""
+    through the supply ramp and, with clock, one scaled by CLK, up to clock_until if given. It reads CLK
+    through a controlled source, which draws no current."""
     w_ramp = 2 * math.pi * CAP_RAMP_HZ
-    ramp = f"(time < {T_RAMP:g}) ? sin({w_ramp:.5g}*time) : 0"
+    ramp = f"(time < {ramp_end:g}) ? sin({w_ramp:.5g}*time) : 0"
     if not clock:
-        return ("* step cap through the supply ramp (numerics only, not connected to the macro)\n"
-                f"Bgrid grid 0 v = {ramp}\n"
-                "Cgrid grid 0 1p\nRgrid grid 0 1meg\n")
-    w_clock = 2 * math.pi * CAP_CLOCK_HZ
-    return ("* step cap through the supply ramp and while CLK is high (numerics only, not connected to the macro)\n"
-            f"Bgrid grid 0 v = ({ramp}) + v(clk)*sin({w_clock:.5g}*time)\n"
-            "Cgrid grid 0 1p\nRgrid grid 0 1meg\n")
+        head = "* step cap through the supply ramp (numerics only, not connected to the macro)\n"
+        source = f"Bgrid grid 0 v = {ramp}\n"
+    else:
+        w_clock = 2 * math.pi * CAP_CLOCK_HZ
+        high = f"v(clk)*sin({w_clock:.5g}*time)"
+        if clock_until is None:
+            head = "* step cap through the supply ramp and while CLK is high (numerics only, not connected to the macro)\n"
+        else:
+            head = (f"* step cap through the supply ramp and while CLK is high up to {ns(clock_until)}, after the\n"
+                    "* last access (numerics only, not connected to the macro)\n")
+            high = f"((time < {clock_until:g}) ? {high} : 0)"
+        source = f"Bgrid grid 0 v = ({ramp}) + {high}\n"
+    return head + source + "Cgrid grid 0 1p\nRgrid grid 0 1meg\n"
 
 
 SUPPLY_LEVELS = """* supply level and DOUT threshold
@@ -267,9 +278,10 @@ def state_check(words, time, drawn=None):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, seq, control, initial=None, step="10n", extra_saves=(), drawn=None, clock_cap=False):
+def deck(title, seq, control, initial=None, step="10n", extra_saves=(), drawn=None, clock_cap=False,
+         clock_until=None):
     includes = INCLUDES if drawn is None else DRAWN_INCLUDES.format(column=drawn)
-    text = [f"BHARM {title}", GENERATED, includes, sources(seq), step_cap(clock_cap)]
+    text = [f"BHARM {title}", GENERATED, includes, sources(seq), step_cap(seq.ramp, clock_cap, clock_until)]
     if initial is None:
         initial = {address: 0x00 for address in range(32)}
     saved = [f"v(dout{b})" for b in range(BITS)] + ["v(clk)", "v(ret)", "v(xtop.vbias)", "v(iref)", "v(supply)", "i(vddm)", "i(vddp)"]
@@ -354,7 +366,7 @@ def single_change(name, time, edge):
 def access():
     """Slowest word: a '0' and a '1' read of address 31, whose columns hold 0 in every other row. The array
     column at DRAWN_COLUMN is the extracted drawn column here."""
-    seq = Sequence()
+    seq = Sequence(ramp=T_RAMP_SHORT)
     words = {a: 0x00 for a in range(32)}
     words[31] = 0xFF
     first = seq.time + PERIOD / 2
@@ -401,7 +413,7 @@ def access():
               'echo "hold_errors = $&hold_errors"']
     control = state_check(initial, first - 1e-9, DRAWN_COLUMN) + read_checks(seq) + "\n".join(lines) + "\n"
     return deck("access time of the slowest word, and DOUT held with the clock stopped high", seq, control,
-                initial=initial, drawn=DRAWN_COLUMN, clock_cap=True)
+                initial=initial, drawn=DRAWN_COLUMN, clock_cap=True, clock_until=hold_from)
 
 
 def march():
@@ -431,7 +443,7 @@ def march():
 
 def power():
     """Alternating writes and reads at 25 MHz; power from the two supplies and the reference pin."""
-    seq = Sequence()
+    seq = Sequence(ramp=T_RAMP_SHORT)
     seq.cycle(idle=True)
     writes = []
     start = None
@@ -483,7 +495,7 @@ def power():
 
 def retention():
     """Standby current after a short active phase, and VBIAS settling after RET rises."""
-    seq = Sequence()
+    seq = Sequence(ramp=T_RAMP_SHORT)
     seq.cycle(0, 0x96)
     seq.cycle(0, expect=0x96)
     grounded_from = seq.time + 100e-9
@@ -514,12 +526,12 @@ def retention():
              'echo "settle_us = $&settle_us"']
     saved = [SWITCH_CURRENT.format(column=c, device=d) for c in range(16) for d in ("xmns", "xmnb")]
     return deck("retention current and VBIAS settling after retention entry", seq, "\n".join(lines) + "\n",
-                extra_saves=saved)
+                extra_saves=saved, clock_cap=True)
 
 
 def ret_write():
     """RET raised at WWL rise, mid-pulse and WWL fall during a write of word 0; word 1 of the row must hold."""
-    seq = Sequence()
+    seq = Sequence(ramp=T_RAMP_SHORT)
     offsets = [T_WWL, T_WWL + T_WRITE_PULSE / 2, T_WWL + T_WRITE_PULSE]
     for index, offset in enumerate(offsets):
         row = 5 * index + 2
