@@ -152,16 +152,21 @@ These were found by running the first circuit (schematic, ``signoff sim``, fixed
        0.553 us in the supply ramp, ff_hot and sf_cold checkerboards, address and RET-during-write at tt.
      - blocking
      - Not fixed. The cause is a Newton step that diverges at a regeneration and is retried from the
-       diverged solution until the PSP model returns NaN. ``reltol=2e-4`` runs the ss_cold checkerboard
-       through at 1.7 times the CPU, which CI cannot afford for every pattern run. A 1 ns breakpoint grid
-       through the supply ramp now carries the cold runs past the power-up regeneration; the stops in
-       active cycles remain, and the runs that stop stay in ``signoff/pending`` (``doc/failures.rst``).
+       diverged solution until the PSP model returns NaN: ngspice starts the PSP devices from their last
+       solution, accepted or not. ``reltol=2e-4`` runs the ss_cold checkerboard through at 1.7 times the
+       CPU, which CI cannot afford for every pattern run. A sine step cap through the supply ramp carries
+       every run past the power-up regeneration, and a second one while CLK is high carries the short runs
+       (access, power, retention, RET during a write) to their ends at every corner. The pattern runs
+       still stop in active cycles; breakpoint grids, the CLK-high cap and current clamps on every node
+       only moved their stops. They stay in ``signoff/pending`` (``doc/failures.rst``, Rows still unmet).
      - every whole-macro run at every corner in CI
    * - W4
      - The README's results table mixed runs and said "not run" for rows that CI had run.
      - serious
      - The table is filled from one named CI run's ``spec/table.md``, with its total time and each
-       whole-macro run's CPU time.
+       whole-macro run's CPU time. The CI run of 8b86ab0 took 3,627 s, under 75 minutes, after the short
+       runs' supply ramp was cut to 250 ns and the access run's CLK-high step cap was ended after its last
+       read; its pattern runs still stop early (W3), and runs that reached their ends would cost more.
      - the README, read at the next review
 
 Review of the write and read timing change

@@ -12,8 +12,9 @@ PERIOD = 40e-9
 EDGE = 150e-12
 # Supply ramps. The pattern runs keep 1 us: their decks, and so their step sequences, stay as they were
 # when their stops were recorded. The short runs (access, power, retention, RET during a write) ramp in
-# 250 ns, which saved 90 to 190 CPU s a run of the 200 to 230 s that the 1 us ramp took; a power-up
-# state set by the initial charge does not depend on the ramp, and the runs wait T_POWERUP either way.
+# 250 ns, which saved 70 to 190 CPU s a run (signoff sim, schematic, every corner); the access run's
+# power-up state check found every cell in its state with either ramp, and the runs wait T_POWERUP
+# either way.
 T_RAMP = 1e-6
 T_RAMP_SHORT = 250e-9
 T_POWERUP = 8e-6       # RET high while VBIAS charges (start-up 7.5 us at ss_cold)

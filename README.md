@@ -93,8 +93,8 @@ runs keep 16 schematic columns.
 
 ## Results
 
-Every figure below is the CI run of commit 8ff901e on 2026-12-25 (`.ci/run` on a clean clone, 8 cores,
-4,888 s, about 81 minutes, SIGNOFF OPEN for both configurations and 89 pytest tests passed), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
+Every figure below is the CI run of commit 8b86ab0 on 2026-12-25 (`.ci/run` on a clean clone, 8 cores,
+3,627 s, about 60 minutes, SIGNOFF OPEN for both configurations and 93 pytest tests passed), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
 All figures come from the schematic (junction areas on every device, estimated wire loads as the kit's
 `cparasitic`), except the column rows, which come from the extracted drawn column, and the rows of the
 access run, whose array has the extracted column at column 14 among 15 schematic columns (signoff's table
@@ -124,10 +124,10 @@ labels those 'on the schematic' too). No figure comes from a model. A row that i
 | Trim range beyond 300 mV on its nearer side, with the rhigh spread | at least 0 | 7.466 | mV | fs_hot temp=27 vdd=1.08 | 7.466 | 67.169 | met on the schematic |
 | VGND spread before trim, at the middle code | no limit | -2.612 | mV | tt temp=27 vdd=1.2 | -76.754 | 73.679 | measured on the schematic (stretch) |
 | VGND drift from -40 to 85 C at the trimmed code | no limit | 82.74 | mV | tt temp=27 vdd=1.2 | 77.863 | 87.718 | measured on the schematic (stretch) |
-| Average power, alternating reads and writes at 25 MHz | at most 150 | 98.441 | uW | tt | 98.441 | 98.441 | met on the schematic |
+| Average power, alternating reads and writes at 25 MHz | at most 150 | 98.434 | uW | tt | 98.434 | 98.434 | met on the schematic |
 | VGND regulator phase margin, retention bias | at least 45 | 56.81 | deg | ff_hot | 56.81 | 83.465 | met on the schematic |
 | VGND regulator phase margin, active bias | at least 45 | 59.447 | deg | ss_cold | 59.447 | 64.892 | met on the schematic |
-| VGND settling within 5 mV after retention entry | at most 10 | 2.2538 | us | fs_hot | 0.58124 | 2.2538 | met on the schematic (stretch) |
+| VGND settling within 5 mV after retention entry | at most 10 | 2.2582 | us | fs_hot | 0.57747 | 2.2582 | met on the schematic (stretch) |
 | VGND settling within 5 mV after a write | at most 20 | 19.693 | ns | tt | 19.693 | 19.693 | met on the schematic (stretch) |
 | Model access time against transistors | at most 15 |  | % |  |  |  | not measured |
 | March test on the model | at most 0 |  | errors |  |  |  | not measured |
@@ -188,35 +188,36 @@ CPU time of each whole-macro run in that CI run (ngspice's total analysis time, 
 
 | Bench | Corner | CPU s | Time points | End |
 |---|---|---|---|---|
-| access | ff_hot | 1382 | 18039 | runs to its end |
-| access | fs_hot | 1336 | 17884 | runs to its end |
-| access | sf_cold | 1361 | 17836 | runs to its end |
-| access | ss_cold | 1370 | 17886 | runs to its end |
-| access | tt | 1374 | 17974 | runs to its end |
-| checkerboard | ff_hot | 2782 | 16828 | runs to its end |
-| checkerboard | fs_hot | 973 | 6759 | stops at 8.73 us |
-| checkerboard | sf_cold | 1677 | 10298 | stops at 10.50 us |
-| checkerboard | ss_cold | 453 | 3944 | stops at 8.17 us |
-| checkerboard | tt | 1029 | 7435 | stops at 8.85 us |
-| address | ff_hot | 1485 | 9051 | stops at 9.08 us |
-| address | fs_hot | 632 | 5324 | stops at 8.45 us |
-| address | sf_cold | 688 | 5492 | stops at 8.49 us |
-| address | ss_cold | 373 | 3590 | stops at 8.09 us |
-| address | tt | 1086 | 7839 | stops at 8.93 us |
-| march | tt | 1781 | 11803 | stops at 9.81 us |
-| power | tt | 977 | 8082 | runs to its end |
-| retention | ff_hot | 490 | 5188 | runs to its end |
-| retention | fs_hot | 439 | 5031 | runs to its end |
-| retention | sf_cold | 450 | 5067 | runs to its end |
-| retention | ss_cold | 479 | 5095 | runs to its end |
-| retention | tt | 471 | 5115 | runs to its end |
-| ret_write | ff_hot | 783 | 7029 | runs to its end |
-| ret_write | fs_hot | 712 | 6634 | runs to its end |
-| ret_write | sf_cold | 729 | 6648 | runs to its end |
-| ret_write | ss_cold | 725 | 6685 | runs to its end |
-| ret_write | tt | 756 | 6849 | runs to its end |
+| access | ff_hot | 412 | 3943 | runs to its end |
+| access | fs_hot | 397 | 3787 | runs to its end |
+| access | sf_cold | 402 | 3751 | runs to its end |
+| access | ss_cold | 410 | 3777 | runs to its end |
+| access | tt | 424 | 3895 | runs to its end |
+| checkerboard | ff_hot | 2505 | 16828 | runs to its end |
+| checkerboard | fs_hot | 843 | 6759 | stops at 8.73 us |
+| checkerboard | sf_cold | 1485 | 10298 | stops at 10.50 us |
+| checkerboard | ss_cold | 384 | 3944 | stops at 8.17 us |
+| checkerboard | tt | 937 | 7435 | stops at 8.85 us |
+| address | ff_hot | 1324 | 9051 | stops at 9.08 us |
+| address | fs_hot | 559 | 5324 | stops at 8.45 us |
+| address | sf_cold | 604 | 5492 | stops at 8.49 us |
+| address | ss_cold | 339 | 3590 | stops at 8.09 us |
+| address | tt | 997 | 7839 | stops at 8.93 us |
+| march | tt | 1529 | 11803 | stops at 9.81 us |
+| power | tt | 735 | 6273 | runs to its end |
+| retention | ff_hot | 315 | 3639 | runs to its end |
+| retention | fs_hot | 283 | 3510 | runs to its end |
+| retention | sf_cold | 302 | 3541 | runs to its end |
+| retention | ss_cold | 309 | 3577 | runs to its end |
+| retention | tt | 298 | 3598 | runs to its end |
+| ret_write | ff_hot | 596 | 5199 | runs to its end |
+| ret_write | fs_hot | 518 | 4821 | runs to its end |
+| ret_write | sf_cold | 545 | 4831 | runs to its end |
+| ret_write | ss_cold | 549 | 4866 | runs to its end |
+| ret_write | tt | 569 | 5044 | runs to its end |
 
-The commits after 8ff901e change only this README and `doc/failures.rst`; CI was not run again on them.
+
+The commits after 8b86ab0 change only this README, `doc/failures.rst`, `doc/design_review.rst` and a comment in `scripts/make_pattern_benches.py` (the decks it writes are byte for byte the same); CI was not run again on them.
 
 ## Running it
 
@@ -239,18 +240,18 @@ make check
 
 `.ci/run` installs what the build uses and calls `make check`.
 
-The CI run named under Results took 4,888 s (about 81 minutes) on 8 cores, over the 75 minutes that the
-whole CI should take and under its 120-minute limit. Its whole-macro runs are the long part (the table above
-gives each one's CPU time); the access runs, which carry the step cap while CLK is high through their 2 us
-with the clock stopped high, take about 1,370 CPU s each. signoff starts the runs of the locked rows first
-and then the project rows in the order of the included files; `signoff/bharm.toml` includes the
-whole-macro rows first, so that the march, which only a project row uses, starts before the block samples.
-The mismatch samples of `halfselect`, `hold_snm` and `write_time`, 100 at each corner, take 5 to 11 CPU
-seconds each. The decks keep the cost down without measuring less: a 10 ns step limit (the edges hold the
-step down), saves of only the measured nodes, and a step cap through the supply ramp from a sine on a dummy
-node, which replaced a 1 ns breakpoint grid (a retention run took 439 to 490 CPU s with it, and 636 to 682 s
-with the grid in the CI run of e382b61). The short whole-macro runs (access, power, RET during a write) also cap the step while CLK
-is high, which the long pattern runs cannot afford (`scripts/make_pattern_benches.py`, `doc/failures.rst`).
+The CI run named under Results took 3,627 s (about 60 minutes) on 8 cores, under the 75 minutes that
+the whole CI should take, while eleven of its whole-macro runs stop early (the table above gives each
+one's CPU time and end). If the pattern runs reached their ends, CI would take longer: the ff_hot
+checkerboard, the one that does, took 2,505 CPU s. signoff starts the runs of the locked rows first and
+then the project rows in the order of the included files. The mismatch samples of `halfselect`, `hold_snm`
+and `write_time`, 100 at each corner, take about 2 to 7 s each on one thread. The decks keep the cost down without
+measuring less: a 10 ns step limit (the edges hold the step down), saves of only the measured nodes, and a
+step cap through the supply ramp from a sine on a dummy node, which replaced a 1 ns breakpoint grid. The
+short whole-macro runs (access, power, retention, RET during a write) ramp the supplies in 250 ns and also
+cap the step while CLK is high; the access run ends that cap after its last read, before its 2 us with the
+clock stopped high, which took its runs from about 1,370 CPU s to 397 to 424 CPU s in this CI run. The long pattern runs keep
+the 1 us ramp and no CLK cap (`scripts/make_pattern_benches.py`, `doc/failures.rst`).
 
 ## Layout of the repository
 
