@@ -221,8 +221,8 @@ Time step too small (cause found, mitigated only)
    Current clamps, tried next: a behavioural current source from every node of the macro (the 2,042 nodes
    that ngspice lists outside the devices' internal nodes) to one of two ammeter rails, zero from -0.4 V to
    VDD + 0.4 V and 1 S beyond, so that an iterate that runs off gets pulled back. ``ngspice`` on the
-   schematic decks of the CI run of 8ff901e: the clamps carried no current at any accepted point, and the
-   runs still stopped, the ss_cold address run at 8.61 us (8.09 without), the ss_cold checkerboard at 8.33
+   schematic decks of the CI run of 8ff901e: in the three runs that ended, the clamps carried no current
+   at any accepted point, and the runs still stopped, the ss_cold address run at 8.61 us (8.09 without), the ss_cold checkerboard at 8.33
    us (8.17) and the fs_hot checkerboard at 8.57 us (8.73). The other four runs of that batch were ended by
    hand. A clamp acts only from the iteration after the one that overshoots, and the devices' internal
    nodes are not reachable from the netlist, so it is no limiting. Not adopted. (A first batch was void:
