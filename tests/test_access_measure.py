@@ -1,17 +1,13 @@
 """The access and single-change measures of the whole-macro decks, on DOUT waveforms with known answers."""
-import importlib.util
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
+from conftest import script
 
 from bharm import macro
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("make_pattern_benches", ROOT / "scripts" / "make_pattern_benches.py")
-benches = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(benches)
+benches = script("make_pattern_benches")
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 

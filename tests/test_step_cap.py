@@ -1,12 +1,9 @@
 """Supply ramps and step caps of the whole-macro decks: where each cap acts, and where it must not."""
-import importlib.util
 import re
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("make_pattern_benches", ROOT / "scripts" / "make_pattern_benches.py")
-benches = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(benches)
+from conftest import script
+
+benches = script("make_pattern_benches")
 
 SHORT = ("access", "power", "retention", "ret_write")
 PATTERN = ("checkerboard", "address_in_data", "march")
