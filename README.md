@@ -217,7 +217,7 @@ CPU time of each whole-macro run in that CI run (ngspice's total analysis time, 
 | ret_write | tt | 569 | 5044 | runs to its end |
 
 
-The commits after 8b86ab0 change only this README, `doc/design_review.rst`, `doc/failures.rst` and a comment in `scripts/make_pattern_benches.py` (the decks it writes are byte for byte the same); CI was not run again on them.
+The commits after 8b86ab0 change only this README, `doc/design_review.rst`, `doc/failures.rst`, a comment in `scripts/make_pattern_benches.py` (the decks it writes are byte for byte the same) and the tests' script loader (`tests/conftest.py`, no assertion changed; pytest passed locally); CI was not run again on them.
 
 ## Running it
 
