@@ -26,9 +26,11 @@ xswitch vgnd vbias bsel vddm vss vgnd_switch
 xdriver bl blb rbl wsel wpulse din rwin vddm vss precharge_write
 xsense rbl rwin rst sout vddp vss sense_latch
 
-* wire loads, 65 um of column at 0.2 fF/um
-xwirebl bl vss cparasitic c=13f
-xwireblb blb vss cparasitic c=13f
-xwirerbl rbl vss cparasitic c=13f
-xwirevgnd vgnd vss cparasitic c=13f
+* wire loads: at least the capacitance-only extraction of the drawn column (layout/column.py,
+* signoff/column.toml pex, 16 cells, 92 um tall): VGND 89.8 fF, BL 21.8, RBL 18.4, BLB 14.4, sout 2.2
+xwirebl bl vss cparasitic c=22f $ extracted 21.8 fF
+xwireblb blb vss cparasitic c=15f $ extracted 14.4 fF
+xwirerbl rbl vss cparasitic c=19f $ extracted 18.4 fF
+xwirevgnd vgnd vss cparasitic c=90f $ extracted 89.8 fF: the wide source line beside every cell
+xwiresout sout vss cparasitic c=3f $ extracted 2.2 fF, to the readout
 .ends column

@@ -8,6 +8,7 @@ simulates the extracted column there, and a deck that includes circuit/column.sp
 simulates the schematic there too.
 """
 
+import math
 import re
 from pathlib import Path
 
@@ -18,8 +19,19 @@ BITS = 8
 WORDS = 2
 COLUMNS = BITS * WORDS
 
-# row wires cross 16 columns of about 4 um each, at 0.2 fF/um
-ROW_WIRE = "13f"
+# Row and control wires cross all 16 columns. Each carries at least the capacitance that the extraction
+# of the drawn column (signoff/column.toml pex) gives it inside one column, times the columns it crosses;
+# the data line d<b> serves the two columns of its bit. The 13 fF of the first estimate stays the floor
+# for VBIAS's run from the generator.
+PER_COLUMN_FF = {          # extracted figure inside one 14.2 um column
+    "rwl": 5.42, "wwl": 6.58, "wpulse": 16.30, "rwin": 15.98, "wsel": 16.05, "bsel": 6.04,
+    "rst": 3.21, "vbias": 3.06, "d": 12.53,
+}
+
+
+def wire_load(kind, crossed=16):
+    """Estimated wire load in fF, rounded up: the per-column extracted figure times the columns crossed."""
+    return max(13, math.ceil(PER_COLUMN_FF[kind] * crossed))
 
 # The drawn column sits in the slowest place of the read path. The row decoder sits beside column 0
 # and drives RWL and the read window (rwin, which also enables the sense latches and clocks the
@@ -68,12 +80,14 @@ def array_netlist():
         lines.append(f"xcolumn{column} " + " ".join(nets) + " " + cell)
     lines.append("")
 
-    lines.append("* row and control wire loads")
-    wires = ([f"rwl{row}" for row in range(ROWS)] + [f"wwl{row}" for row in range(ROWS)]
-             + ["vbias", "wpulse", "rwin", "rst"]
-             + [f"bsel{word}" for word in range(WORDS)] + [f"wsel{word}" for word in range(WORDS)])
-    for wire in wires:
-        lines.append(f"xwire{wire} {wire} vss cparasitic c={ROW_WIRE}")
+    lines.append("* row and control wire loads: extracted fF inside one column times the columns crossed")
+    wires = ([(f"rwl{row}", "rwl", 16) for row in range(ROWS)] + [(f"wwl{row}", "wwl", 16) for row in range(ROWS)]
+             + [("vbias", "vbias", 16), ("wpulse", "wpulse", 16), ("rwin", "rwin", 16), ("rst", "rst", 16)]
+             + [(f"bsel{word}", "bsel", 16) for word in range(WORDS)]
+             + [(f"wsel{word}", "wsel", 16) for word in range(WORDS)]
+             + [(f"d{bit}", "d", WORDS) for bit in range(BITS)])
+    for wire, kind, crossed in wires:
+        lines.append(f"xwire{wire} {wire} vss cparasitic c={wire_load(kind, crossed)}f")
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
 

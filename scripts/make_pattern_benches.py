@@ -10,12 +10,9 @@ from make_array import DRAWN_COLUMN  # noqa: E402
 
 PERIOD = 40e-9
 EDGE = 150e-12
-# Supply ramps. The pattern runs keep 1 us: their decks, and so their step sequences, stay as they were
-# when their stops were recorded. The short runs (access, power, retention, RET during a write) ramp in
-# 250 ns, which saved 70 to 190 CPU s a run (signoff sim, schematic, every corner); the access run's
-# power-up state check found every cell in its state with either ramp, and the runs wait T_POWERUP
-# either way.
-T_RAMP = 1e-6
+# Supply ramp. Every whole-macro run ramps in 250 ns, which saved 70 to 190 CPU s a short run (signoff
+# sim, schematic, every corner); the access run's power-up state check found every cell in its state with
+# a 1 us ramp and with this one, and the runs wait T_POWERUP either way.
 T_RAMP_SHORT = 250e-9
 T_POWERUP = 8e-6       # RET high while VBIAS charges (start-up 7.5 us at ss_cold)
 T_SETUP = 15e-9        # inputs change this long before CLK rise
@@ -85,8 +82,9 @@ class Wave:
 class Sequence:
     """Cycle-by-cycle stimulus of the macro's pins."""
 
-    def __init__(self, ramp=T_RAMP):
+    def __init__(self, ramp=T_RAMP_SHORT):
         self.ramp = ramp          # supply ramp from 0
+        self.active = []          # CLK rises of the access cycles, for the pattern runs' step cap
         self.clk = Wave(0)
         self.ret = Wave(1)
         self.we = Wave(0)
@@ -111,6 +109,7 @@ class Sequence:
                 self.din[bit].set(rise - T_SETUP, (data >> bit) & 1)
         self.clk.set(rise, 1)
         self.clk.set(rise + PERIOD / 2, 0)
+        self.active.append(rise)
         if not write and not idle:
             self.reads.append((rise + PERIOD - T_SAMPLE, address, expect))
         self.time = rise + PERIOD / 2
@@ -147,6 +146,24 @@ class Sequence:
 
     def end(self):
         return self.time + PERIOD / 2
+
+    def ret_edges(self):
+        """Times at which RET starts to move (each edge is two PWL points, EDGE apart)."""
+        return [time for time, _ in self.ret.points[1::2]]
+
+    def cap_windows(self):
+        """Where the pattern runs cap the step: the first T_CAP_ON of every access cycle, where the decode,
+        the write with its pulse and dip, the sense and the DOUT change lie, and each RET edge. Overlapping
+        windows are merged; each is (full from, full to)."""
+        spans = sorted([(rise - 1e-9, rise + T_CAP_ON) for rise in self.active]
+                       + [(edge - 2e-9, edge + 30e-9) for edge in self.ret_edges()])
+        merged = []
+        for start, stop in spans:
+            if merged and start - CAP_EDGE <= merged[-1][1] + CAP_EDGE:
+                merged[-1] = (merged[-1][0], max(merged[-1][1], stop))
+            else:
+                merged.append((start, stop))
+        return merged
 
 
 def sources(seq):
@@ -208,22 +225,45 @@ def initial_state(words, drawn=None):
 # eight ss_cold and sf_cold runs took 2,051 to 2,056 points and 213 to 231 CPU s, and none stopped.
 CAP_RAMP_HZ = 200e6
 # A second sine, scaled by CLK, caps the step under 0.42 ns while the clock is high, where the decode, the
-# write flip and the sense fall. It adds about 120 time points a cycle, so only the short runs carry it
-# (access, power, retention, RET during a write): with it the power run read 0 wrong bits where it had read
-# 12, and every RET-during-write corner ran to its end. It did not keep the long address runs from stopping
-# (doc/failures.rst). The access run ends it after its last read, before its 2 us with the clock stopped
-# high, where nothing switches: that cut the run from about 1,370 to 540 CPU s at every corner, with the
-# same access times to the last printed digit (signoff sim, schematic, 1 us ramp).
+# write flip and the sense fall. The short runs carry it (access, power, retention, RET during a write):
+# with it the power run read 0 wrong bits where it had read 12, and every RET-during-write corner ran to
+# its end. The access run ends it after its last read, before its 2 us with the clock stopped high, where
+# nothing switches: that cut the run from about 1,370 to 540 CPU s at every corner, with the same access
+# times to the last printed digit (signoff sim, schematic, 1 us ramp).
 CAP_CLOCK_HZ = 400e6
+# The pattern runs (checkerboard, address, march) cap the step with a sine at CAP_WINDOW_HZ inside
+# windows: from 1 ns before each access cycle's CLK rise to T_CAP_ON after it, and from 2 ns before to
+# 30 ns after each RET edge. The window is a PWL source that rises and falls in CAP_EDGE, so that the
+# sine never starts or stops as a step on the dummy node. T_CAP_ON covers the write pulse's end (11.0 ns
+# after CLK rise at fs_hot, rowdec bench) and the bit-line dip after it. Outside the windows nothing is
+# capped: the rest of the CLK high phase, the CLK low phase, and the clock cycles of the address run's
+# retention, where only the clock tree moves.
+CAP_WINDOW_HZ = 800e6
+T_CAP_ON = 13e-9
+CAP_EDGE = 1e-9
+# The pattern runs' step limit. Outside the windows the edges hold the step down by truncation error;
+# the 8 us power-up, where only VBIAS charges, and the checkerboard's retention with the clock stopped
+# take 50 ns steps in place of 10 ns.
+PATTERN_STEP = "50n"
 
 
-def step_cap(ramp_end=T_RAMP, clock=False, clock_until=None):
+def step_cap(ramp_end=T_RAMP_SHORT, clock=False, clock_until=None, windows=None):
     """A behavioural source on a node of its own that the macro does not see (numerics only): a sine
-    through the supply ramp and, with clock, one scaled by CLK, up to clock_until if given. It reads CLK
-    through a controlled source, which draws no current."""
+    through the supply ramp and, with clock, one scaled by CLK, up to clock_until if given; or, with
+    windows, one scaled by a PWL window. It reads CLK through a controlled source, which draws no current."""
     w_ramp = 2 * math.pi * CAP_RAMP_HZ
     ramp = f"(time < {ramp_end:g}) ? sin({w_ramp:.5g}*time) : 0"
-    if not clock:
+    extra = ""
+    if windows:
+        w_window = 2 * math.pi * CAP_WINDOW_HZ
+        points = []
+        for start, stop in windows:
+            points += [(start - CAP_EDGE, 0), (start, 1), (stop, 1), (stop + CAP_EDGE, 0)]
+        head = ("* step cap through the supply ramp and in the access and RET-edge windows (numerics only,\n"
+                "* not connected to the macro)\n")
+        extra = "Vcapwin capwin 0 pwl(" + " ".join(f"{ns(time)} {level}" for time, level in points) + ")\n"
+        source = f"Bgrid grid 0 v = ({ramp}) + v(capwin)*sin({w_window:.5g}*time)\n"
+    elif not clock:
         head = "* step cap through the supply ramp (numerics only, not connected to the macro)\n"
         source = f"Bgrid grid 0 v = {ramp}\n"
     else:
@@ -236,7 +276,7 @@ def step_cap(ramp_end=T_RAMP, clock=False, clock_until=None):
                     "* last access (numerics only, not connected to the macro)\n")
             high = f"((time < {clock_until:g}) ? {high} : 0)"
         source = f"Bgrid grid 0 v = ({ramp}) + {high}\n"
-    return head + source + "Cgrid grid 0 1p\nRgrid grid 0 1meg\n"
+    return head + extra + source + "Cgrid grid 0 1p\nRgrid grid 0 1meg\n"
 
 
 SUPPLY_LEVELS = """* supply level and DOUT threshold
@@ -280,9 +320,10 @@ def state_check(words, time, drawn=None):
 
 
 def deck(title, seq, control, initial=None, step="10n", extra_saves=(), drawn=None, clock_cap=False,
-         clock_until=None):
+         clock_until=None, windows=None):
     includes = INCLUDES if drawn is None else DRAWN_INCLUDES.format(column=drawn)
-    text = [f"BHARM {title}", GENERATED, includes, sources(seq), step_cap(seq.ramp, clock_cap, clock_until)]
+    text = [f"BHARM {title}", GENERATED, includes, sources(seq),
+            step_cap(seq.ramp, clock_cap, clock_until, windows)]
     if initial is None:
         initial = {address: 0x00 for address in range(32)}
     saved = [f"v(dout{b})" for b in range(BITS)] + ["v(clk)", "v(ret)", "v(xtop.vbias)", "v(iref)", "v(supply)", "i(vddm)", "i(vddp)"]
@@ -317,7 +358,7 @@ def pattern_pass(title, pattern, clock_running):
         seq.cycle(address, expect=pattern[address])
     complement = {a: 0xFF ^ d for a, d in pattern.items()}
     control = state_check(complement, first_write - 1e-9) + read_checks(seq)
-    return deck(title, seq, control, initial=complement)
+    return deck(title, seq, control, initial=complement, step=PATTERN_STEP, windows=seq.cap_windows())
 
 
 def checkerboard():
@@ -439,7 +480,8 @@ def march():
         initial[address] = 0xFF ^ backgrounds[0]
     watched = {address: initial[address] for address in addresses}
     control = state_check(watched, first - 1e-9) + read_checks(seq)
-    return deck("March C- over four words of two rows in two data backgrounds", seq, control, initial=initial)
+    return deck("March C- over four words of two rows in two data backgrounds", seq, control, initial=initial,
+                step=PATTERN_STEP, windows=seq.cap_windows())
 
 
 def power():
