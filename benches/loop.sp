@@ -53,7 +53,7 @@ vground ground 0 pwl(0 {vdd} 49.99u {vdd} 49.99015u 0)
 rground ground groundg 1k
 xswitch1 vbias3 writeg column 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ column switch to VBIAS
 xswitch2 column groundg 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ column switch to VSS
-xcolumns column 0 cparasitic c=384f $ 8 VGND lines, 115 fC at 300 mV
+xcolumns column 0 cparasitic c=1000f $ 8 VGND lines at 125 fF: 90 fF extracted wire, 35 fF of junctions; 300 fC at 300 mV
 
 .control
 ac dec 40 0.1 1g

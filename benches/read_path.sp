@@ -50,7 +50,11 @@ xload dbuf dout vddp 0 sg13g2_buf_1
 
 * the other 14 RAX1 gates on RWL 15
 xrwlload 0 rwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=14
-xwirerwl rwl15 0 cparasitic c=13f
+* wire loads across the 16 columns, as circuit/array.spice carries them (the drawn column's extracted
+* figure inside one column times 16): RWL 15, the read window and the latch reset
+xwirerwl rwl15 0 cparasitic c=87f
+xwirerwin rwin 0 cparasitic c=256f
+xwirerst rst 0 cparasitic c=52f
 
 * starting states
 .ic v(xone.xcell0.q)=0 v(xone.xcell0.qb)={vdd} v(xone.xcell1.q)=0 v(xone.xcell1.qb)={vdd}

@@ -75,6 +75,54 @@ XLw12 0 wwl12 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
 XLw13 0 wwl13 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
 XLw14 0 wwl14 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
 XLw15 0 wwl15 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
+* wire loads across the 16 columns, as circuit/array.spice carries them (scripts/make_array.py:
+* the drawn column's extracted figure inside one column times the columns crossed)
+XWr0 rwl0 0 cparasitic c=87f
+XWr1 rwl1 0 cparasitic c=87f
+XWr2 rwl2 0 cparasitic c=87f
+XWr3 rwl3 0 cparasitic c=87f
+XWr4 rwl4 0 cparasitic c=87f
+XWr5 rwl5 0 cparasitic c=87f
+XWr6 rwl6 0 cparasitic c=87f
+XWr7 rwl7 0 cparasitic c=87f
+XWr8 rwl8 0 cparasitic c=87f
+XWr9 rwl9 0 cparasitic c=87f
+XWr10 rwl10 0 cparasitic c=87f
+XWr11 rwl11 0 cparasitic c=87f
+XWr12 rwl12 0 cparasitic c=87f
+XWr13 rwl13 0 cparasitic c=87f
+XWr14 rwl14 0 cparasitic c=87f
+XWr15 rwl15 0 cparasitic c=87f
+XWw0 wwl0 0 cparasitic c=106f
+XWw1 wwl1 0 cparasitic c=106f
+XWw2 wwl2 0 cparasitic c=106f
+XWw3 wwl3 0 cparasitic c=106f
+XWw4 wwl4 0 cparasitic c=106f
+XWw5 wwl5 0 cparasitic c=106f
+XWw6 wwl6 0 cparasitic c=106f
+XWw7 wwl7 0 cparasitic c=106f
+XWw8 wwl8 0 cparasitic c=106f
+XWw9 wwl9 0 cparasitic c=106f
+XWw10 wwl10 0 cparasitic c=106f
+XWw11 wwl11 0 cparasitic c=106f
+XWw12 wwl12 0 cparasitic c=106f
+XWw13 wwl13 0 cparasitic c=106f
+XWw14 wwl14 0 cparasitic c=106f
+XWw15 wwl15 0 cparasitic c=106f
+XWrwin rwin 0 cparasitic c=256f
+XWwpulse wpulse 0 cparasitic c=261f
+XWwsel0 wsel0 0 cparasitic c=257f
+XWwsel1 wsel1 0 cparasitic c=257f
+XWbsel0 bsel0 0 cparasitic c=97f
+XWbsel1 bsel1 0 cparasitic c=97f
+XWd0 d0 0 cparasitic c=26f
+XWd1 d1 0 cparasitic c=26f
+XWd2 d2 0 cparasitic c=26f
+XWd3 d3 0 cparasitic c=26f
+XWd4 d4 0 cparasitic c=26f
+XWd5 d5 0 cparasitic c=26f
+XWd6 d6 0 cparasitic c=26f
+XWd7 d7 0 cparasitic c=26f
 * rwin: 16 columns and 8 readouts; wpulse: 16 write drivers
 XLrw 0 rwin 0 0 sg13_lv_nmos w=1u l=0.13u m=40
 XLwp 0 wpulse 0 0 sg13_lv_nmos w=1u l=0.13u m=32

@@ -65,7 +65,12 @@ xrowgnd3 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
 xrowgnd4 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
 xrowgnd5 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
 xrowgnd6 vddm vddm rblrow wwl15 zero 0 vddm 0 bitcell
-xwirewwl wwl15 0 cparasitic c=13f
+* wire loads across the 16 columns, as circuit/array.spice carries them (the drawn column's extracted
+* figure inside one column times 16): WWL 15, the write pulse, the read window and the latch reset
+xwirewwl wwl15 0 cparasitic c=106f
+xwirewpulse wpulse 0 cparasitic c=261f
+xwirerwin rwin 0 cparasitic c=256f
+xwirerst rst 0 cparasitic c=52f
 xwirerblrow rblrow 0 cparasitic c=13f
 
 * starting states

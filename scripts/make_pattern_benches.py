@@ -508,6 +508,7 @@ def power():
              "* VBIAS after each write: lowest value, and settling within 5 mV of its value before the next CLK rise",
              "let settle_worst = 0",
              "let vbias_low = 1",
+             "let vbias_dip = 0",
              "let vbias_rise = 0"]
     for index, rise in enumerate(writes[1:]):
         name = f"w{index}"
@@ -516,6 +517,7 @@ def power():
                   f"meas tran {name}_max max v(xtop.vbias) from={ns(rise)} to={ns(rise + PERIOD - 1e-9)}",
                   f"meas tran {name}_start find v(xtop.vbias) at={ns(rise)}",
                   f"let vbias_low = min(vbias_low, {name}_min)",
+                  f"let vbias_dip = max(vbias_dip, {name}_start - {name}_min)",
                   f"let vbias_rise = max(vbias_rise, {name}_max - {name}_start)",
                   f"let {name}_dev = max({name}_final - {name}_min, {name}_max - {name}_final)",
                   f"if {name}_dev > 0.005",
@@ -528,6 +530,10 @@ def power():
               "let vbias_min_mv = vbias_low * 1e3",
               'echo "settle_ns = $&settle_ns"',
               'echo "vbias_min_mv = $&vbias_min_mv"',
+              "* the fall of VBIAS from its value at CLK rise while the written columns' VGND lines charge:",
+              "* the write_time bench's ripple allowance must cover it",
+              "let vbias_dip_mv = vbias_dip * 1e3",
+              'echo "vbias_dip_mv = $&vbias_dip_mv"',
               "* the written cells' crowbar charge lifts VBIAS while the other cells of their columns sit",
               "* at the dip floor; the half-select bench's ripple allowance must cover this rise",
               "let vbias_rise_mv = vbias_rise * 1e3",
