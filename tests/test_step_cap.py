@@ -22,14 +22,10 @@ def ramp_end(text):
 
 
 def test_ramp_lengths():
-    for name in SHORT:
+    for name in SHORT + PATTERN:
         text = getattr(benches, name)()
         assert abs(ramp_end(text) - benches.T_RAMP_SHORT) < 1e-15, name
         assert f"(time < {benches.T_RAMP_SHORT:g})" in cap_line(text), name
-    for name in PATTERN:
-        text = getattr(benches, name)()
-        assert abs(ramp_end(text) - benches.T_RAMP) < 1e-15, name
-        assert f"(time < {benches.T_RAMP:g})" in cap_line(text), name
 
 
 def test_pattern_runs_carry_no_clock_cap():
@@ -37,22 +33,92 @@ def test_pattern_runs_carry_no_clock_cap():
         assert "v(clk)" not in cap_line(getattr(benches, name)()), name
 
 
-def test_access_clock_cap_ends_after_the_last_read():
-    text = benches.access()
-    line = cap_line(text)
-    match = re.search(r"\(\(time < ([0-9.e+-]+)\) \? v\(clk\)\*sin", line)
-    assert match, line
-    until = float(match.group(1))
-    samples = [float(t) * 1e-9 for t in re.findall(r"find v\(dout\d\) at=([0-9.]+)n", text)]
-    assert samples
-    last = max(samples)
-    # after the last DOUT sample, and no more than half a period later: the 2 us hold runs uncapped
-    assert last < until <= last + benches.PERIOD / 2 + benches.T_SAMPLE
-    hold = re.search(r"meas tran hold_min min v\(dout0\) from=([0-9.]+)n", text)
-    assert hold and until <= float(hold.group(1)) * 1e-9 + 1e-12
+def pwl_points(text, source):
+    match = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", text, re.M)
+    assert match, f"no {source}"
+    words = match.group(1).split()
+    points = []
+    for time, level in zip(words[0::2], words[1::2]):
+        assert time == "0" or time.endswith("n"), time
+        value = {"{vdd}": 1.0}.get(level)
+        seconds = 0.0 if time == "0" else float(time[:-1]) * 1e-9
+        points.append((seconds, float(level) if value is None else value))
+    return points
 
 
-def test_other_short_runs_cap_the_clock_to_their_end():
-    for name in ("power", "ret_write", "retention"):
-        line = cap_line(getattr(benches, name)())
-        assert "+ v(clk)*sin(" in line, name
+def level_at(points, time):
+    """The PWL value at time, by linear interpolation."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1] if time > points[-1][0] else points[0][1]
+
+
+def rising_edges(points):
+    """Times at which a 0-to-vdd PWL starts to rise."""
+    return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 > v0]
+
+
+def edges(points):
+    return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0]
+
+
+def test_pattern_windows_cover_every_access_cycle_and_ret_edge():
+    for name in PATTERN:
+        text = getattr(benches, name)()
+        assert "v(capwin)*sin(" in cap_line(text), name
+        window = pwl_points(text, "Vcapwin")
+        times = [time for time, _ in window]
+        assert times == sorted(times) and len(set(times)) == len(times), name
+        assert {level for _, level in window} == {0.0, 1.0}, name
+        # every ramp of the window takes CAP_EDGE, so the sine never starts or stops as a step
+        for (t0, v0), (t1, v1) in zip(window, window[1:]):
+            if v0 != v1:
+                assert abs((t1 - t0) - benches.CAP_EDGE) < 1e-15, (name, t0)
+        ret = pwl_points(text, "Vret")
+        clock = pwl_points(text, "Vclk")
+        for edge in edges(ret)[1:]:          # the first point is the supply ramp
+            for offset in (-2e-9, 0, 30e-9):
+                assert level_at(window, edge + offset) > 0.999, (name, edge, offset)
+        accesses = [rise for rise in rising_edges(clock) if level_at(ret, rise) == 0.0]
+        assert accesses, name
+        for rise in accesses:
+            # full from 1 ns before CLK rise to past the write pulse's end and its bit-line dip (11.0 ns
+            # and 0.35 ns after it at fs_hot)
+            for offset in (-1e-9, 0, 6e-9, 11.4e-9):
+                assert level_at(window, rise + offset) > 0.999, (name, rise, offset)
+            # closed in the quiet rest of the high phase, and at CLK fall
+            assert level_at(window, rise + 14.5e-9) == 0.0, (name, rise)
+            assert level_at(window, rise + benches.PERIOD / 2) == 0.0, (name, rise)
+
+
+def test_address_retention_clock_runs_uncapped():
+    text = benches.address_in_data()
+    window = pwl_points(text, "Vcapwin")
+    ret = pwl_points(text, "Vret")
+    clock = pwl_points(text, "Vclk")
+    near_ret = [(edge - 3e-9, edge + 31e-9) for edge in edges(ret)[1:]]
+    held = [rise for rise in rising_edges(clock) if level_at(ret, rise) == 1.0
+            and not any(start <= rise <= stop for start, stop in near_ret)]
+    # the 1 us retention with the clock running: over 20 rises away from the RET edges, none capped
+    assert len(held) >= 20
+    assert all(level_at(window, rise + 5e-9) == 0.0 for rise in held)
+    # the checkerboard stops the clock in its retention
+    text = benches.checkerboard()
+    ret = pwl_points(text, "Vret")
+    assert not [rise for rise in rising_edges(pwl_points(text, "Vclk")) if level_at(ret, rise) == 1.0]
+
+
+def test_window_merging():
+    seq = benches.Sequence()
+    seq.cycle(1, 0x5A)
+    windows = seq.cap_windows()
+    # the RET fall after the power-up (window to 30 ns after it) and the idle cycle 40 ns later stay apart
+    assert windows[0] == (benches.T_POWERUP - 2e-9, benches.T_POWERUP + 30e-9)
+    assert len(windows) == 3
+    # RET rising 4 ns into a write: the RET window overlaps the access window and the two merge
+    seq = benches.Sequence()
+    rise = seq.write_with_ret(2, 0x3C, 4e-9, 300e-9)
+    windows = seq.cap_windows()
+    assert (rise - 1e-9, rise + 4e-9 + 30e-9) in windows
+    assert all(b[0] - a[1] > 2 * benches.CAP_EDGE for a, b in zip(windows, windows[1:]))
