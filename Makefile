@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables sequencer array benches layout signoff test check clean
+.PHONY: all tables sequencer array benches layout signoff test check clean standin
 
 all: tables sequencer array benches layout
 
@@ -41,6 +41,20 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: signoff test
+
+# Outside CI: one pattern run with other step control, in a copy of the tree under build/standin, e.g.
+#   make standin BENCH=checkerboard CORNER=ss_cold STANDIN_FLAGS="--window-hz 400e6"
+# It stands in for a run that stops on the installed ngspice, or is the tighter run that a cut of the
+# step control is checked against (README, Whole-macro runs).
+BENCH ?= checkerboard
+CORNER ?= tt
+STANDIN_FLAGS ?= --window-hz 400e6
+standin: all
+	rm -rf build/standin && mkdir -p build/standin/build
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/standin
+	cp -r build/sequencer build/layout build/standin/build/
+	cd build/standin && $(PYTHON) scripts/make_pattern_benches.py --out benches $(STANDIN_FLAGS) \
+	  && $(SIGNOFF) sim signoff/bharm.toml $(BENCH) --corner $(CORNER) -j 1
 
 clean:
 	rm -rf build

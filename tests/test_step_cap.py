@@ -122,3 +122,24 @@ def test_window_merging():
     windows = seq.cap_windows()
     assert (rise - 1e-9, rise + 4e-9 + 30e-9) in windows
     assert all(b[0] - a[1] > 2 * benches.CAP_EDGE for a, b in zip(windows, windows[1:]))
+
+
+def test_other_step_control_for_runs_outside_ci(tmp_path):
+    """make standin's flags: the window's frequency, length and step limit reach the pattern decks only."""
+    import subprocess
+    import sys
+    script_path = benches.__file__
+    run = subprocess.run([sys.executable, script_path, "--out", str(tmp_path), "--window-hz", "400e6",
+                          "--cap-on", "19e-9", "--pattern-step", "10n"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    text = (tmp_path / "checkerboard.sp").read_text()
+    assert "v(capwin)*sin(2.5133e+09*time)" in cap_line(text)
+    assert re.search(r"^tran 1n \S+ 0 10n uic$", text, re.M)
+    window = pwl_points(text, "Vcapwin")
+    rise = rising_edges(pwl_points(text, "Vclk"))[-1]
+    assert level_at(window, rise + 18.9e-9) > 0.999 and level_at(window, rise + 20.5e-9) == 0.0
+    assert (tmp_path / "access.sp").read_text() == benches.access()
+    # a window past the high phase is refused
+    run = subprocess.run([sys.executable, script_path, "--out", str(tmp_path), "--cap-on", "25e-9"],
+                         capture_output=True, text=True)
+    assert run.returncode != 0

@@ -48,10 +48,11 @@ the analog blocks.
 | VDDP | supply | Sequencer, row decoder, sense latches and readout. |
 | VSS | supply | Ground and substrate. |
 
-VDDM and VDDP may not yet be set independently across 1.08 to 1.32 V. In block runs on the schematic
-with the two supplies 0.24 V apart, VDDP at 1.08 V against VDDM at 1.32 V fails the write at ff_hot and
-sf_cold, and VDDP at 1.32 V against VDDM at 1.08 V leaves the row half-select 0.37 mV of margin at
-ss_cold. See `doc/crossings.rst`, Supply splits.
+VDDM and VDDP are one supply on two pins. They are brought out apart so that the array's retention
+current can be measured on its own; in use both pins connect to the same 1.08 to 1.32 V supply. The word
+lines and sense latches run on VDDP and the cells and write drivers on VDDM, so a split between the two
+pins eats into the write and the row half-select margins: see `doc/crossings.rst`, Supply splits, for the
+largest split measured to hold every block run. A larger split lies outside the operating conditions.
 
 After power-up, RET is held high for the power-up time t_pu (8 us in the benches) while the reservoir charges.
 After RET falls, the first access is taken at the second CLK rise.
