@@ -42,8 +42,9 @@ test:
 
 check: signoff test
 
-# Outside CI: one pattern run with other step control, in a copy of the tree under build/standin, e.g.
+# Outside CI: one whole-macro run with other step control, in a copy of the tree under build/standin, e.g.
 #   make standin BENCH=checkerboard CORNER=ss_cold STANDIN_FLAGS="--window-hz 400e6"
+#   make standin BENCH=power CORNER=tt STANDIN_FLAGS="--clock-hz 800e6"
 # It stands in for a run that stops on the installed ngspice, or is the tighter run that a cut of the
 # step control is checked against (README, Whole-macro runs).
 BENCH ?= checkerboard

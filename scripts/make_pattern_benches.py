@@ -591,20 +591,23 @@ def ret_write():
 
 
 def main():
-    global CAP_WINDOW_HZ, T_CAP_ON, PATTERN_STEP
+    global CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON, PATTERN_STEP
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches")
-    # other step control for the pattern runs, for runs outside CI only (make standin): a stand-in for a
+    # other step control, for runs outside CI only (make standin): a stand-in for a
     # run that stops, or a tighter run to check a cut against; the committed decks take the defaults
     parser.add_argument("--window-hz", type=float, default=CAP_WINDOW_HZ,
                         help="frequency of the pattern runs' windowed step cap")
     parser.add_argument("--cap-on", type=float, default=T_CAP_ON,
                         help="how long after CLK rise the pattern runs' window stays full, in s")
     parser.add_argument("--pattern-step", default=PATTERN_STEP, help="the pattern runs' step limit")
+    parser.add_argument("--clock-hz", type=float, default=CAP_CLOCK_HZ,
+                        help="frequency of the short runs' CLK-high step cap")
     args = parser.parse_args()
     if not 0 < args.cap_on < PERIOD / 2:
         parser.error("--cap-on must lie inside the CLK high phase")
-    CAP_WINDOW_HZ, T_CAP_ON, PATTERN_STEP = args.window_hz, args.cap_on, args.pattern_step
+    CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON = args.clock_hz, args.window_hz, args.cap_on
+    PATTERN_STEP = args.pattern_step
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "checkerboard.sp").write_text(checkerboard())

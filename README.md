@@ -79,8 +79,8 @@ One full column (16 cells, VGND switch, precharge and write driver, sense latch)
 ``layout/column.py`` with gdstk. It is 14.2 um by 92.1 um. The cross-coupled pairs are mirrored side by
 side, every read stack has the same orientation, and the sense input sits against its keeper. It passes the
 kit's KLayout DRC, matches in netgen, and its capacitance-only extraction runs ``column_rw`` at every corner
-(``signoff/column.toml``). The extracted VGND line carries 90 fF of wiring, well above the 13 fF that the
-schematic estimates.
+(``signoff/column.toml``). The extracted VGND line carries 90 fF of wiring, and the schematic now carries
+at least that (table below).
 
 The access run places the extracted column in the array among 15 schematic columns, which keep their
 estimated wire loads. It sits at column 14 (bit 7 of word 0): the row decoder drives the word lines and the
@@ -91,6 +91,34 @@ names the schematic column `column_schematic` for the other 15 places, and `sign
 runs keep 16 schematic columns.
 
 ![Column layout](doc/column_layout.png)
+
+Every estimated wire load of the schematic is at least the figure that signoff's capacitance-only
+extraction of the drawn column gives (`signoff run signoff/column.toml --only pex`, netlist read net by
+net). The column's own nets take the column's figure; a row or control line takes its figure inside one
+14.2 um column times the columns that it crosses (`circuit/column.spice`, `scripts/make_array.py`, and the
+same loads in the block benches `rowdec`, `read_path`, `write_time` and `loop`). Device capacitance comes
+from the models in both. The nets inside the leaf blocks (a cell's Q and QB carry 4.9 to 5.1 fF of wiring
+in the drawn column, a write driver's inner nodes up to 13 fF) have no estimate in the schematic; the
+extracted column carries them in the access run and in `column_rw`.
+
+| Net | Extracted, one column | Crossed | Estimate before | Estimate now |
+|---|---|---|---|---|
+| VGND | 89.8 fF | 1 | 13 fF | 90 fF |
+| BL | 21.8 fF | 1 | 13 fF | 22 fF |
+| RBL | 18.4 fF | 1 | 13 fF | 19 fF |
+| BLB | 14.4 fF | 1 | 13 fF | 15 fF |
+| sout | 2.2 fF | 1 | none | 3 fF |
+| wpulse | 16.3 fF | 16 | 13 fF | 261 fF |
+| wsel0, wsel1 | 16.1 fF | 16 | 13 fF + 5 fF | 257 fF + 5 fF |
+| rwin | 16.0 fF | 16 | 13 fF | 256 fF |
+| WWL, each | 6.6 fF | 16 | 13 fF | 106 fF |
+| bsel0, bsel1 | 6.0 fF | 16 | 13 fF + 5 fF | 97 fF + 5 fF |
+| RWL, each | 5.4 fF | 16 | 13 fF | 87 fF |
+| rst | 3.2 fF | 16 | 13 fF + 5 fF | 52 fF + 5 fF |
+| vbias | 3.1 fF | 16 | 13 fF + 5 fF | 49 fF + 5 fF |
+| d0 to d7, each | 12.5 fF | 2 | none | 26 fF |
+
+The "+ 5 fF" is the run from the sequencer or the bias generator to the array, in `circuit/bharm.spice`.
 
 ## Results
 
