@@ -453,3 +453,174 @@ VDDM, but not at 0.12 V above (ss_cold). These are single nominal runs. The sign
 four sigmas over 100 mismatch samples, which narrows both windows. The specification lets each supply lie
 anywhere from 1.08 to 1.32 V, and the macro does not meet it with the supplies 0.24 V apart in either
 direction. ``crossing_supplies`` stays in ``signoff/pending`` with this reason.
+
+Largest split
+~~~~~~~~~~~~~
+
+VDDM and VDDP are one supply on two pins; they are brought out apart only so that the array's retention
+current can be measured on its own. These runs find the largest split between the two pins at which every
+block run still holds, in both directions, at the ss_cold, ff_hot and sf_cold device corners (their
+devices, temperature and passives as in ``signoff/bharm.limits.toml``).
+
+For a split of S mV, ``NAME_splitS_vddp_low`` has VDDM (vdd) at 1.32 V and VDDP (vddp_v) at 1.32 V less
+the split, and ``NAME_splitS_vddp_high`` has VDDM at 1.08 V and VDDP at 1.08 V plus the split. NAME is
+ss_cold (ss, -40 C, wcs), ff_hot (ff, 85 C, bcs) or sf_cold (sf, -40 C, bcs). These corners are at the end of
+``crossings/crossings.toml``. The split240 corners have the same settings as the ``NAME_vddp_low`` and
+``NAME_vddp_high`` corners above.
+
+Every run is on the schematic with nominal devices, made on 2026-12-25 in a clone of commit be10fab
+("Block benches carry the array's extracted wire loads"), with the command in the table. Each run also
+had ``--out build/signoff/h.BENCH.NAME`` so that no two runs share a folder; that option changes no
+figure. ``benches/``, ``bharm/`` and ``circuit/`` are the same at 59ee09f, so the figures stand for it.
+write_time and halfselect use the ripple allowance of be10fab (10 mV, ``RIPPLE_V`` in ``bharm/macro.py``
+for write_time). If that allowance changes, these two benches need running again. The figures come from
+each run's output line, from ``run.log`` for rowdec, and from ``macro.log`` for the two write_time runs
+that end with an error. The limits are those of the rows in ``signoff/bharm.limits.toml``,
+``signoff/cell.toml`` and ``signoff/periphery.toml``, in brackets. They are judged on one nominal run,
+not on the rows' statistic over mismatch samples.
+
+The order of the search: halfselect and write_time, in both directions at the three corners, at
+0.24, 0.12 and 0.06 V, then 0.09, 0.03 and 0.10 V, and at 0.18 V with VDDP low only. Then rowdec,
+readout_bench, read_path, loop and vgnd_trim at 0.09 V. hold_snm was not run: it is on VDDM alone, with
+the word lines at VSS, and does not take vddp_v.
+
+.. csv-table:: Supply splits at ss_cold, ff_hot and sf_cold (schematic, nominal devices, commit be10fab)
+   :header: "Split", "Direction", "Corner", "Bench", "Figure (schematic; limit in brackets)", "Result", "Command"
+   :widths: 6, 14, 7, 9, 26, 12, 26
+
+   "0.24 V", "VDDP low: VDDP 1.08 V, VDDM 1.32 V", "ss_cold", "halfselect", "hs_nm 136.93 mV (50); write margin -8.3 mV (0)", "fails: write margin below 0", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split240_vddp_low -j 1 --samples 0``"
+   "0.24 V", "VDDP low: VDDP 1.08 V, VDDM 1.32 V", "ss_cold", "write_time", "slack -0.20 ns (0); write errors 0 (0)", "fails: slack below 0", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split240_vddp_low -j 1 --samples 0``"
+   "0.24 V", "VDDP low: VDDP 1.08 V, VDDM 1.32 V", "ff_hot", "halfselect", "hs_nm 239.65 mV (50); write margin -38.1 mV (0)", "fails: write margin below 0", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split240_vddp_low -j 1 --samples 0``"
+   "0.24 V", "VDDP low: VDDP 1.08 V, VDDM 1.32 V", "ff_hot", "write_time", "no slack (a write does not cross); write errors 1 (0)", "fails: write fails", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split240_vddp_low -j 1 --samples 0``"
+   "0.24 V", "VDDP low: VDDP 1.08 V, VDDM 1.32 V", "sf_cold", "halfselect", "hs_nm 125.97 mV (50); write margin -37.0 mV (0)", "fails: write margin below 0", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split240_vddp_low -j 1 --samples 0``"
+   "0.24 V", "VDDP low: VDDP 1.08 V, VDDM 1.32 V", "sf_cold", "write_time", "no slack (a write does not cross); write errors 2 (0)", "fails: write fails", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split240_vddp_low -j 1 --samples 0``"
+   "0.24 V", "VDDP high: VDDP 1.32 V, VDDM 1.08 V", "ss_cold", "halfselect", "hs_nm 0.37 mV (50); write margin 171.9 mV (0)", "fails: hs_nm under 50 mV", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split240_vddp_high -j 1 --samples 0``"
+   "0.24 V", "VDDP high: VDDP 1.32 V, VDDM 1.08 V", "ss_cold", "write_time", "slack 2.35 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split240_vddp_high -j 1 --samples 0``"
+   "0.24 V", "VDDP high: VDDP 1.32 V, VDDM 1.08 V", "ff_hot", "halfselect", "hs_nm 180.31 mV (50); write margin 135.3 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split240_vddp_high -j 1 --samples 0``"
+   "0.24 V", "VDDP high: VDDP 1.32 V, VDDM 1.08 V", "ff_hot", "write_time", "slack 4.03 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split240_vddp_high -j 1 --samples 0``"
+   "0.24 V", "VDDP high: VDDP 1.32 V, VDDM 1.08 V", "sf_cold", "halfselect", "hs_nm 46.18 mV (50); write margin 165.3 mV (0)", "fails: hs_nm under 50 mV", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split240_vddp_high -j 1 --samples 0``"
+   "0.24 V", "VDDP high: VDDP 1.32 V, VDDM 1.08 V", "sf_cold", "write_time", "slack 2.70 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split240_vddp_high -j 1 --samples 0``"
+   "0.18 V", "VDDP low: VDDP 1.14 V, VDDM 1.32 V", "ss_cold", "halfselect", "hs_nm 136.93 mV (50); write margin 38.6 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split180_vddp_low -j 1 --samples 0``"
+   "0.18 V", "VDDP low: VDDP 1.14 V, VDDM 1.32 V", "ss_cold", "write_time", "slack 1.19 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split180_vddp_low -j 1 --samples 0``"
+   "0.18 V", "VDDP low: VDDP 1.14 V, VDDM 1.32 V", "ff_hot", "halfselect", "hs_nm 239.60 mV (50); write margin -6.1 mV (0)", "fails: write margin below 0", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split180_vddp_low -j 1 --samples 0``"
+   "0.18 V", "VDDP low: VDDP 1.14 V, VDDM 1.32 V", "ff_hot", "write_time", "slack 1.71 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split180_vddp_low -j 1 --samples 0``"
+   "0.18 V", "VDDP low: VDDP 1.14 V, VDDM 1.32 V", "sf_cold", "halfselect", "hs_nm 125.97 mV (50); write margin -0.2 mV (0)", "fails: write margin below 0", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split180_vddp_low -j 1 --samples 0``"
+   "0.18 V", "VDDP low: VDDP 1.14 V, VDDM 1.32 V", "sf_cold", "write_time", "slack 0.85 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split180_vddp_low -j 1 --samples 0``"
+   "0.12 V", "VDDP low: VDDP 1.20 V, VDDM 1.32 V", "ss_cold", "halfselect", "hs_nm 136.93 mV (50); write margin 80.8 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split120_vddp_low -j 1 --samples 0``"
+   "0.12 V", "VDDP low: VDDP 1.20 V, VDDM 1.32 V", "ss_cold", "write_time", "slack 1.91 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split120_vddp_low -j 1 --samples 0``"
+   "0.12 V", "VDDP low: VDDP 1.20 V, VDDM 1.32 V", "ff_hot", "halfselect", "hs_nm 239.59 mV (50); write margin 14.8 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split120_vddp_low -j 1 --samples 0``"
+   "0.12 V", "VDDP low: VDDP 1.20 V, VDDM 1.32 V", "ff_hot", "write_time", "slack 2.62 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split120_vddp_low -j 1 --samples 0``"
+   "0.12 V", "VDDP low: VDDP 1.20 V, VDDM 1.32 V", "sf_cold", "halfselect", "hs_nm 125.97 mV (50); write margin 40.1 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split120_vddp_low -j 1 --samples 0``"
+   "0.12 V", "VDDP low: VDDP 1.20 V, VDDM 1.32 V", "sf_cold", "write_time", "slack 1.78 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split120_vddp_low -j 1 --samples 0``"
+   "0.12 V", "VDDP high: VDDP 1.20 V, VDDM 1.08 V", "ss_cold", "halfselect", "hs_nm 18.98 mV (50); write margin 156.3 mV (0)", "fails: hs_nm under 50 mV", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split120_vddp_high -j 1 --samples 0``"
+   "0.12 V", "VDDP high: VDDP 1.20 V, VDDM 1.08 V", "ss_cold", "write_time", "slack 2.33 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split120_vddp_high -j 1 --samples 0``"
+   "0.12 V", "VDDP high: VDDP 1.20 V, VDDM 1.08 V", "ff_hot", "halfselect", "hs_nm 180.31 mV (50); write margin 105.1 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split120_vddp_high -j 1 --samples 0``"
+   "0.12 V", "VDDP high: VDDP 1.20 V, VDDM 1.08 V", "ff_hot", "write_time", "slack 4.12 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split120_vddp_high -j 1 --samples 0``"
+   "0.12 V", "VDDP high: VDDP 1.20 V, VDDM 1.08 V", "sf_cold", "halfselect", "hs_nm 114.11 mV (50); write margin 139.9 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split120_vddp_high -j 1 --samples 0``"
+   "0.12 V", "VDDP high: VDDP 1.20 V, VDDM 1.08 V", "sf_cold", "write_time", "slack 2.69 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split120_vddp_high -j 1 --samples 0``"
+   "0.10 V", "VDDP low: VDDP 1.22 V, VDDM 1.32 V", "ss_cold", "halfselect", "hs_nm 136.93 mV (50); write margin 94.7 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split100_vddp_low -j 1 --samples 0``"
+   "0.10 V", "VDDP low: VDDP 1.22 V, VDDM 1.32 V", "ss_cold", "write_time", "slack 1.93 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split100_vddp_low -j 1 --samples 0``"
+   "0.10 V", "VDDP low: VDDP 1.22 V, VDDM 1.32 V", "ff_hot", "halfselect", "hs_nm 239.58 mV (50); write margin 24.4 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split100_vddp_low -j 1 --samples 0``"
+   "0.10 V", "VDDP low: VDDP 1.22 V, VDDM 1.32 V", "ff_hot", "write_time", "slack 2.69 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split100_vddp_low -j 1 --samples 0``"
+   "0.10 V", "VDDP low: VDDP 1.22 V, VDDM 1.32 V", "sf_cold", "halfselect", "hs_nm 125.97 mV (50); write margin 51.7 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split100_vddp_low -j 1 --samples 0``"
+   "0.10 V", "VDDP low: VDDP 1.22 V, VDDM 1.32 V", "sf_cold", "write_time", "slack 1.97 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split100_vddp_low -j 1 --samples 0``"
+   "0.10 V", "VDDP high: VDDP 1.18 V, VDDM 1.08 V", "ss_cold", "halfselect", "hs_nm 35.28 mV (50); write margin 150.4 mV (0)", "fails: hs_nm under 50 mV", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split100_vddp_high -j 1 --samples 0``"
+   "0.10 V", "VDDP high: VDDP 1.18 V, VDDM 1.08 V", "ss_cold", "write_time", "slack 2.26 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split100_vddp_high -j 1 --samples 0``"
+   "0.10 V", "VDDP high: VDDP 1.18 V, VDDM 1.08 V", "ff_hot", "halfselect", "hs_nm 180.31 mV (50); write margin 99.2 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split100_vddp_high -j 1 --samples 0``"
+   "0.10 V", "VDDP high: VDDP 1.18 V, VDDM 1.08 V", "ff_hot", "write_time", "slack 4.12 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split100_vddp_high -j 1 --samples 0``"
+   "0.10 V", "VDDP high: VDDP 1.18 V, VDDM 1.08 V", "sf_cold", "halfselect", "hs_nm 114.11 mV (50); write margin 128.5 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split100_vddp_high -j 1 --samples 0``"
+   "0.10 V", "VDDP high: VDDP 1.18 V, VDDM 1.08 V", "sf_cold", "write_time", "slack 2.69 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split100_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "halfselect", "hs_nm 136.93 mV (50); write margin 100.9 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "write_time", "slack 2.01 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "rowdec", "pulse end 7.88 / chain reset 8.39 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "read_path", "slack 2.20 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "loop", "phase margin retention 82.2 / active 61.5 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "vgnd_trim", "error 8.7 mV (25); cover 9.2 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "halfselect", "hs_nm 239.58 mV (50); write margin 25.1 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "write_time", "slack 2.73 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "rowdec", "pulse end 8.92 / chain reset 9.57 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "read_path", "slack 3.01 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "loop", "phase margin retention 56.8 / active 64.9 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "vgnd_trim", "error 18.0 mV (25); cover 9.8 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "halfselect", "hs_nm 125.97 mV (50); write margin 60.0 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "write_time", "slack 2.08 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "rowdec", "pulse end 7.18 / chain reset 7.70 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "read_path", "slack 2.20 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "loop", "phase margin retention 81.7 / active 61.5 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "vgnd_trim", "error 18.3 mV (25); cover 9.3 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "halfselect", "hs_nm 58.68 mV (50); write margin 147.1 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "write_time", "slack 2.33 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "rowdec", "pulse end 8.52 / chain reset 9.08 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "read_path", "slack 2.03 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "loop", "phase margin retention 79.1 / active 59.1 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "vgnd_trim", "error 9.6 mV (25); cover 9.2 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "halfselect", "hs_nm 180.31 mV (50); write margin 96.4 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "write_time", "slack 4.21 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "rowdec", "pulse end 9.37 / chain reset 10.09 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "read_path", "slack 3.51 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "loop", "phase margin retention 59.8 / active 66.3 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "vgnd_trim", "error 17.3 mV (25); cover 9.8 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "halfselect", "hs_nm 114.11 mV (50); write margin 122.3 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "write_time", "slack 2.69 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "rowdec", "pulse end 7.68 / chain reset 8.22 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "read_path", "slack 2.29 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "loop", "phase margin retention 81.7 / active 62.2 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "vgnd_trim", "error 17.6 mV (25); cover 9.3 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.06 V", "VDDP low: VDDP 1.26 V, VDDM 1.32 V", "ss_cold", "halfselect", "hs_nm 136.93 mV (50); write margin 120.2 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split60_vddp_low -j 1 --samples 0``"
+   "0.06 V", "VDDP low: VDDP 1.26 V, VDDM 1.32 V", "ss_cold", "write_time", "slack 2.11 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split60_vddp_low -j 1 --samples 0``"
+   "0.06 V", "VDDP low: VDDP 1.26 V, VDDM 1.32 V", "ff_hot", "halfselect", "hs_nm 239.58 mV (50); write margin 35.2 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split60_vddp_low -j 1 --samples 0``"
+   "0.06 V", "VDDP low: VDDP 1.26 V, VDDM 1.32 V", "ff_hot", "write_time", "slack 2.89 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split60_vddp_low -j 1 --samples 0``"
+   "0.06 V", "VDDP low: VDDP 1.26 V, VDDM 1.32 V", "sf_cold", "halfselect", "hs_nm 125.97 mV (50); write margin 76.7 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split60_vddp_low -j 1 --samples 0``"
+   "0.06 V", "VDDP low: VDDP 1.26 V, VDDM 1.32 V", "sf_cold", "write_time", "slack 2.13 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split60_vddp_low -j 1 --samples 0``"
+   "0.06 V", "VDDP high: VDDP 1.14 V, VDDM 1.08 V", "ss_cold", "halfselect", "hs_nm 138.48 mV (50); write margin 128.9 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split60_vddp_high -j 1 --samples 0``"
+   "0.06 V", "VDDP high: VDDP 1.14 V, VDDM 1.08 V", "ss_cold", "write_time", "slack 2.19 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split60_vddp_high -j 1 --samples 0``"
+   "0.06 V", "VDDP high: VDDP 1.14 V, VDDM 1.08 V", "ff_hot", "halfselect", "hs_nm 180.31 mV (50); write margin 87.0 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split60_vddp_high -j 1 --samples 0``"
+   "0.06 V", "VDDP high: VDDP 1.14 V, VDDM 1.08 V", "ff_hot", "write_time", "slack 4.23 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split60_vddp_high -j 1 --samples 0``"
+   "0.06 V", "VDDP high: VDDP 1.14 V, VDDM 1.08 V", "sf_cold", "halfselect", "hs_nm 114.11 mV (50); write margin 102.4 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split60_vddp_high -j 1 --samples 0``"
+   "0.06 V", "VDDP high: VDDP 1.14 V, VDDM 1.08 V", "sf_cold", "write_time", "slack 2.60 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split60_vddp_high -j 1 --samples 0``"
+   "0.03 V", "VDDP low: VDDP 1.29 V, VDDM 1.32 V", "ss_cold", "halfselect", "hs_nm 136.93 mV (50); write margin 139.1 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split30_vddp_low -j 1 --samples 0``"
+   "0.03 V", "VDDP low: VDDP 1.29 V, VDDM 1.32 V", "ss_cold", "write_time", "slack 2.13 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split30_vddp_low -j 1 --samples 0``"
+   "0.03 V", "VDDP low: VDDP 1.29 V, VDDM 1.32 V", "ff_hot", "halfselect", "hs_nm 239.58 mV (50); write margin 41.2 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split30_vddp_low -j 1 --samples 0``"
+   "0.03 V", "VDDP low: VDDP 1.29 V, VDDM 1.32 V", "ff_hot", "write_time", "slack 2.95 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split30_vddp_low -j 1 --samples 0``"
+   "0.03 V", "VDDP low: VDDP 1.29 V, VDDM 1.32 V", "sf_cold", "halfselect", "hs_nm 125.97 mV (50); write margin 95.4 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split30_vddp_low -j 1 --samples 0``"
+   "0.03 V", "VDDP low: VDDP 1.29 V, VDDM 1.32 V", "sf_cold", "write_time", "slack 2.21 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split30_vddp_low -j 1 --samples 0``"
+   "0.03 V", "VDDP high: VDDP 1.11 V, VDDM 1.08 V", "ss_cold", "halfselect", "hs_nm 138.48 mV (50); write margin 103.8 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split30_vddp_high -j 1 --samples 0``"
+   "0.03 V", "VDDP high: VDDP 1.11 V, VDDM 1.08 V", "ss_cold", "write_time", "slack 2.12 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split30_vddp_high -j 1 --samples 0``"
+   "0.03 V", "VDDP high: VDDP 1.11 V, VDDM 1.08 V", "ff_hot", "halfselect", "hs_nm 180.31 mV (50); write margin 76.1 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split30_vddp_high -j 1 --samples 0``"
+   "0.03 V", "VDDP high: VDDP 1.11 V, VDDM 1.08 V", "ff_hot", "write_time", "slack 4.29 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split30_vddp_high -j 1 --samples 0``"
+   "0.03 V", "VDDP high: VDDP 1.11 V, VDDM 1.08 V", "sf_cold", "halfselect", "hs_nm 114.11 mV (50); write margin 81.7 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split30_vddp_high -j 1 --samples 0``"
+   "0.03 V", "VDDP high: VDDP 1.11 V, VDDM 1.08 V", "sf_cold", "write_time", "slack 2.50 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split30_vddp_high -j 1 --samples 0``"
+
+Every block run holds at a split of 0.09 V, in both directions at all three corners. At 0.10 V it does not.
+
+- Limiting figure: with VDDP high, the row half-select at ss_cold. hs_nm (the row SNM) is 58.68 mV on the
+  schematic in ``ss_cold_split90_vddp_high``, against the 50 mV of hs_mean_ss_cold. It is 35.28 mV in
+  ``ss_cold_split100_vddp_high``, 18.98 mV in ``ss_cold_split120_vddp_high`` and 0.37 mV in
+  ``ss_cold_split240_vddp_high`` (schematic). sf_cold and ff_hot keep more than 100 mV up to 0.12 V.
+- With VDDP low, the write holds to 0.12 V. The smallest static write margin is 14.8 mV on the schematic in
+  ``ff_hot_split120_vddp_low``. At 0.18 V the write margin is -6.1 mV in ``ff_hot_split180_vddp_low``
+  and -0.2 mV in ``sf_cold_split180_vddp_low`` (schematic), although the write_time runs there still
+  cross, with 0.85 ns of slack or more.
+- At 0.09 V the other benches keep their limits with room (schematic, the ``split90`` runs). The smallest
+  write margin is 25.1 mV (``ff_hot_split90_vddp_low``) and the smallest write slack 2.01 ns
+  (``ss_cold_split90_vddp_low``). The smallest read slack is 2.03 ns (``ss_cold_split90_vddp_high``). The
+  latest write-pulse end and chain reset are 9.37 and 10.09 ns, against 17 (``ff_hot_split90_vddp_high``).
+  The smallest phase margin is 56.8 degrees (retention, ``ff_hot_split90_vddp_low``), and the largest trim
+  error 18.3 mV (``sf_cold_split90_vddp_low``). hold_ok is 1 in all six readout runs.
+- At 0.24 V the halfselect figures are the same as in the ``NAME_vddp_low`` and ``NAME_vddp_high`` runs
+  above. The write_time figures move with the extracted wire loads of be10fab, and one result changes:
+  the write slack in ``ss_cold_split240_vddp_low`` is -0.20 ns on the schematic, where the run before
+  those loads gave 0.10 ns.
+
+The search step near the limit is 10 mV: 0.09 V holds and 0.10 V does not. These are single nominal runs.
+The sign-off rows take the mean less four sigmas of 100 mismatch samples. At ss_cold with both supplies
+alike, the sigma of hs_nm is 8.68 mV on the schematic (the CI run in ``README.md``). A sigma like that
+would need about 85 mV of nominal hs_nm, and the 0.09 V split gives 58.68 mV. The 0.06 V split gives
+138.48 mV (``ss_cold_split60_vddp_high``, schematic). The sigma of the row SNM with the supplies apart was
+not measured, so the 0.09 V figure holds for nominal devices only.
