@@ -51,8 +51,12 @@ the analog blocks.
 VDDM and VDDP are one supply on two pins. They are brought out apart so that the array's retention
 current can be measured on its own; in use both pins connect to the same 1.08 to 1.32 V supply. The word
 lines and sense latches run on VDDP and the cells and write drivers on VDDM, so a split between the two
-pins eats into the write and the row half-select margins: see `doc/crossings.rst`, Supply splits, for the
-largest split measured to hold every block run. A larger split lies outside the operating conditions.
+pins eats into the write and the row half-select margins. Every block run holds with the pins up to 0.09 V
+apart in either direction at ss_cold, ff_hot and sf_cold (schematic, nominal devices, `signoff sim` on
+`crossings/crossings.toml`); at 0.10 V with VDDP high the row half-select margin at ss_cold falls to
+35.3 mV, under its 50 mV limit. Mismatch was not run with the pins apart: at 0.06 V that margin is 138 mV,
+which leaves room for it. A larger split lies outside the operating conditions (`doc/crossings.rst`,
+Largest split).
 
 After power-up, RET is held high for the power-up time t_pu (8 us in the benches) while the reservoir charges.
 After RET falls, the first access is taken at the second CLK rise.
