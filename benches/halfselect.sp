@@ -109,8 +109,10 @@ op
 * Extremes at this temperature: trim quantisation (half of an 8.5% step) scaled by
 * this sample's own drift and supply change. The high side adds 25 mV, the VBIAS rise
 * from the written cells' crowbar charge during WWL (up to about 23 mV at ff_hot on
-* 13.5 pF). The static write margin takes the low side without ripple; the write_time
-* bench takes it with 10 mV of ripple
+* 13.5 pF with the first wire loads; with the extracted loads the power run gives 0.7 mV
+* at ss_cold and 0.02 mV at ff_hot above VBIAS at CLK rise, since the VGND lines' charge
+* pulls VBIAS down first). The static write margin takes the low side without ripple;
+* the write_time bench takes it with 40 mV of ripple, the write's VBIAS dip
 let vbiascorner = v(vbias)
 let drift = vbiascorner / $trimvolt
 let biashigh = max(vbiascorner, 0.31275 * drift) + 0.025

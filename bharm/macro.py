@@ -76,9 +76,12 @@ def trim_code(folder, header, netlist, load):
 
 
 # lowest bias that trim allows at a corner: the low end of the quantisation (half of an 8.5% step)
-# scaled by the sample's own drift from 27 C, less the ripple budget
+# scaled by the sample's own drift from 27 C, less the ripple budget. The ripple budget covers the VBIAS
+# dip of a write, when the 8 written columns' VGND lines (90 fF of wiring each) charge from the reservoir:
+# 32.2 mV at ss_cold and 37.3 mV at ff_hot in the power run with the extracted wire loads (vbias_dip_mv,
+# signoff sim, schematic)
 TRIM_LOW_V = 0.28725
-RIPPLE_V = 0.010
+RIPPLE_V = 0.040
 
 
 def bias_low(vbias, trimmed_volts):

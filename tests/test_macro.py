@@ -74,14 +74,14 @@ def test_macro_deck_states_the_corner_params_again_before_end(tmp_path):
 
 def test_bias_low_known_value():
     # ss_cold nominal: 344.17 mV at -40 C on a part trimmed to 290.84 mV; the drift-scaled low end of
-    # the quantisation (339.93 mV) is below VBIAS, less 10 mV of ripple
-    assert macro.bias_low(0.34417, 0.29084) == pytest.approx(0.32993, abs=2e-5)
+    # the quantisation (339.93 mV) is below VBIAS, less 40 mV of ripple
+    assert macro.bias_low(0.34417, 0.29084) == pytest.approx(0.29993, abs=2e-5)
 
 
 def test_bias_low_takes_vbias_when_lower():
     # a part trimmed high (310 mV) that sits at 284 mV at 85 C: VBIAS itself is the lower end
-    assert macro.bias_low(0.284, 0.310) == pytest.approx(0.28725 * 0.284 / 0.310 - 0.010)
-    assert macro.bias_low(0.250, 0.2875) == pytest.approx(0.250 * 0.28725 / 0.2875 - 0.010)
+    assert macro.bias_low(0.284, 0.310) == pytest.approx(0.28725 * 0.284 / 0.310 - 0.040)
+    assert macro.bias_low(0.250, 0.2875) == pytest.approx(0.250 * 0.28725 / 0.2875 - 0.040)
     assert macro.bias_low(0.2870, 0.2880) < macro.bias_low(0.2880, 0.2870)
 
 
