@@ -29,13 +29,18 @@ build/layout/column.gds: layout/column.py circuit/bitcell.spice circuit/vgnd_swi
 build/layout/column.spice: scripts/column_schematic.py circuit/column.spice circuit/bitcell.spice circuit/vgnd_switch.spice circuit/precharge_write.spice circuit/sense_latch.spice
 	$(PYTHON) scripts/column_schematic.py
 
-# The column's run is short; it goes beside the macro's so that it fills idle cores.
+# Three configurations side by side: the macro's, the march's and the drawn column's. The macro's runs
+# go 16 at a time on 8 cores: its first 10 runs are the long checkerboard and address runs (the locked
+# rows come first), so that all of them start at once with the march instead of in two rounds, and the
+# shorter runs fill in beside them.
 signoff: all
 	mkdir -p build
 	$(SIGNOFF) run signoff/column.toml > build/column.signoff.log 2>&1 & column=$$!; \
-	$(SIGNOFF) run signoff/bharm.toml; bharm=$$?; \
-	wait $$column; status=$$?; cat build/column.signoff.log; \
-	test $$bharm -eq 0 && test $$status -eq 0
+	$(SIGNOFF) run signoff/march.toml > build/march.signoff.log 2>&1 & march=$$!; \
+	$(SIGNOFF) run -j 16 signoff/bharm.toml; bharm=$$?; \
+	wait $$march; marchstatus=$$?; wait $$column; status=$$?; \
+	cat build/march.signoff.log build/column.signoff.log; \
+	test $$bharm -eq 0 && test $$marchstatus -eq 0 && test $$status -eq 0
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -43,13 +48,13 @@ test:
 check: signoff test
 
 # Outside CI: one whole-macro run with other step control, in a copy of the tree under build/standin, e.g.
-#   make standin BENCH=checkerboard CORNER=ss_cold STANDIN_FLAGS="--window-hz 400e6"
+#   make standin BENCH=checkerboard CORNER=ss_cold STANDIN_FLAGS="--window-hz 800e6"
 #   make standin BENCH=power CORNER=tt STANDIN_FLAGS="--clock-hz 800e6"
 # It stands in for a run that stops on the installed ngspice, or is the tighter run that a cut of the
 # step control is checked against (README, Whole-macro runs).
 BENCH ?= checkerboard
 CORNER ?= tt
-STANDIN_FLAGS ?= --window-hz 400e6
+STANDIN_FLAGS ?= --window-hz 800e6
 standin: all
 	rm -rf build/standin && mkdir -p build/standin/build
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/standin

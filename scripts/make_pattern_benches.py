@@ -17,7 +17,11 @@ T_RAMP_SHORT = 250e-9
 T_POWERUP = 8e-6       # RET high while VBIAS charges (start-up 7.5 us at ss_cold)
 T_SETUP = 15e-9        # inputs change this long before CLK rise
 T_SAMPLE = 0.5e-9      # DOUT sampled this long before the next CLK rise
-T_RETENTION = 1e-6     # standby between the write and read passes
+T_RETENTION = 1e-6     # standby between the write and read passes, clock stopped (checkerboard)
+# Standby with the clock running (address run): RET entry, 4 clock cycles that the sequencer must ignore,
+# and RET exit. It was 1 us (24 cycles); only the clock tree moves in it, and every cycle cost as much
+# CPU as an access (doc/failures.rst, Time step too small).
+T_RETENTION_CLOCKED = 200e-9
 ROWS = 16
 BITS = 8
 
@@ -232,13 +236,15 @@ CAP_RAMP_HZ = 200e6
 # times to the last printed digit (signoff sim, schematic, 1 us ramp).
 CAP_CLOCK_HZ = 400e6
 # The pattern runs (checkerboard, address, march) cap the step with a sine at CAP_WINDOW_HZ inside
-# windows: from 1 ns before each access cycle's CLK rise to T_CAP_ON after it, and from 2 ns before to
+# windows (400 MHz: at 800 MHz the tt checkerboard took 2,669 CPU s and 24,478 time points, where the
+# same cap over the whole CLK high phase had taken 2,949 s at review, and the review found 800 MHz about
+# 14% dearer than 400 MHz): from 1 ns before each access cycle's CLK rise to T_CAP_ON after it, and from 2 ns before to
 # 30 ns after each RET edge. The window is a PWL source that rises and falls in CAP_EDGE, so that the
 # sine never starts or stops as a step on the dummy node. T_CAP_ON covers the write pulse's end (11.0 ns
 # after CLK rise at fs_hot, rowdec bench) and the bit-line dip after it. Outside the windows nothing is
 # capped: the rest of the CLK high phase, the CLK low phase, and the clock cycles of the address run's
 # retention, where only the clock tree moves.
-CAP_WINDOW_HZ = 800e6
+CAP_WINDOW_HZ = 400e6
 T_CAP_ON = 13e-9
 CAP_EDGE = 1e-9
 # The pattern runs' step limit. Outside the windows the edges hold the step down by truncation error;
@@ -353,7 +359,7 @@ def pattern_pass(title, pattern, clock_running):
     first_write = seq.time + PERIOD / 2
     for address in range(32):
         seq.cycle(address, pattern[address])
-    seq.retention(T_RETENTION, clock_running=clock_running)
+    seq.retention(T_RETENTION_CLOCKED if clock_running else T_RETENTION, clock_running=clock_running)
     for address in range(32):
         seq.cycle(address, expect=pattern[address])
     complement = {a: 0xFF ^ d for a, d in pattern.items()}

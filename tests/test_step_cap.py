@@ -100,8 +100,10 @@ def test_address_retention_clock_runs_uncapped():
     near_ret = [(edge - 3e-9, edge + 31e-9) for edge in edges(ret)[1:]]
     held = [rise for rise in rising_edges(clock) if level_at(ret, rise) == 1.0
             and not any(start <= rise <= stop for start, stop in near_ret)]
-    # the 1 us retention with the clock running: over 20 rises away from the RET edges, none capped
-    assert len(held) >= 20
+    # the retention with the clock running: 4 rises, none of them capped (the first, 10 ns after RET rises,
+    # lies in the RET edge's window)
+    assert len([rise for rise in rising_edges(clock) if level_at(ret, rise) == 1.0]) == 4
+    assert len(held) == 3
     assert all(level_at(window, rise + 5e-9) == 0.0 for rise in held)
     # the checkerboard stops the clock in its retention
     text = benches.checkerboard()
