@@ -131,11 +131,11 @@ def test_other_step_control_for_runs_outside_ci(tmp_path):
     import subprocess
     import sys
     script_path = benches.__file__
-    run = subprocess.run([sys.executable, script_path, "--out", str(tmp_path), "--window-hz", "400e6",
+    run = subprocess.run([sys.executable, script_path, "--out", str(tmp_path), "--window-hz", "800e6",
                           "--cap-on", "19e-9", "--pattern-step", "10n"], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     text = (tmp_path / "checkerboard.sp").read_text()
-    assert "v(capwin)*sin(2.5133e+09*time)" in cap_line(text)
+    assert "v(capwin)*sin(5.0265e+09*time)" in cap_line(text)
     assert re.search(r"^tran 1n \S+ 0 10n uic$", text, re.M)
     window = pwl_points(text, "Vcapwin")
     rise = rising_edges(pwl_points(text, "Vclk"))[-1]
