@@ -624,3 +624,10 @@ alike, the sigma of hs_nm is 8.68 mV on the schematic (the CI run in ``README.md
 would need about 85 mV of nominal hs_nm, and the 0.09 V split gives 58.68 mV. The 0.06 V split gives
 138.48 mV (``ss_cold_split60_vddp_high``, schematic). The sigma of the row SNM with the supplies apart was
 not measured, so the 0.09 V figure holds for nominal devices only.
+
+After the write_time bench's ripple allowance went from 10 to 40 mV (commit 1aa4512, the VBIAS dip of a
+write with the extracted loads), write_time was run again at the six ``split90`` corners (``signoff sim
+crossings/crossings.toml write_time --corner NAME_split90_vddp_DIR -j 1 --samples 0``, schematic): every
+write crossed, with 2.09 ns of slack at the least (``ss_cold_split90_vddp_low``; 2.14 ns at
+``sf_cold_split90_vddp_low``, 2.43 ns at ``ff_hot_split90_vddp_low``, 2.53 to 4.15 ns with VDDP high),
+and the row held (0 errors) in all six.

@@ -159,75 +159,64 @@ Trim search by operating points of the whole macro
    through ``bharm/macro.py``, which sweeps the codes on the generator with its array load in retention at
    27 C and 1.20 V, as production does, and then runs the macro deck from power-up with that code.
 
-Time step too small (cause found, mitigated only)
-   Whole-macro runs stop with 'Timestep too small ... trouble with node "iref"'. The node is a victim:
-   it is only the first node without a voltage source in the deck's order, and moving the IREF lines
-   made the message name ``clk`` instead. With ``set ngdebug`` ngspice reports the node as NaN, and
-   after the stop every PSP instance shows NaN. Trapping the first invalid floating-point operation
-   under gdb put the first NaN in a ``sqrt`` of a slightly negative number inside the PSP model's
-   junction leakage term, evaluated at an absurd voltage. Logging the solution at every Newton
-   iteration showed how it gets there. At ss_cold, 552.67 ns into the supply ramp, all 256 cells
-   regenerate together at VDDM near 0.59 V, an 8.88 ns step diverges (cell nodes at 3.56 V after two
-   iterations, then bit lines and latches at tens of volts), and ngspice retries the shorter step from
-   the diverged solution rather than the last accepted one. The PSP model has no voltage limiting, so
-   the retries reach 1e90 V and then NaN, down to the minimum step. The stops in write windows, about
-   4.4 ns after a CLK rise, follow the same chain from a write-access device.
+Time step too small, and bistables landing in their other state (cause in the simulator)
+   Cause. Whole-macro runs stop with 'Timestep too small' (ngspice names ``iref``, ``ret`` or ``clk``,
+   which are only victims), or, more rarely, end with a cell or a sense latch in its other state. After
+   every Newton solve ngspice 45 predicts the built-in devices' next voltages from accepted states, but the
+   OSDI load, which evaluates every SG13G2 MOS, starts its Newton solve from the previous iterate. A
+   retried step therefore starts from the rejected attempt's solution, diverged or with a bistable in its
+   other state, and the PSP model has no voltage limiting, so the retries run off to NaN (traced under gdb
+   to a ``sqrt`` of a negative number in the junction leakage) down to the minimum step. A build of
+   ngspice 45 that restores the last accepted solution before each retried step
+   (``shared/tools/ngspice-restore``, a diagnostic outside the project) runs the same decks to their ends
+   with right data. Which run stops turns on the step sequence, so any change that the macro cannot see
+   (a dummy node, a window) moves the stops between runs.
 
-   Nothing at IREF helps (a 1 pF or 1 GOhm load, an ideal resistor for the mirror's rhigh, a separate
-   supply for the source), nor do ``rshunt``, ``gmin``, ``abstol``, ``trtol=1``, ``reltol=5e-4``,
-   trapezoidal integration or a 5 ns step limit (that full run stopped at 8.64 us in a write window).
-   ``reltol=2e-4`` with Gear ran the whole ss_cold checkerboard to its end with 0 errors in 3,669 CPU s
-   and 18,362 time points, and its first 1.2 us agree with a ``reltol=1e-4`` run within 21 mV on a 4 nA
-   node and 0.05 mV at the end. It costs about 1.7 times the default, and ten pattern runs at that cost
-   do not fit in CI's 120 minutes beside the rest, so the decks keep the default tolerance and a run
-   that stops stays in ``signoff/pending``. The stop is deterministic for a given deck and corner. A
-   cure needs ngspice to restart a failed step from the last accepted solution, or voltage limiting in
-   the model.
+   Fix. The decks cap the step where the circuit switches, with sines on a dummy node that the macro does
+   not see: 200 MHz through the 250 ns supply ramp in every run; in the short runs (access, power,
+   retention, RET during a write) 400 MHz scaled by CLK; in the pattern runs (checkerboard, address,
+   march) a sine inside PWL windows with 1 ns ramps, over the first 13 ns of each access cycle and 2 ns
+   before to 30 ns after each RET edge, with a 50 ns step limit outside them. A run that still stops is
+   run again with ngspice-restore to tell a simulator stop from a circuit fault; its rows stay in
+   ``signoff/pending`` with a reason that starts with 'tool:', and a run of the same deck with the other
+   window frequency (``make standin``) stands in for it outside CI. A stopped run is never a figure.
 
-   Breakpoint grids, tried next (a PWL source on a node of its own, so the macro does not see it; each
-   breakpoint cuts the step to a tenth of the spacing):
+   .. list-table:: Attempts (schematic, one thread, ``signoff sim`` unless said)
+      :header-rows: 1
+      :widths: 4 36 60
 
-   - 1 ns through the supply ramp and 0.5 ns through every write window (1 to 8 ns after CLK rise),
-     ``signoff sim`` with this deck on a loaded machine: the ss_cold checkerboard ran past its ramp stop
-     (0.48 us) and through the write pass to 10.74 us; the fs_hot checkerboard from 8.57 to 10.99 us; the
-     ss_cold address run from 8.25 to 9.95 us. All three then stopped in read cycles or in cycles of the
-     clocked retention, which the grid did not cover, after 14,830 to 16,149 time points (2,887 to 3,462 s
-     of CPU). A grid over every cycle would cost more again, and CI cannot carry it for every pattern run.
-   - 1 ns through the supply ramp only: adopted in every whole-macro deck, since the cold runs stopped in
-     the ramp (checkerboard, RET during a write, retention and access at ss_cold and sf_cold, at 0.40 to
-     0.56 us) and it costs about 1,000 breakpoints. In the CI run of that commit every run got past the
-     ramp: access now reaches its end at sf_cold (4.95 ns, 0 errors) and retention at every corner (0
-     errors), but every checkerboard and address run, the ss_cold RET-during-write run and the tt march
-     stop in active cycles (8.25 to 10.87 us). The tt checkerboard, which had run to its end before, now
-     stops in its write pass at 9.01 us, and the tt power run reads 12 wrong bits where an earlier deck read 4: a
-     change that the macro cannot see moved both, so whether a run ends turns on the step sequence.
-
-   Sine step caps, tried next (a behavioural source on a node of its own, driving only a 1 pF dummy; a sine
-   of frequency f holds ngspice's steps near 1/(7f) without breakpoints):
-
-   - 200 MHz through the supply ramp, ``ngspice`` on the schematic decks of the CI run of e382b61 cut to
-     1.3 us: the first 1.3 us of eight runs that had stopped in the ramp before the grid (access,
-     checkerboard, retention and RET during a write, at ss_cold and sf_cold) all ran through, in 2,051 to
-     2,056 time points and 213 to 231 CPU s each. With the 1 ns grid the first 1 us of the tt access run
-     (the same deck, cut to 1 us) took 4,423 points and 335 CPU s, half of that whole run. Adopted in place
-     of the ramp grid.
-   - 400 MHz scaled by CLK, so that no step exceeds 0.42 ns while the clock is high, with the ramp cap, on
-     the decks of the CI run of e382b61: the ss_cold address run stopped at 8.003 us, 3.4 ns after RET fell
-     and before its first access (8.25 us without the cap), and the sf_cold address run at 8.610 us, 9.7 ns
-     after a CLK rise and inside the capped window (8.89 us without). The four other runs of that batch were
-     ended by hand. Newton fails there with every step under 0.42 ns, so step length alone does not decide
-     it. Not adopted for the pattern runs; the short runs carry it (see the power run below).
-
-   Current clamps, tried next: a behavioural current source from every node of the macro (the 2,042 nodes
-   that ngspice lists outside the devices' internal nodes) to one of two ammeter rails, zero from -0.4 V to
-   VDD + 0.4 V and 1 S beyond, so that an iterate that runs off gets pulled back. ``ngspice`` on the
-   schematic decks of the CI run of 8ff901e: in the three runs that ended, the clamps carried no current
-   at any accepted point, and the runs still stopped, the ss_cold address run at 8.61 us (8.09 without), the ss_cold checkerboard at 8.33
-   us (8.17) and the fs_hot checkerboard at 8.57 us (8.73). The other four runs of that batch were ended by
-   hand. A clamp acts only from the iteration after the one that overshoots, and the devices' internal
-   nodes are not reachable from the netlist, so it is no limiting. Not adopted. (A first batch was void:
-   ngspice puts a brace expression into a B-source without brackets, so ``v(n)-{vdd+0.4}`` read as
-   ``v(n)-vdd+0.4``, and the clamps conducted from 0.68 V.)
+      * - No.
+        - Change
+        - Result
+      * - 1
+        - ``reltol=1e-4``, then ``2e-4``, with Gear
+        - ss_cold, ff_hot and sf_cold checkerboards ended with 0 errors at 1.7 to 2 times the CPU; a tt
+          march still stopped at 8.80 us.
+      * - 2
+        - PWL breakpoint grids: 1 ns through the ramp and 0.5 ns through every write window, then the
+          ramp alone
+        - The stops moved into read and clocked-retention cycles; with the ramp grid every pattern run
+          still stopped, at 8.25 to 10.87 us (CI run of e382b61).
+      * - 3
+        - 200 MHz sine through the ramp in place of the grid; 400 MHz scaled by CLK in the short runs
+        - Every run passed the ramp; the short runs ended with 0 errors (CI run of 8b86ab0); the pattern
+          runs without the CLK cap stopped at 8.09 to 10.50 us, except the ff_hot checkerboard.
+      * - 4
+        - Current clamps from every node, zero inside -0.4 V to VDD + 0.4 V
+        - No clamp current at any accepted point, and the runs still stopped. Not adopted.
+      * - 5
+        - Review, decks of 1ab11a9: the short runs' recipe in the pattern runs, CLK-high sine at 400 MHz
+          and at 800 MHz, with RET-edge windows
+        - 400 MHz: 9 of 11 ended (ss_cold checkerboard stopped at 9.168 us, fs_hot address at 8.121 us);
+          800 MHz: 10 of 11 ended (ss_cold address stopped at 10.78 us), at 14% more CPU.
+          ngspice-restore ended both 400 MHz stops with 0 errors.
+      * - 6
+        - Extracted wire loads (W6); pattern runs with the 800 MHz sine in windows over the first 13 ns of
+          each access cycle and each RET edge, 50 ns step limit, 1 us clocked retention
+        - RESULTS6
+      * - 7
+        - 400 MHz in the same windows; 4 clock cycles in the address run's clocked retention
+        - RESULTS7
 
 Readout bench stopped on its last step
    The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and
@@ -247,59 +236,15 @@ Trim bench voided three mismatch samples
    as in ``bharm/macro.py``; retention points keep 20 mV. With that, ``signoff sim`` of the row at tt
    gave 4.6 to 20.7 mV over all 30 samples (limit 25 mV).
 
-Four read errors in the power run
-   The power run at tt read 0x00 from a word written with 0x5A (row 9, written after a read of row 6). The
-   same cycles with a 2 ns step limit and reltol = 1e-4 read the word correctly. A write whose cell is left
-   near its metastable point at WWL fall resolves either way with the step control, so this was the
-   marginal write above rather than the step limit. The power and retention runs now gate their own read
-   errors in rows of their own, so a power or current figure counts only with right data.
-
-Words lost in the tt checkerboard after the write-timing change (cause found, open)
-   With the longer write pulse and the output register, the tt checkerboard reads 0x00 from words 18
-   and 30 (word 0 of rows 9 and 15), both written 0xFF; the other 30 words are right. A trace of the same
-   deck (``signoff sim`` at tt, all cell nodes saved) shows the cells keep their data to the end: the row 9
-   and row 15 cells flip once, when they are written, and never again. The read goes wrong in the sense
-   latches. In the read of word 18, RBL of column 0 stays at 1.21 to 1.24 V, as a '1' read should, and no
-   input moves, yet within one 362 ps time step at 3.3 to 3.7 ns after CLK rise the latches flip (SOUT of
-   column 0, the one traced, from 1.20 to 0.53 V and then 0; all eight DOUT bits read 0), and VDDP draws
-   0.9 mA in that step. Word 30 shows the
-   same in one 288 ps step. The read of word 14, with the same history and steps of the same size (370 and
-   304 ps), keeps its latches. The latch's reset state is held only by the long keeper XMNL2, so a Newton
-   solve over a long step can land the pair in its other stable state. Nothing that was traced drives it
-   there (RBL, RWIN, the row lines and VDDP hold still before the step); the latch's inner nodes were not
-   saved, so a slow physical creep is not ruled out by this trace. This is the same numerical weakness as the time-step stops above, met in a latch rather than
-   a cell, and it is not yet mended: a stiffer keeper changes the sense trip and the read-path rows, and
-   a finer step in every read window costs what the grid above costs. function_typ and
-   checkerboard_errors stand in ``signoff/pending`` until one of them is built and run.
-
-   The same flip came back in a short run, with every node saved. The tt retention run with a 250 ns supply
-   ramp and without the CLK-high step cap (``signoff sim`` at tt, then ``ngspice`` on its deck to 8.2 us
-   with ``save all``) wrote 0x96 into address 0, and the cells held it. It then read 0x00. In the read,
-   RBL of the '1' columns stood at 1.218 V. Their enable PMOS was on and their input PMOS was off, with its
-   gate above its source. Within one accepted 337 ps step (8123.95 to 8124.29 ns), the latches of exactly
-   those four columns went from latch = 1.20 V, latchb = 0 to latch = 0.06 V, latchb = 0.97 V. In that
-   step a node of the row decoder's window timing fell from 1.20 to 0.64 V. Nothing drives the latch in
-   that step. The latch inner nodes are now saved, so a slow creep is ruled out. ngspice starts each
-   Newton solve of the PSP devices from its last solution, accepted or not (the OSDI load reads the
-   previous iterate and has no predictor). A retried step therefore starts from the rejected attempt's
-   solution, and a bistable with a keeper this weak can converge into its other state. That rejected
-   attempt was not seen in this trace, since only accepted points are written. The retention run now
-   carries the CLK-high step cap, as the other short runs do.
-
-Twelve read errors in the power run (cause found; the short runs carry a step cap)
-   In the CI run of e382b61 the tt power run read 0x00 from the three words written with 0xA5 at the odd
-   addresses 3, 13 and 23, in the first 400 ns after RET fell; the 0x5A words and address 1 read right.
-   The same deck with a 400 MHz step cap while CLK is high (the second sine cap above) read all 64 bits
-   right, and its trace of the write of address 3 (row 1, word 1, columns 1 and 15, ``ngspice`` on the deck
-   of that CI run) has Q and QB crossing 2.8 ns after WWL rises and 3.5 ns before it falls, with VGND at
-   354 mV and BLB down to 0.956 V. The write has margin. The wrong words come from the step sequence, as
-   with the checkerboard's latches: a failed Newton solve that restarts from a diverged iterate can
-   converge into the other state of a bistable, a cell or a latch, without ending the run. The rows gate
-   their own errors, so such a run counts as a miss, never as a figure. The short whole-macro runs (access,
-   power, RET during a write) now carry that cap; with it, ``signoff sim`` gave 0 wrong bits in the power
-   run (98.4 uW) and all five RET-during-write corners ran to their ends with 0 errors, where ss_cold and
-   sf_cold had stopped. The pattern runs do not carry it: it adds about 120 time points a cycle, and it
-   did not keep the address runs from stopping (the second sine cap above).
+Words lost in the tt checkerboard and wrong words in the power run (the simulator, as above)
+   The tt checkerboard read 0x00 from two words written 0xFF, and the tt power run 0x00 from one word
+   written 0x5A and, in a later deck, from three words written 0xA5. Traces with every node saved showed the cells holding their data and the sense latches
+   (or the written cells) flipping inside one accepted step while nothing drove them: RBL of a '1' read
+   stood at 1.218 V with the input PMOS off, and four latches went to their other state within 337 ps.
+   That is a retried step starting from a rejected solution with a bistable in its other state, the cause
+   above; with the CLK-high step cap the power run read 0 wrong bits (98.4 uW) and a write trace showed
+   3.5 ns of slack. Every whole-macro run gates its own read errors in a row of its own, so a run that
+   lands a bistable wrongly counts as a miss, never as a figure.
 
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.
