@@ -216,3 +216,59 @@ the row decoder and the write-time deck at nominal devices.
      - The production trim runs on the generator alone and the column deck has no operating point; the
        cost is counted in the README's CI time.
      - the whole CI run's time in the README
+
+Review of the corners and the drawn column
+------------------------------------------
+
+The landed commit 1ab11a9 was measured on copies of it (schematic, fixed seeds). W1, W2 and W4 held. These
+are the findings, with what the design does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W5
+     - Nine of ten pattern runs stopped with 'Timestep too small' on the installed ngspice (tt checkerboard
+       at 8.85 us, ss_cold address at 8.09 us). The cause is in the simulator: the OSDI load starts a retried
+       step from the rejected iterate, and ngspice-restore, which restores the last accepted solution, ran
+       the same decks to their ends with 0 errors.
+     - blocking
+     - The pattern runs take the 250 ns ramp with its step cap, a sine step cap in PWL windows over the first
+       13 ns of each access cycle and over each RET edge, and a 50 ns step limit outside them
+       (``doc/failures.rst``, Time step too small, attempts 6 and 7). A run that still stops keeps its rows
+       in ``signoff/pending`` with a 'tool:' reason and a stand-in run (``make standin``).
+     - ``checkerboard``, ``address`` at every corner and ``march`` at tt; the runs that stop stand in
+       ``signoff/pending`` with 'tool:' reasons (open: their ngspice-restore and stand-in runs)
+   * - W6
+     - The schematic carried a fraction of the drawn wiring: 13 fF on VGND against 89.8 fF extracted, 13 to
+       18 fF on lines that carry 105 to 261 fF across 16 columns.
+     - serious
+     - Every estimate is at least the extracted figure (README, The drawn column, with the table per net),
+       in the array, the column and the block benches. The write's VBIAS dip grew to 32.2 mV at ss_cold and
+       37.3 mV at ff_hot (power run), so write_time takes 40 mV of ripple in place of 10 mV (reviewed, V
+       rows below). The word and bank selects (wsel, bsel) are driven by the sequencer's own gates
+       (sg13g2_xor2_1, sg13g2_or2_1): on 257 and 97 fF, CLK rise to bsel rose from 0.63 to 4.41 ns at
+       ss_cold (``rowdec``), after WWL rises at 2.80 ns, so VGND reaches the bias late in the pulse. A
+       driver for them is not built yet (``signoff/pending``, select_drive).
+     - ``access``, ``write_time``, ``halfselect``, ``read_path``, ``rowdec`` and ``loop`` at every corner,
+       and the power run's ``vbias_dip_mv``, with the new loads
+   * - W7
+     - VDDM and VDDP had no stated relation; 0.24 V apart the write or the row half-select fails.
+     - minor
+     - The README states that they are one supply on two pins, and gives the largest split measured to
+       hold every block run: 0.09 V in either direction at ss_cold, ff_hot and sf_cold (schematic,
+       nominal), limited by the row half-select at ss_cold with VDDP high.
+     - ``doc/crossings.rst``, Largest split; ``crossing_supplies`` in ``signoff/pending``
+   * - W8
+     - With every pattern run at its end, CI would take up to about 110 minutes of 8 cores, against its
+       120-minute limit, and the march and the late address runs would start in a second round.
+     - serious
+     - The windowed cap and the 50 ns step limit in the pattern runs, 4 clock cycles in the address run's
+       clocked retention, the march in a configuration of its own (``signoff/march.toml``), and the
+       macro's runs 16 at a time, so that all eleven long runs start at once.
+     - the README's CPU table and the time of the clean-clone CI run of the commit that carries this

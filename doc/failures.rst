@@ -213,10 +213,22 @@ Time step too small, and bistables landing in their other state (cause in the si
       * - 6
         - Extracted wire loads (W6); pattern runs with the 800 MHz sine in windows over the first 13 ns of
           each access cycle and each RET edge, 50 ns step limit, 1 us clocked retention
-        - RESULTS6
+        - Ended with 0 errors and every cell in its power-up state: checkerboard tt (2,669 CPU s, 24,478
+          points) and ss_cold (2,731 s), address tt (3,142 s, 27,479 points) and fs_hot (3,079 s), march
+          tt (3,228 s, 28,677 points), against 2,949, 2,839, 3,731, 3,587 and 3,517 s for the cap over the
+          whole high phase at review. The sf_cold address run stopped at 8.763 us in its write pass. The
+          ss_cold and ff_hot address runs ran into the 85-minute wall-clock limit on the loaded machine;
+          the other three checkerboards were not run. The tt power run (short runs' recipe, deck unchanged)
+          stopped at 8.162 us, 2 ns after the CLK rise of its first read; ss_cold and ff_hot ended.
       * - 7
         - 400 MHz in the same windows; 4 clock cycles in the address run's clocked retention
-        - RESULTS7
+        - Checkerboard: tt, ss_cold, ff_hot and fs_hot ended with 0 errors and every cell in its power-up
+          state (2,524 to 2,644 CPU s); sf_cold stopped at 11.584 us in its read pass. Address: sf_cold and
+          fs_hot ended with 0 errors (2,532 and 2,649 s); tt, ss_cold and ff_hot stopped at 10.545, 10.664
+          and 10.782 us in the read pass. The 400 MHz sine saved under 1% of CPU against 800 MHz (tt
+          checkerboard 2,644 against 2,669 s): the events, not the cap, set the steps. The tt march had
+          not ended when CI started. Kept for this commit, whose CI run it is; the 800 MHz windows are the
+          stand-in recipe (``make standin``).
 
 Readout bench stopped on its last step
    The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and

@@ -63,19 +63,23 @@ After RET falls, the first access is taken at the second CLK rise.
 
 ## Timing
 
-A read opens a self-timed window t_dec (1.1 ns at tt) after CLK rise. RWL of the addressed row and the
-sense latches are enabled for t_rp (3.6 ns at tt, 4.3 ns at ss_cold). The output register's master follows
-the selected sense latch while the window is open, and its slave passes the result to DOUT when the window
-closes, so DOUT changes once in a read and holds through later writes, a stopped clock and retention. We
-quote the access time as CLK 50% to the last 50% crossing of the eight DOUT bits, over a '0' and a '1' read
-of the slowest word.
+A read opens a self-timed window t_dec (1.5 ns at tt, 2.1 ns at ss_cold) after CLK rise. RWL of the
+addressed row and the sense latches are enabled for t_rp (3.6 ns at tt, 3.9 ns at ss_cold, 4.6 ns at
+fs_hot). The output register's master follows the selected sense latch while the window is open, and its
+slave passes the result to DOUT when the window closes, so DOUT changes once in a read and holds through
+later writes, a stopped clock and retention. We quote the access time as CLK 50% to the last 50% crossing
+of the eight DOUT bits, over a '0' and a '1' read of the slowest word.
 
-In a write the addressed word's 8 columns move to VBIAS at CLK rise and WWL rises t_vg (1.8 ns at tt)
-later. The write pulse t_wp runs on past the read window's end through two more long-channel stages, to
-6.3 ns at tt, 6.9 ns at ss_cold and 8.2 ns at fs_hot, and the bit-line dip outlasts it by about 0.35 ns.
-The written columns return to VSS at CLK fall. The ``write_time`` bench measures how long before WWL falls
-the written cell has crossed: 2.7 ns mean and 0.25 ns sigma over 10 samples at ss_cold, 5.1 ns and 0.17 ns at
-fs_hot (schematic, ``signoff sim`` outside CI).
+In a write the addressed word's 8 columns move to VBIAS when bsel rises after CLK rise, and WWL rises t_vg
+(2.1 ns at tt, 2.8 ns at ss_cold) after CLK rise. The write pulse t_wp runs on past the read window's end
+through two more long-channel stages, to 6.2 ns at tt, 6.6 ns at ss_cold and 8.0 ns at fs_hot, and the
+bit-line dip outlasts it by about 0.35 ns. The written columns return to VSS at CLK fall. These figures
+are from the ``rowdec`` bench with the extracted wire loads (schematic, ``signoff sim`` outside CI, commit
+be10fab). On those loads bsel rises 2.4 ns after CLK at tt and 4.4 ns at ss_cold, after WWL: its driver is
+not yet sized for the wire (``signoff/pending``, select_drive). The ``write_time`` bench measures how long
+before WWL falls the written cell has crossed, with the column bias 40 mV below the lowest trimmed level
+for the write's VBIAS dip: 3.40 ns mean and 0.12 ns sigma over 100 samples at tt, 2.32 ns and 0.16 ns at
+ss_cold (schematic, ``signoff sim`` outside CI, commit 1aa4512); the CI run's figures are under Results.
 
 ## The drawn column
 
@@ -126,6 +130,8 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
+The commits after 8b86ab0 raised the wire loads to the extracted figures and changed the whole-macro decks and the
+CI layout, so the table below is of the design before them; the clean-clone CI run of the new design replaces it.
 Every figure below is the CI run of commit 8b86ab0 on 2026-12-25 (`.ci/run` on a clean clone, 8 cores,
 3,627 s, about 60 minutes, SIGNOFF OPEN for both configurations and 93 pytest tests passed), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
 All figures come from the schematic (junction areas on every device, estimated wire loads as the kit's
@@ -264,8 +270,8 @@ The main job, the checkerboard over all 32 words at the typical corner, with the
 make all && signoff sim signoff/bharm.toml checkerboard --corner tt && signoff sim signoff/bharm.toml access --corner tt
 ```
 
-The tests, which build everything from source, run `signoff run` whole on `signoff/bharm.toml` and
-`signoff/column.toml` (side by side) and run pytest:
+The tests, which build everything from source, run `signoff run` whole on `signoff/bharm.toml`,
+`signoff/march.toml` and `signoff/column.toml` (side by side) and run pytest:
 
 ```
 make check
@@ -273,18 +279,28 @@ make check
 
 `.ci/run` installs what the build uses and calls `make check`.
 
-The CI run named under Results took 3,627 s (about 60 minutes) on 8 cores, under the 75 minutes that
-the whole CI should take, while eleven of its whole-macro runs stop early (the table above gives each
-one's CPU time and end). If the pattern runs reached their ends, CI would take longer: the ff_hot
-checkerboard, the one that does, took 2,505 CPU s. signoff starts the runs of the locked rows first and
-then the project rows in the order of the included files. The mismatch samples of `halfselect`, `hold_snm`
-and `write_time`, 100 at each corner, take about 2 to 7 s each on one thread. The decks keep the cost down without
-measuring less: a 10 ns step limit (the edges hold the step down), saves of only the measured nodes, and a
-step cap through the supply ramp from a sine on a dummy node, which replaced a 1 ns breakpoint grid. The
-short whole-macro runs (access, power, retention, RET during a write) ramp the supplies in 250 ns and also
-cap the step while CLK is high; the access run ends that cap after its last read, before its 2 us with the
-clock stopped high, which took its runs from about 1,370 CPU s to 397 to 424 CPU s in this CI run. The long pattern runs keep
-the 1 us ramp and no CLK cap (`scripts/make_pattern_benches.py`, `doc/failures.rst`).
+### Whole-macro runs and the CI's time
+
+signoff starts a configuration's runs in the order of its rows, the locked rows first, and `make signoff`
+runs the macro's 16 at a time on 8 cores. Its first ten runs are the checkerboard and address runs at the
+five corners, so all of them start at once, and the march, in `signoff/march.toml`, starts beside them;
+the access, retention, power and RET-during-write runs and the mismatch samples fill in around them. A
+pattern run costs 2,300 to 2,700 CPU s on one thread; the CI's CPU table is under Results.
+
+The decks hold the cost down without measuring less: saves of only the measured nodes; a 250 ns supply
+ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz sine cap inside windows
+over the first 13 ns of each access cycle (the decode, the write pulse with its dip, the sense and the DOUT
+change) and over each RET edge, with a 50 ns step limit elsewhere, so that the 8 us power-up takes about
+180 time points; and 4 clock cycles, in place of 24, in the address run's retention with the clock
+running, where only the clock tree moves. The short runs cap the step with a 400 MHz sine while CLK is
+high. `doc/failures.rst` (Time step too small) gives the cause of the time-step stops and the attempts on
+them.
+
+A run that stops on the installed ngspice is never a figure: its rows stand in `signoff/pending` with a
+reason that starts with 'tool:'. `make standin BENCH=... CORNER=... STANDIN_FLAGS=...` runs one
+whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`, `--pattern-step`,
+`--clock-hz` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
+that a cut of the step control is checked against.
 
 ## Layout of the repository
 
