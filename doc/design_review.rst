@@ -271,4 +271,5 @@ are the findings, with what the design does about each.
      - The windowed cap and the 50 ns step limit in the pattern runs, 4 clock cycles in the address run's
        clocked retention, the march in a configuration of its own (``signoff/march.toml``), and the
        macro's runs 16 at a time, so that all eleven long runs start at once.
-     - the README's CPU table and the time of the clean-clone CI run of the commit that carries this
+     - the README's table of every whole-macro run and the time of the clean-clone CI run of b54c253:
+       6,479 s, over the 100-minute target (open)

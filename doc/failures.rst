@@ -226,8 +226,8 @@ Time step too small, and bistables landing in their other state (cause in the si
           state (2,524 to 2,644 CPU s); sf_cold stopped at 11.584 us in its read pass. Address: sf_cold and
           fs_hot ended with 0 errors (2,532 and 2,649 s); tt, ss_cold and ff_hot stopped at 10.545, 10.664
           and 10.782 us in the read pass. The 400 MHz sine saved under 1% of CPU against 800 MHz (tt
-          checkerboard 2,644 against 2,669 s): the events, not the cap, set the steps. The tt march had
-          not ended when CI started. Kept for this commit, whose CI run it is; the 800 MHz windows are the
+          checkerboard 2,644 against 2,669 s): the events, not the cap, set the steps. The tt march ended with 0 errors in
+          the CI run of b54c253 (24,042 points). Kept for this commit, whose CI run it is; the 800 MHz windows are the
           stand-in recipe (``make standin``).
 
 Readout bench stopped on its last step

@@ -130,22 +130,23 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
-The commits after 8b86ab0 raised the wire loads to the extracted figures and changed the whole-macro decks and the
-CI layout, so the table below is of the design before them; the clean-clone CI run of the new design replaces it.
-Every figure below is the CI run of commit 8b86ab0 on 2026-12-25 (`.ci/run` on a clean clone, 8 cores,
-3,627 s, about 60 minutes, SIGNOFF OPEN for both configurations and 93 pytest tests passed), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
-All figures come from the schematic (junction areas on every device, estimated wire loads as the kit's
-`cparasitic`), except the column rows, which come from the extracted drawn column, and the rows of the
-access run, whose array has the extracted column at column 14 among 15 schematic columns (signoff's table
-labels those 'on the schematic' too). No figure comes from a model. A row that is missed or not measured stands in `signoff/pending` with its reason.
+Every figure below is the CI run of commit b54c253 on 2026-12-25 (`.ci/run` on a clean clone, 8 cores,
+6,479 s, about 108 minutes, over the 100 minutes that the CI should take and under its 120-minute limit; SIGNOFF OPEN for bharm and column, SIGNOFF PASS for march; 97 pytest tests passed), copied from its
+`build/signoff/bharm/spec/table.md`, `build/signoff/march/spec/table.md` and
+`build/signoff/column/spec/table.md`. All figures come from the schematic (junction areas on every device,
+wire loads at least the extracted figures, as the kit's `cparasitic`), except the column rows, which come
+from the extracted drawn column, and the rows of the access run, whose array has the extracted column at
+column 14 among 15 schematic columns (signoff's table labels those 'on the schematic' too). No figure comes
+from a model. A row that is missed or not measured stands in `signoff/pending` with its reason; a run that
+stops is never a figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 |  | errors |  |  |  | not measured |
+| Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Checkerboard over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
 | Address-in-data over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
-| Clock to valid read data | at most 10 | 6.4263 | ns | fs_hot | 4.6682 | 6.4263 | met on the schematic |
-| Clock to valid read data, stretch | at most 6 | 6.4263 | ns | fs_hot | 4.6682 | 6.4263 | missed on the schematic (stretch) |
+| Clock to valid read data | at most 10 | 6.7433 | ns | fs_hot | 4.7884 | 6.7433 | met on the schematic |
+| Clock to valid read data, stretch | at most 6 | 6.7433 | ns | fs_hot | 4.7884 | 6.7433 | missed on the schematic (stretch) |
 | hs_mean_tt | at least 50 | 166.95 | mV | tt, mean of 100 samples | 166.95 | 166.95 | met on the schematic |
 | hs_sigma_tt | no limit | 9.2766 | mV | tt, sigma of 100 samples | 9.2766 | 9.2766 | measured on the schematic (stretch) |
 | hs_mean_ss_cold | at least 50 | 128.24 | mV | ss_cold, mean of 100 samples | 128.24 | 128.24 | met on the schematic |
@@ -163,11 +164,11 @@ labels those 'on the schematic' too). No figure comes from a model. A row that i
 | Trim range beyond 300 mV on its nearer side, with the rhigh spread | at least 0 | 7.466 | mV | fs_hot temp=27 vdd=1.08 | 7.466 | 67.169 | met on the schematic |
 | VGND spread before trim, at the middle code | no limit | -2.612 | mV | tt temp=27 vdd=1.2 | -76.754 | 73.679 | measured on the schematic (stretch) |
 | VGND drift from -40 to 85 C at the trimmed code | no limit | 82.74 | mV | tt temp=27 vdd=1.2 | 77.863 | 87.718 | measured on the schematic (stretch) |
-| Average power, alternating reads and writes at 25 MHz | at most 150 | 98.434 | uW | tt | 98.434 | 98.434 | met on the schematic |
+| Average power, alternating reads and writes at 25 MHz | at most 150 |  | uW |  |  |  | not measured |
 | VGND regulator phase margin, retention bias | at least 45 | 56.81 | deg | ff_hot | 56.81 | 83.465 | met on the schematic |
 | VGND regulator phase margin, active bias | at least 45 | 59.447 | deg | ss_cold | 59.447 | 64.892 | met on the schematic |
-| VGND settling within 5 mV after retention entry | at most 10 | 2.2582 | us | fs_hot | 0.57747 | 2.2582 | met on the schematic (stretch) |
-| VGND settling within 5 mV after a write | at most 20 | 19.693 | ns | tt | 19.693 | 19.693 | met on the schematic (stretch) |
+| VGND settling within 5 mV after retention entry | at most 10 | 3.9315 | us | fs_hot | 0.6006 | 3.9315 | met on the schematic (stretch) |
+| VGND settling within 5 mV after a write | at most 20 |  | ns |  |  |  | not measured (stretch) |
 | Model access time against transistors | at most 15 |  | % |  |  |  | not measured |
 | March test on the model | at most 0 |  | errors |  |  |  | not measured |
 | Inverse checkerboard on the model | at most 0 |  | errors |  |  |  | not measured |
@@ -177,15 +178,13 @@ labels those 'on the schematic' too). No figure comes from a model. A row that i
 | flow_routed | at most 0 |  | violations |  |  |  | not measured |
 | flow_setup | at least 0 |  | ns |  |  |  | not measured |
 | flow_hold | at least 0 |  | ns |  |  |  | not measured |
-| March C- over both words of rows 0 and 15 in the solid and 0x55 backgrounds, whole macro | at most 0 |  | errors |  |  |  | not measured |
-| The march words power up in the complement of their first write | at most 0 |  | cells |  |  |  | not measured |
 | The other word of a row holds when RET cuts a write at WWL rise, mid-pulse and WWL fall | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | DOUT holds a read 1 through 2 us of clock stopped high and RET | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Every cell powers up in the complement of the checkerboard data written into it | at most 0 |  | cells |  |  |  | not measured |
 | Every cell powers up in the complement of the address-in-data word written into it | at most 0 |  | cells |  |  |  | not measured |
 | Every read of the access run returns the word written, so that its access time counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Every read of the power run returns the word written, so that its power figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| Every read of the power run returns the word written, so that its power figure counts | at most 0 |  | errors |  |  |  | not measured |
 | The word read in the retention run returns what was written, so that its current figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 120.4 | mV | tt, mean of 100 samples | 120.4 | 120.4 | met on the schematic |
 | write_margin_sigma_tt | no limit | 9.4478 | mV | tt, sigma of 100 samples | 9.4478 | 9.4478 | measured on the schematic (stretch) |
@@ -197,23 +196,30 @@ labels those 'on the schematic' too). No figure comes from a model. A row that i
 | write_margin_sigma_sf_cold | no limit | 8.2917 | mV | sf_cold, sigma of 100 samples | 8.2917 | 8.2917 | measured on the schematic (stretch) |
 | Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 121.54 | mV | fs_hot, mean of 100 samples | 121.54 | 121.54 | met on the schematic |
 | write_margin_sigma_fs_hot | no limit | 9.1832 | mV | fs_hot, sigma of 100 samples | 9.1832 | 9.1832 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 3.6958 | ns | tt, mean of 100 samples | 3.6958 | 3.6958 | met on the schematic |
-| write_time_sigma_tt | no limit | 0.1196 | ns | tt, sigma of 100 samples | 0.1196 | 0.1196 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.7057 | ns | ss_cold, mean of 100 samples | 2.7057 | 2.7057 | met on the schematic |
-| write_time_sigma_ss_cold | no limit | 0.18734 | ns | ss_cold, sigma of 100 samples | 0.18734 | 0.18734 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 3.2936 | ns | ff_hot, mean of 100 samples | 3.2936 | 3.2936 | met on the schematic |
-| write_time_sigma_ff_hot | no limit | 0.18587 | ns | ff_hot, sigma of 100 samples | 0.18587 | 0.18587 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.6316 | ns | sf_cold, mean of 100 samples | 2.6316 | 2.6316 | met on the schematic |
-| write_time_sigma_sf_cold | no limit | 0.17974 | ns | sf_cold, sigma of 100 samples | 0.17974 | 0.17974 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 5.1361 | ns | fs_hot, mean of 100 samples | 5.1361 | 5.1361 | met on the schematic |
-| write_time_sigma_fs_hot | no limit | 0.12909 | ns | fs_hot, sigma of 100 samples | 0.12909 | 0.12909 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 3.3962 | ns | tt, mean of 100 samples | 3.3962 | 3.3962 | met on the schematic |
+| write_time_sigma_tt | no limit | 0.12454 | ns | tt, sigma of 100 samples | 0.12454 | 0.12454 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.3168 | ns | ss_cold, mean of 100 samples | 2.3168 | 2.3168 | met on the schematic |
+| write_time_sigma_ss_cold | no limit | 0.16168 | ns | ss_cold, sigma of 100 samples | 0.16168 | 0.16168 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.872 | ns | ff_hot, mean of 100 samples | 2.872 | 2.872 | met on the schematic |
+| write_time_sigma_ff_hot | no limit | 0.22146 | ns | ff_hot, sigma of 100 samples | 0.22146 | 0.22146 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.4811 | ns | sf_cold, mean of 100 samples | 2.4811 | 2.4811 | met on the schematic |
+| write_time_sigma_sf_cold | no limit | 0.15714 | ns | sf_cold, sigma of 100 samples | 0.15714 | 0.15714 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 4.5907 | ns | fs_hot, mean of 100 samples | 4.5907 | 4.5907 | met on the schematic |
+| write_time_sigma_fs_hot | no limit | 0.14168 | ns | fs_hot, sigma of 100 samples | 0.14168 | 0.14168 | measured on the schematic (stretch) |
 | The written cell holds its new value and its neighbour its old one once VGND is back at VSS, every sample | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
-| Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.8773 | ns | tt sample 30 | 2.8773 | 3.3105 | met on the schematic |
+| Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.5415 | ns | tt sample 30 | 2.5415 | 2.9917 | met on the schematic |
 | A '0' and a '1' read of row 15 against 15 cells holding the other value, every one of 30 samples | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
 | VGND error from 300 mV after one trim at 27 C, every one of 30 mismatch samples | at most 25 | 20.67 | mV | tt temp=27 vdd=1.2 sample 6 | 4.572 | 20.67 | met on the schematic |
-| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 10.979 | ns | fs_hot | 8.2137 | 10.979 | met on the schematic |
+| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 11.223 | ns | fs_hot | 8.3493 | 11.223 | met on the schematic |
 | CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 12.575 | ns | fs_hot | 8.9184 | 12.575 | met on the schematic |
 | DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
+
+The march (`signoff/march.toml`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| March C- over both words of rows 0 and 15 in the solid and 0x55 backgrounds, whole macro | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| The march words power up in the complement of their first write | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
 
 The drawn column (`signoff/column.toml`):
 
@@ -223,40 +229,41 @@ The drawn column (`signoff/column.toml`):
 | Every N+ area outside NWell lies within 20 um of a contacted substrate tie (LU.b) | at most 0 |  | violations |  |  |  | not measured |
 | Lines wider than the wide-line widths keep the wider space beside them (M1.e/f, Mn.e/f, TM2 wide) | at most 0 |  | violations |  |  |  | not measured |
 
-CPU time of each whole-macro run in that CI run (ngspice's total analysis time, one thread each):
+Each whole-macro run in that CI run: ngspice's total analysis time, which is wall time (up to 16 of the
+macro's runs, the march and the column's runs shared the 8 cores), with its time points, rejected points
+and end. The same decks took 2,524 to 2,683 CPU s each for the pattern runs, 440 to 476 s for access, 338
+to 365 s for retention and 614 to 672 s for RET during a write, run one at a time with `signoff sim`
+before the CI run (user time, schematic).
 
-| Bench | Corner | CPU s | Time points | End |
-|---|---|---|---|---|
-| access | ff_hot | 412 | 3943 | runs to its end |
-| access | fs_hot | 397 | 3787 | runs to its end |
-| access | sf_cold | 402 | 3751 | runs to its end |
-| access | ss_cold | 410 | 3777 | runs to its end |
-| access | tt | 424 | 3895 | runs to its end |
-| checkerboard | ff_hot | 2505 | 16828 | runs to its end |
-| checkerboard | fs_hot | 843 | 6759 | stops at 8.73 us |
-| checkerboard | sf_cold | 1485 | 10298 | stops at 10.50 us |
-| checkerboard | ss_cold | 384 | 3944 | stops at 8.17 us |
-| checkerboard | tt | 937 | 7435 | stops at 8.85 us |
-| address | ff_hot | 1324 | 9051 | stops at 9.08 us |
-| address | fs_hot | 559 | 5324 | stops at 8.45 us |
-| address | sf_cold | 604 | 5492 | stops at 8.49 us |
-| address | ss_cold | 339 | 3590 | stops at 8.09 us |
-| address | tt | 997 | 7839 | stops at 8.93 us |
-| march | tt | 1529 | 11803 | stops at 9.81 us |
-| power | tt | 735 | 6273 | runs to its end |
-| retention | ff_hot | 315 | 3639 | runs to its end |
-| retention | fs_hot | 283 | 3510 | runs to its end |
-| retention | sf_cold | 302 | 3541 | runs to its end |
-| retention | ss_cold | 309 | 3577 | runs to its end |
-| retention | tt | 298 | 3598 | runs to its end |
-| ret_write | ff_hot | 596 | 5199 | runs to its end |
-| ret_write | fs_hot | 518 | 4821 | runs to its end |
-| ret_write | sf_cold | 545 | 4831 | runs to its end |
-| ret_write | ss_cold | 549 | 4866 | runs to its end |
-| ret_write | tt | 569 | 5044 | runs to its end |
-
-
-The commits after 8b86ab0 change only this README, `doc/design_review.rst`, `doc/failures.rst`, a comment in `scripts/make_pattern_benches.py` (the decks it writes are byte for byte the same) and the tests' script loader (`tests/conftest.py`, no assertion changed; pytest passed locally); CI was not run again on them.
+| Bench | Corner | Wall s in CI | Time points | Rejected | End |
+|---|---|---|---|---|---|
+| checkerboard | tt | 5,880 | 20238 | 4711 | runs to its end |
+| checkerboard | ss_cold | 5,849 | 18923 | 4325 | runs to its end |
+| checkerboard | ff_hot | 5,848 | 20367 | 4754 | runs to its end |
+| checkerboard | sf_cold | 5,161 | 18180 | 3967 | stops at 11.584 us |
+| checkerboard | fs_hot | 5,657 | 19214 | 4485 | runs to its end |
+| address | tt | 5,725 | 18540 | 4291 | stops at 10.545 us |
+| address | ss_cold | 5,796 | 18096 | 4210 | stops at 10.664 us |
+| address | ff_hot | 5,928 | 20455 | 4839 | stops at 10.782 us |
+| address | sf_cold | 5,724 | 19458 | 4289 | runs to its end |
+| address | fs_hot | 5,962 | 19901 | 4674 | runs to its end |
+| march | tt | 6,442 | 24042 | 5535 | runs to its end |
+| access | tt | 997 | 4018 | 710 | runs to its end |
+| access | ss_cold | 935 | 3894 | 678 | runs to its end |
+| access | ff_hot | 957 | 4020 | 692 | runs to its end |
+| access | sf_cold | 892 | 3865 | 660 | runs to its end |
+| access | fs_hot | 906 | 3860 | 664 | runs to its end |
+| power | tt | 555 | 2354 | 372 | stops at 8.162 us |
+| retention | tt | 733 | 3678 | 438 | runs to its end |
+| retention | ss_cold | 723 | 3645 | 450 | runs to its end |
+| retention | ff_hot | 761 | 3702 | 454 | runs to its end |
+| retention | sf_cold | 723 | 3626 | 426 | runs to its end |
+| retention | fs_hot | 675 | 3593 | 414 | runs to its end |
+| ret_write | tt | 1,386 | 5255 | 1045 | runs to its end |
+| ret_write | ss_cold | 1,324 | 5006 | 986 | runs to its end |
+| ret_write | ff_hot | 1,428 | 5367 | 1098 | runs to its end |
+| ret_write | sf_cold | 1,352 | 5086 | 1015 | runs to its end |
+| ret_write | fs_hot | 1,334 | 5018 | 984 | runs to its end |
 
 ## Running it
 
@@ -285,7 +292,8 @@ signoff starts a configuration's runs in the order of its rows, the locked rows 
 runs the macro's 16 at a time on 8 cores. Its first ten runs are the checkerboard and address runs at the
 five corners, so all of them start at once, and the march, in `signoff/march.toml`, starts beside them;
 the access, retention, power and RET-during-write runs and the mismatch samples fill in around them. A
-pattern run costs 2,300 to 2,700 CPU s on one thread; the CI's CPU table is under Results.
+pattern run costs 2,300 to 2,700 CPU s on one thread; the table of every whole-macro run in the CI run
+is under Results.
 
 The decks hold the cost down without measuring less: saves of only the measured nodes; a 250 ns supply
 ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz sine cap inside windows
@@ -312,7 +320,7 @@ that a cut of the step control is checked against.
 | `bharm/` | The production trim procedure (`trim.py`), the SNM arithmetic (`snm.py`) and the trimmed-bias run (`macro.py`), which trims the generator as production does and then runs a deck with that code, and for `write_time` with the lowest bias around it. |
 | `layout/column.py` | The drawn column (`make layout` writes `build/layout/column.gds`; `scripts/column_schematic.py` writes its LVS netlist). `scripts/rules.py` measures LU.b and the wide-line spaces on it. |
 | `crossings/` | Corners at the crossings of the ranges, for single runs outside CI (`doc/crossings.rst`). |
-| `signoff/` | `bharm.toml` and its bench fragments, the locked limits, and `pending`, the list of what is not met or not built yet. |
+| `signoff/` | `bharm.toml` and its bench fragments, `march.toml` (the transistor-level march), `column.toml` (the drawn column), the locked limits, and `pending`, the list of what is not met or not built yet. |
 | `tb/` | Icarus testbench of the sequencer, on the RTL and on its gate netlist. |
 | `tests/` | pytest tests of the Python code; inputs in `tests/cases/`. |
 | `doc/` | `design_review.rst` (review findings and what covers them), `failures.rst` (design failures with cause and fix), `crossings.rst` (the crossing runs). |
