@@ -250,8 +250,8 @@ are the findings, with what the design does about each.
      - serious
      - Every estimate is at least the extracted figure (README, The drawn column, with the table per net),
        in the array, the column and the block benches. The write's VBIAS dip grew to 32.2 mV at ss_cold and
-       37.3 mV at ff_hot (power run), so write_time takes 40 mV of ripple in place of 10 mV (reviewed, V
-       rows below). The word and bank selects (wsel, bsel) are driven by the sequencer's own gates
+       37.3 mV at ff_hot (power run), so write_time takes 40 mV of ripple in place of 10 mV. A break-it review of that
+       budget change was started with a fresh reviewer and had not reported when this was written (open). The word and bank selects (wsel, bsel) are driven by the sequencer's own gates
        (sg13g2_xor2_1, sg13g2_or2_1): on 257 and 97 fF, CLK rise to bsel rose from 0.63 to 4.41 ns at
        ss_cold (``rowdec``), after WWL rises at 2.80 ns, so VGND reaches the bias late in the pulse. A
        driver for them is not built yet (``signoff/pending``, select_drive).
