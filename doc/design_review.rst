@@ -251,7 +251,7 @@ are the findings, with what the design does about each.
      - Every estimate is at least the extracted figure (README, The drawn column, with the table per net),
        in the array, the column and the block benches. The write's VBIAS dip grew to 32.2 mV at ss_cold and
        37.3 mV at ff_hot (power run), so write_time takes 40 mV of ripple in place of 10 mV. A break-it review of that
-       budget change was started with a fresh reviewer and had not reported when this was written (open). The word and bank selects (wsel, bsel) are driven by the sequencer's own gates
+       budget change found it short (V1 to V4 below, open). The word and bank selects (wsel, bsel) are driven by the sequencer's own gates
        (sg13g2_xor2_1, sg13g2_or2_1): on 257 and 97 fF, CLK rise to bsel rose from 0.63 to 4.41 ns at
        ss_cold (``rowdec``), after WWL rises at 2.80 ns, so VGND reaches the bias late in the pulse. A
        driver for them is not built yet (``signoff/pending``, select_drive).
@@ -273,3 +273,54 @@ are the findings, with what the design does about each.
        macro's runs 16 at a time, so that all eleven long runs start at once.
      - the README's table of every whole-macro run and the time of the clean-clone CI run of b54c253:
        6,479 s, over the 100-minute target (open)
+
+Review of the ripple budget with the extracted loads
+----------------------------------------------------
+
+The change from 10 to 40 mV of ripple in ``write_time`` was given, with the specification, to a fresh
+reviewer whose only job was to break it. It ran ``write_time`` and ``halfselect`` with 10 fixed-seed samples
+in clones of 90431a3, a short bench of the generator with the full array and row decoder and timed selects
+("SB", no sequencer), and a bench of the generator alone stepping ``act`` ("RX"), all on the schematic. None
+of these is fixed yet; each stands in ``signoff/pending`` under ripple_budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - 40 mV does not cover the write's dip. One write dips 40.9 mV at ff_hot and 47.5 mV at sf_cold from
+       the settled VBIAS (SB); back-to-back writes stack it to 49.7 mV at ff_hot and past 68.9 mV at sf_cold.
+       The power run misses this: its writes are 80 ns apart and it measures from VBIAS at CLK rise.
+       ``write_time`` at sf_cold with 75 mV still wrote (2.66 ns mean, 0.16 ns sigma).
+     - serious
+     - Take the allowance from back-to-back writes against the settled VBIAS at every corner (about 50 mV
+       at ff_hot, 70 mV or more at sf_cold), or raise the active refill or the reservoir.
+     - open
+   * - V2
+     - The static write margin taken without ripple does not cover ff_hot: on the same 10 samples, mean less
+       4 sigma is 3.3 mV without ripple and -5.7 mV with the bias 40 mV lower, and the write happens while
+       VBIAS is 27 to 41 mV low (SB). The lowest column bias at ff_hot, 218 to 234 mV, is below the plan's
+       245 mV.
+     - serious
+     - Take the write margin at the low side less the ripple, and restate the bias range the cell holds over.
+     - open
+   * - V3
+     - Leaving retention kicks the tap (275 to 405 mV at ff_hot, RX) and VBIAS overshoots its settled active
+       level by 37 to 97 mV (ss_cold to ff_hot; 424 mV at sf_cold, above the plan's 390 mV), still 41 mV
+       high 200 ns later, when the first write is allowed 40 to 80 ns after RET falls. ``halfselect`` at
+       sf_cold with 30 mV more on the high side kept 56.7 mV at mean less 4 sigma (limit 50).
+     - serious
+     - Keep the tap from seeing the tail switch (an RC on the tap or a dummy switch), or hold the first write
+       until VBIAS settles; add a write on leaving retention to a bench.
+     - open
+   * - V4
+     - ``benches/vbias_load.spice`` puts 768 fF on VBIAS for 16 VGND lines, where the extracted wiring alone
+       is 1,440 fF.
+     - minor
+     - About 2 pF: the wiring and the low storage nodes.
+     - open
