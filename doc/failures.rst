@@ -258,6 +258,21 @@ Words lost in the tt checkerboard and wrong words in the power run (the simulato
    3.5 ns of slack. Every whole-macro run gates its own read errors in a row of its own, so a run that
    lands a bistable wrongly counts as a miss, never as a figure.
 
+Selects and word lines too slow on the extracted wire loads (cause found, open)
+   With every wire load at its extracted figure, the sequencer's own gates drive wsel (sg13g2_xor2_1, 257
+   fF) and bsel (sg13g2_or2_1, 97 fF): CLK rise to bsel went from 0.63 to 4.41 ns at ss_cold, after WWL
+   rises at 2.80 ns, and the RWL and WWL rise times grew to 1.4 to 1.8 ns (``rowdec``, schematic, commit
+   be10fab). The whole-macro runs still read right. Fix, not built yet: drivers sized for the wires, after
+   their review (``signoff/pending``, select_drive).
+
+Ripple budget short with the extracted VGND lines (cause found, open)
+   Each written column's VGND line now carries 90 fF of wiring, and a write pulls VBIAS down 32 to 48 mV
+   (power run and a break-it review, schematic), where the plan budgeted under 9 mV; back-to-back writes
+   stack it, and leaving retention overshoots it by 37 to 97 mV. The 40 mV allowance of ``write_time``
+   does not cover it (``doc/design_review.rst``, V1 to V4). Fix, not built yet: an allowance from
+   back-to-back writes or a stronger refill or reservoir, and a tap that does not see the retention switch
+   (``signoff/pending``, ripple_budget).
+
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.
 
