@@ -36,7 +36,12 @@ Rd6 vddp din6 1k
 Rd7 0 din7 1k
 
 Xseq clk ret addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we retd
-+ a1 a2 a3 a4 asel rd wr d0 d1 d2 d3 d4 d5 d6 d7 wsel0 wsel1 bsel0 bsel1 act vdds 0 sequencer
++ a1 a2 a3 a4 asel rd wr d0 d1 d2 d3 d4 d5 d6 d7 wsel0q wsel1q bsel0q bsel1q act vdds 0 sequencer
+* select drivers as in circuit/bharm.spice
+Xselw0 wsel0 wsel0q vdds 0 sg13g2_buf_8
+Xselw1 wsel1 wsel1q vdds 0 sg13g2_buf_8
+Xselb0 bsel0 bsel0q vdds 0 sg13g2_buf_8
+Xselb1 bsel1 bsel1q vdds 0 sg13g2_buf_8
 Xdut clk a1 a2 a3 a4 rd wr ret
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -124,6 +129,11 @@ XWd5 d5 0 cparasitic c=26f
 XWd6 d6 0 cparasitic c=26f
 XWd7 d7 0 cparasitic c=26f
 * rwin: 16 columns and 8 readouts; wpulse: 16 write drivers
+* wsel: 16 write drivers (1.5 um of gate each); bsel: 16 VGND switches (1.2 um each)
+XLws0 0 wsel0 0 0 sg13_lv_nmos w=1.5u l=0.13u m=16
+XLws1 0 wsel1 0 0 sg13_lv_nmos w=1.5u l=0.13u m=16
+XLbs0 0 bsel0 0 0 sg13_lv_nmos w=1.2u l=0.13u m=16
+XLbs1 0 bsel1 0 0 sg13_lv_nmos w=1.2u l=0.13u m=16
 XLrw 0 rwin 0 0 sg13_lv_nmos w=1u l=0.13u m=40
 XLwp 0 wpulse 0 0 sg13_lv_nmos w=1u l=0.13u m=32
 * retd: sequencer only
@@ -153,6 +163,7 @@ meas tran t_pend trig v(clk) val=$&vh rise=4 targ v(wpulse) val=$&vh fall=1
 meas tran t_ckereset trig v(clk) val=$&vh fall=4 targ v(xdut.cke) val=$&vh fall=4
 meas tran t_bsel trig v(clk) val=$&vh rise=4 targ v(bsel0) val=$&vh rise=1
 meas tran t_bself trig v(clk) val=$&vh fall=4 targ v(bsel0) val=$&vh fall=2
+meas tran t_wsel trig v(clk) val=$&vh rise=4 targ v(wsel0) val=$&vh rise=1
 * bsel0 must stay low at the CLK rise of the next read (170 ns)
 meas tran bsel_glitch max v(bsel0) from=165n to=180n
 * first cycle after RET: the write at 50 ns must be blocked
@@ -345,23 +356,23 @@ meas tran s45 find v(bsel1) at=175n
 if s45 > vh
   let seq_errors = seq_errors + 1
 end
-meas tran s46 find v(wr) at=211n
+meas tran s46 find v(wr) at=212.5n
 if s46 < vh
   let seq_errors = seq_errors + 1
 end
-meas tran s47 find v(asel) at=211n
+meas tran s47 find v(asel) at=212.5n
 if s47 < vh
   let seq_errors = seq_errors + 1
 end
-meas tran s48 find v(wsel1) at=211n
+meas tran s48 find v(wsel1) at=212.5n
 if s48 < vh
   let seq_errors = seq_errors + 1
 end
-meas tran s49 find v(bsel1) at=211n
+meas tran s49 find v(bsel1) at=212.5n
 if s49 < vh
   let seq_errors = seq_errors + 1
 end
-meas tran s50 find v(bsel0) at=211n
+meas tran s50 find v(bsel0) at=212.5n
 if s50 > vh
   let seq_errors = seq_errors + 1
 end
@@ -462,6 +473,15 @@ let ckern = t_ckereset*1e9
 echo "pulse_end_ns = $&pendn"
 echo "cke_reset_ns = $&ckern"
 echo "t_bsel_ns = $&tbn"
+* bsel ahead of WWL of the same write (reported, not limited: VGND's own rise through the switch takes
+* 1.7 ns at ss_cold, so the write_time bench carries the select delay instead)
+let bleadn = tvgn - tbn
+echo "bsel_lead_ns = $&bleadn"
+* CLK rise to the later of wsel and bsel: the write_time bench drives its selects 1.2 ns after CLK
+let twsn = t_wsel*1e9
+let seldn = max(tbn, twsn)
+echo "t_wsel_ns = $&twsn"
+echo "select_delay_ns = $&seldn"
 echo "t_bsel_fall_ns = $&tbfn"
 echo "bsel_glitch_v = $&bsel_glitch"
 echo "blocked_v = $&blocked_max"

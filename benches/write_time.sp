@@ -29,8 +29,9 @@ xrowdec clk a1 a2 a3 a4 rd wr ret
 + rwin wpulse retd vddp 0 row_decoder
 xrstinv rst clk vddp 0 sg13g2_inv_4
 
-* word selects, high for the CLK high phase as the sequencer makes them
-vsel sels 0 pwl(0 0 8.3n 0 8.45n {vddp_v} 28.3n {vddp_v} 28.45n 0)
+* word selects, high for the CLK high phase as the sequencer makes them, 1.2 ns after each CLK edge: the
+* latest that the select drivers may give (rowdec, row select_delay; 0.98 ns at ss_cold)
+vsel sels 0 pwl(0 0 9.2n 0 9.35n {vddp_v} 29.2n {vddp_v} 29.35n 0)
 rsel sels sel 1k
 
 * logic levels through 1 kOhm, from VDDP

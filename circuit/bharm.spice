@@ -4,7 +4,16 @@
 
 * access sequencer, kit standard cells
 xseq clk ret addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 we retd
-+ a1 a2 a3 a4 asel rd wr d0 d1 d2 d3 d4 d5 d6 d7 wsel0 wsel1 bsel0 bsel1 act vddp vss sequencer
++ a1 a2 a3 a4 asel rd wr d0 d1 d2 d3 d4 d5 d6 d7 wsel0q wsel1q bsel0q bsel1q act vddp vss sequencer
+
+* select drivers: the sequencer's xor2_1 and or2_1 can't drive the selects across 16 columns (wsel 257 fF
+* of wire and 16 write-driver gates, about 290 fF; bsel 97 fF and 16 switch gates, about 120 fF). buf_8
+* gives CLK rise to select 0.98 ns at ss_cold (4.41 ns without) with a 0.18 to 0.36 ns edge, inside the
+* 1.2 ns that the write_time bench assumes (rowdec, row select_delay)
+xselw0 wsel0 wsel0q vddp vss sg13g2_buf_8
+xselw1 wsel1 wsel1q vddp vss sg13g2_buf_8
+xselb0 bsel0 bsel0q vddp vss sg13g2_buf_8
+xselb1 bsel1 bsel1q vddp vss sg13g2_buf_8
 
 * row decoder, word lines and self-timed windows
 xrowdec clk a1 a2 a3 a4 rd wr ret

@@ -247,10 +247,17 @@ CAP_CLOCK_HZ = 400e6
 CAP_WINDOW_HZ = 400e6
 T_CAP_ON = 13e-9
 CAP_EDGE = 1e-9
-# The pattern runs' step limit. Outside the windows the edges hold the step down by truncation error;
-# the 8 us power-up, where only VBIAS charges, and the checkerboard's retention with the clock stopped
-# take 50 ns steps in place of 10 ns.
+# The step limit of every whole-macro run. Outside the windows and the CLK-high cap the edges hold the
+# step down by truncation error; the 8 us power-up, where only VBIAS charges, and the retentions with the
+# clock stopped take 50 ns steps in place of 10 ns.
 PATTERN_STEP = "50n"
+# The pattern runs' truncation-error and convergence tolerances (ngspice: trtol 7, abstol 1 pA, vntol
+# 1 uV). On the first 15 write cycles of the tt checkerboard (8.7 us) these took the run from 763 to 582
+# CPU s and 6,168 to 4,554 time points; against the default run every written cell's Q crossing moved by
+# at most 51 ps, the lowest VBIAS of each cycle by at most 0.4 mV and the VDDM charge of a cycle by at
+# most 2%. trtol=25 alone, or trtol=14 with reltol=2e-3, moved crossings by 235 and 276 ps, and the first
+# put a false fall on DOUT7 (doc/failures.rst, Cost of the long runs). The short runs keep the defaults.
+PATTERN_TOLERANCES = "trtol=14 abstol=1e-10 vntol=1e-5"
 
 
 def step_cap(ramp_end=T_RAMP_SHORT, clock=False, clock_until=None, windows=None):
@@ -325,8 +332,9 @@ def state_check(words, time, drawn=None):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, seq, control, initial=None, step="10n", extra_saves=(), drawn=None, clock_cap=False,
+def deck(title, seq, control, initial=None, step=None, extra_saves=(), drawn=None, clock_cap=False,
          clock_until=None, windows=None):
+    step = PATTERN_STEP if step is None else step
     includes = INCLUDES if drawn is None else DRAWN_INCLUDES.format(column=drawn)
     text = [f"BHARM {title}", GENERATED, includes, sources(seq),
             step_cap(seq.ramp, clock_cap, clock_until, windows)]
@@ -346,6 +354,8 @@ def deck(title, seq, control, initial=None, step="10n", extra_saves=(), drawn=No
     # step down by truncation error. Runs still stop with 'Timestep too small' in some active cycles
     # (doc/failures.rst)
     text.append("option method=gear")
+    if windows and PATTERN_TOLERANCES:
+        text.append(f"option {PATTERN_TOLERANCES}")
     text.append(f"tran 1n {ns(seq.end())} 0 {step} uic")
     text.append(SUPPLY_LEVELS)
     text.append(control)
@@ -597,7 +607,7 @@ def ret_write():
 
 
 def main():
-    global CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON, PATTERN_STEP
+    global CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON, PATTERN_STEP, PATTERN_TOLERANCES
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches")
     # other step control, for runs outside CI only (make standin): a stand-in for a
@@ -606,14 +616,16 @@ def main():
                         help="frequency of the pattern runs' windowed step cap")
     parser.add_argument("--cap-on", type=float, default=T_CAP_ON,
                         help="how long after CLK rise the pattern runs' window stays full, in s")
-    parser.add_argument("--pattern-step", default=PATTERN_STEP, help="the pattern runs' step limit")
+    parser.add_argument("--pattern-step", default=PATTERN_STEP, help="the whole-macro runs' step limit")
+    parser.add_argument("--tolerances", default=PATTERN_TOLERANCES,
+                        help="the pattern runs' ngspice tolerance options, '' for ngspice's defaults")
     parser.add_argument("--clock-hz", type=float, default=CAP_CLOCK_HZ,
                         help="frequency of the short runs' CLK-high step cap")
     args = parser.parse_args()
     if not 0 < args.cap_on < PERIOD / 2:
         parser.error("--cap-on must lie inside the CLK high phase")
     CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON = args.clock_hz, args.window_hz, args.cap_on
-    PATTERN_STEP = args.pattern_step
+    PATTERN_STEP, PATTERN_TOLERANCES = args.pattern_step, args.tolerances
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "checkerboard.sp").write_text(checkerboard())

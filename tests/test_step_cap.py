@@ -126,6 +126,22 @@ def test_window_merging():
     assert all(b[0] - a[1] > 2 * benches.CAP_EDGE for a, b in zip(windows, windows[1:]))
 
 
+def test_pattern_tolerances(tmp_path):
+    """The pattern runs carry the looser tolerances, the short runs ngspice's defaults; '' drops them."""
+    import subprocess
+    import sys
+    options = lambda text: re.findall(r"^option (?!method).*$", text, re.M)
+    assert options(benches.checkerboard()) == ["option trtol=14 abstol=1e-10 vntol=1e-5"]
+    assert options(benches.march()) == ["option trtol=14 abstol=1e-10 vntol=1e-5"]
+    for deck in (benches.access(), benches.power(), benches.retention(), benches.ret_write()):
+        assert options(deck) == []
+    run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--tolerances", ""],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert options((tmp_path / "address.sp").read_text()) == []
+    assert re.search(r"^option method=gear$", (tmp_path / "address.sp").read_text(), re.M)
+
+
 def test_other_step_control_for_runs_outside_ci(tmp_path):
     """make standin's flags: the window's frequency, length and step limit reach the pattern decks only."""
     import subprocess
@@ -140,6 +156,11 @@ def test_other_step_control_for_runs_outside_ci(tmp_path):
     window = pwl_points(text, "Vcapwin")
     rise = rising_edges(pwl_points(text, "Vclk"))[-1]
     assert level_at(window, rise + 18.9e-9) > 0.999 and level_at(window, rise + 20.5e-9) == 0.0
+    # the step limit is every whole-macro run's; the window's frequency and length are the pattern runs' only
+    assert re.search(r"^tran 1n \S+ 0 10n uic$", (tmp_path / "access.sp").read_text(), re.M)
+    run = subprocess.run([sys.executable, script_path, "--out", str(tmp_path), "--window-hz", "800e6",
+                          "--cap-on", "19e-9"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
     assert (tmp_path / "access.sp").read_text() == benches.access()
     # a window past the high phase is refused
     run = subprocess.run([sys.executable, script_path, "--out", str(tmp_path), "--cap-on", "25e-9"],
