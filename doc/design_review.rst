@@ -251,12 +251,16 @@ are the findings, with what the design does about each.
      - Every estimate is at least the extracted figure (README, The drawn column, with the table per net),
        in the array, the column and the block benches. The write's VBIAS dip grew to 32.2 mV at ss_cold and
        37.3 mV at ff_hot (power run), so write_time takes 40 mV of ripple in place of 10 mV. A break-it review of that
-       budget change found it short (V1 to V4 below, open). The word and bank selects (wsel, bsel) are driven by the sequencer's own gates
-       (sg13g2_xor2_1, sg13g2_or2_1): on 257 and 97 fF, CLK rise to bsel rose from 0.63 to 4.41 ns at
-       ss_cold (``rowdec``), after WWL rises at 2.80 ns, so VGND reaches the bias late in the pulse. A
-       driver for them is not built yet (``signoff/pending``, select_drive).
+       budget change found it short (V1 to V3 below, open; V4 fixed). The word and bank selects (wsel,
+       bsel) were driven by the sequencer's own gates (sg13g2_xor2_1, sg13g2_or2_1): on 257 and 97 fF, CLK
+       rise to bsel rose from 0.63 to 4.41 ns at ss_cold (``rowdec``), after WWL rises at 2.80 ns. One
+       sg13g2_buf_8 now drives each select (0.98 ns at ss_cold), after a break-it review (S1 to S3 below).
+       The word-line, read-window and write-pulse drivers keep their sizes: their slower edges on the
+       extracted loads leave every timing row met (access 4.79 to 6.74 ns, write pulse end at most 11.2 ns
+       of 17, write time positive at every corner).
      - ``access``, ``write_time``, ``halfselect``, ``read_path``, ``rowdec`` and ``loop`` at every corner,
-       and the power run's ``vbias_dip_mv``, with the new loads
+       and the power run's ``vbias_dip_mv``, with the new loads; the rows sequencer_outputs and
+       select_delay of ``rowdec``
    * - W7
      - VDDM and VDDP had no stated relation; 0.24 V apart the write or the row half-select fails.
      - minor
@@ -270,9 +274,12 @@ are the findings, with what the design does about each.
      - serious
      - The windowed cap and the 50 ns step limit in the pattern runs, 4 clock cycles in the address run's
        clocked retention, the march in a configuration of its own (``signoff/march.toml``), and the
-       macro's runs 16 at a time, so that all eleven long runs start at once.
-     - the README's table of every whole-macro run and the time of the clean-clone CI run of b54c253:
-       6,479 s, over the 100-minute target (open)
+       macro's runs 16 at a time, so that all eleven long runs start at once. That CI run (b54c253) took
+       6,479 s, over the 100-minute target; since then the pattern runs take trtol=14, abstol=1e-10 and
+       vntol=1e-5 (19 and 24% less CPU on the first 15 cycles of the ss_cold address and tt checkerboard
+       decks, checked against the same decks at ngspice's defaults, ``doc/failures.rst``, Cost of the long
+       runs), and every whole-macro run a 50 ns step limit.
+     - the README's table of every whole-macro run and the time of the last clean-clone CI run
 
 Review of the ripple budget with the extracted loads
 ----------------------------------------------------
@@ -322,5 +329,49 @@ of these is fixed yet; each stands in ``signoff/pending`` under ripple_budget.
      - ``benches/vbias_load.spice`` puts 768 fF on VBIAS for 16 VGND lines, where the extracted wiring alone
        is 1,440 fF.
      - minor
-     - About 2 pF: the wiring and the low storage nodes.
-     - open
+     - 1,490 fF: 16 VGND lines at 90 fF and the 49 fF VBIAS line; the cells' low nodes are the devices
+       beside it. ``loop`` at the five corners: phase margin 57.6 degrees in retention (ff_hot) and 59.8
+       in active (ss_cold), where it was 56.8 and 59.4 (schematic).
+     - fixed; ``loop``, ``halfselect``, ``hold_snm``
+
+Review of the select drivers
+----------------------------
+
+The buffers on wsel and bsel, with the new ``rowdec`` rows, were given with the specification to a fresh
+reviewer whose only job was to break them. It ran ``rowdec`` at the five corners, a copy of it with one
+VGND switch, 16 cells and the 90 fF VGND line on each bsel, and the generated ss_cold ``write_time`` deck
+with its selects moved later, all on the schematic; no whole-macro run and no mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The first row proposed, bsel at least 1 ns ahead of WWL as "ten time constants of VGND", did not hold
+       its own reason: at ss_cold VGND's rise through the switch's NOR chain takes 1.72 ns (10 to 90%), and
+       VGND stood at 304.5 of 350 mV when WWL rose 1.84 ns after bsel.
+     - serious
+     - The lead is reported, not limited. The ``write_time`` bench, which measures the write against WWL
+       fall with the column's own switch and VGND line, now drives its selects 1.2 ns after CLK at every
+       corner, and the row select_delay holds the product's select at most 1.2 ns after CLK (0.98 ns at
+       ss_cold).
+     - ``rowdec`` (select_delay, sequencer_outputs) and ``write_time`` at every corner
+   * - S2
+     - ``write_time`` drove its selects 0.3 ns after CLK, where the product gives 0.93 (wsel) and 0.98 ns
+       (bsel) at ss_cold; with the selects 0.68 ns later the ss_cold deck's slack fell from 2.327 to 2.220 ns
+       (0 errors).
+     - minor
+     - As S1: 1.2 ns after CLK.
+     - ``write_time``
+   * - S3
+     - The four buffers add 0.95 uW to the sequencer at tt (``seq_power_uw`` 21.94 uW against 20.99), where
+       the plan's power budget gives the sequencer and clock 15 uW; 139 nA from VDDP in retention at ff_hot,
+       outside the retention row, which measures VDDM as its definition says.
+     - minor
+     - None to the design: the average-power row (150 uW) holds the total.
+     - the power run at tt

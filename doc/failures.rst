@@ -258,12 +258,17 @@ Words lost in the tt checkerboard and wrong words in the power run (the simulato
    3.5 ns of slack. Every whole-macro run gates its own read errors in a row of its own, so a run that
    lands a bistable wrongly counts as a miss, never as a figure.
 
-Selects and word lines too slow on the extracted wire loads (cause found, open)
-   With every wire load at its extracted figure, the sequencer's own gates drive wsel (sg13g2_xor2_1, 257
+Selects too slow on the extracted wire loads
+   With every wire load at its extracted figure, the sequencer's own gates drove wsel (sg13g2_xor2_1, 257
    fF) and bsel (sg13g2_or2_1, 97 fF): CLK rise to bsel went from 0.63 to 4.41 ns at ss_cold, after WWL
-   rises at 2.80 ns, and the RWL and WWL rise times grew to 1.4 to 1.8 ns (``rowdec``, schematic, commit
-   be10fab). The whole-macro runs still read right. Fix, not built yet: drivers sized for the wires, after
-   their review (``signoff/pending``, select_drive).
+   rises at 2.80 ns (``rowdec``, schematic, commit be10fab). The ``rowdec`` bench saw it as 2 sequencer
+   errors at every corner, its samples of wsel1 and bsel1 1.075 ns after CLK, but that count gated no row,
+   so the CI run of b54c253 printed it and passed. Fix: one sg13g2_buf_8 on each select (0.98 ns at
+   ss_cold, 0.44 ns at ff_hot), the samples of that cycle moved to 2.575 ns after CLK, before RET rises,
+   and two rows on ``rowdec`` at every corner: sequencer_outputs (the error count, at most 0) and
+   select_delay (at most 1.2 ns, the delay with which ``write_time`` now drives its selects). A break-it
+   review showed that a first row, bsel at least 1 ns ahead of WWL, rested on a false time constant:
+   VGND takes 1.7 ns to rise through the switch at ss_cold (``doc/design_review.rst``, S1 to S3).
 
 Ripple budget short with the extracted VGND lines (cause found, open)
    Each written column's VGND line now carries 90 fF of wiring, and a write pulls VBIAS down 32 to 48 mV
@@ -272,6 +277,82 @@ Ripple budget short with the extracted VGND lines (cause found, open)
    does not cover it (``doc/design_review.rst``, V1 to V4). Fix, not built yet: an allowance from
    back-to-back writes or a stronger refill or reservoir, and a tap that does not see the retention switch
    (``signoff/pending``, ripple_budget).
+
+Cost of the long runs
+   With every run ending or standing in, the CI run of b54c253 took 6,479 s on 8 cores, over its 100
+   minutes: the eleven pattern runs cost about 2,600 CPU s each (3,200 the march), and no cap frequency
+   helped (400 MHz saved under 1% against 800 MHz), because the circuit's own edges, not the caps, hold
+   the step down through most of each 40 ns cycle. Fix: looser truncation-error and convergence
+   tolerances in the pattern runs only, checked against the same decks at ngspice's defaults over the
+   power-up and the first 15 writes (8.7 us, one thread, schematic, commit b54c253 decks):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options (with ``method=gear``)
+        - Deck
+        - CPU s
+        - Time points
+        - Against the default run
+      * - ngspice defaults (trtol 7, reltol 1e-3, abstol 1 pA, vntol 1 uV)
+        - tt checkerboard
+        - 763
+        - 6,168
+        - the reference
+      * - trtol=10
+        - tt checkerboard
+        - 635
+        - 5,196
+        - not compared
+      * - trtol=14
+        - tt checkerboard
+        - 634
+        - 4,548
+        - Q crossings within 48 ps, lowest VBIAS a cycle within 0.6 mV, VDDM charge a cycle within 2%
+      * - reltol=2e-3
+        - tt checkerboard
+        - 624
+        - 4,546
+        - crossings within 58 ps, VBIAS within 0.4 mV
+      * - abstol=1e-10 vntol=1e-5
+        - tt checkerboard
+        - 698
+        - 6,179
+        - fewer Newton iterations, same points
+      * - trtol=14 abstol=1e-10 vntol=1e-5 (taken)
+        - tt checkerboard
+        - 582
+        - 4,554
+        - crossings within 51 ps, VBIAS within 0.4 mV, charge within 2%
+      * - the same, taken
+        - ss_cold address
+        - 561 (690 at the defaults)
+        - 4,305 (5,710)
+        - run for its cost
+      * - trtol=18 abstol=1e-10 vntol=1e-5
+        - tt checkerboard
+        - 528
+        - 3,857
+        - crossings within 53 ps, but one cycle's charge 25% off: refused
+      * - trtol=14 reltol=1.5e-3 abstol=1e-10 vntol=1e-5
+        - tt checkerboard
+        - 498
+        - 3,685
+        - crossings within 103 ps, VBIAS within 3.3 mV: refused
+      * - trtol=14 reltol=2e-3
+        - tt checkerboard
+        - 478
+        - 3,377
+        - crossings within 276 ps, VBIAS within 3.3 mV: refused
+      * - trtol=25
+        - tt checkerboard
+        - 524
+        - 3,444
+        - crossings within 235 ps and a false fall on DOUT7 during the writes: refused
+
+   The short runs keep ngspice's defaults, since they print times and currents. Every whole-macro run
+   now takes a 50 ns step limit (was 10 ns in the short runs) through the power-up and the retentions
+   with the clock stopped, checked against the tt access and retention runs at 10 ns.
 
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.

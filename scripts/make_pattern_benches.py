@@ -251,13 +251,12 @@ CAP_EDGE = 1e-9
 # step down by truncation error; the 8 us power-up, where only VBIAS charges, and the retentions with the
 # clock stopped take 50 ns steps in place of 10 ns.
 PATTERN_STEP = "50n"
-# The pattern runs' truncation-error and convergence tolerances (ngspice: trtol 7, abstol 1 pA, vntol
-# 1 uV). On the first 15 write cycles of the tt checkerboard (8.7 us) these took the run from 763 to 582
-# CPU s and 6,168 to 4,554 time points; against the default run every written cell's Q crossing moved by
-# at most 51 ps, the lowest VBIAS of each cycle by at most 0.4 mV and the VDDM charge of a cycle by at
-# most 2%. trtol=25 alone, or trtol=14 with reltol=2e-3, moved crossings by 235 and 276 ps, and the first
-# put a false fall on DOUT7 (doc/failures.rst, Cost of the long runs). The short runs keep the defaults.
-PATTERN_TOLERANCES = "trtol=14 abstol=1e-10 vntol=1e-5"
+# The pattern runs keep ngspice's truncation-error and convergence tolerances. Looser ones (trtol=14,
+# abstol=1e-10, vntol=1e-5) took 19 to 24% off the cost of the first 15 writes and moved no written
+# cell's crossing by more than 51 ps, but with them 7 of the 11 pattern runs stopped with 'Timestep too
+# small' at 8.00 to 9.01 us, in their first writes (doc/failures.rst, Cost of the long runs). --tolerances
+# sets such options for a run outside CI.
+PATTERN_TOLERANCES = ""
 
 
 def step_cap(ramp_end=T_RAMP_SHORT, clock=False, clock_until=None, windows=None):

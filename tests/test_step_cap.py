@@ -127,19 +127,18 @@ def test_window_merging():
 
 
 def test_pattern_tolerances(tmp_path):
-    """The pattern runs carry the looser tolerances, the short runs ngspice's defaults; '' drops them."""
+    """Every whole-macro deck keeps ngspice's tolerances; --tolerances reaches the pattern decks only."""
     import subprocess
     import sys
     options = lambda text: re.findall(r"^option (?!method).*$", text, re.M)
-    assert options(benches.checkerboard()) == ["option trtol=14 abstol=1e-10 vntol=1e-5"]
-    assert options(benches.march()) == ["option trtol=14 abstol=1e-10 vntol=1e-5"]
-    for deck in (benches.access(), benches.power(), benches.retention(), benches.ret_write()):
+    for deck in (benches.checkerboard(), benches.march(), benches.access(), benches.power(),
+                 benches.retention(), benches.ret_write()):
         assert options(deck) == []
-    run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--tolerances", ""],
+    run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--tolerances", "trtol=14"],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    assert options((tmp_path / "address.sp").read_text()) == []
-    assert re.search(r"^option method=gear$", (tmp_path / "address.sp").read_text(), re.M)
+    assert options((tmp_path / "address.sp").read_text()) == ["option trtol=14"]
+    assert options((tmp_path / "access.sp").read_text()) == []
 
 
 def test_other_step_control_for_runs_outside_ci(tmp_path):

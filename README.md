@@ -299,15 +299,18 @@ The decks hold the cost down without measuring less: saves of only the measured 
 ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz sine cap inside windows
 over the first 13 ns of each access cycle (the decode, the write pulse with its dip, the sense and the DOUT
 change) and over each RET edge, with a 50 ns step limit elsewhere, so that the 8 us power-up takes about
-180 time points; and 4 clock cycles, in place of 24, in the address run's retention with the clock
-running, where only the clock tree moves. The short runs cap the step with a 400 MHz sine while CLK is
-high. `doc/failures.rst` (Time step too small) gives the cause of the time-step stops and the attempts on
+180 time points; 4 clock cycles, in place of 24, in the address run's retention with the clock
+running, where only the clock tree moves; and in the pattern runs looser truncation-error and
+convergence tolerances (trtol=14, abstol=1e-10, vntol=1e-5), which took 19 to 24% off the runs' cost
+and moved no written cell's crossing by more than 51 ps against ngspice's defaults (`doc/failures.rst`,
+Cost of the long runs). The short runs cap the step with a 400 MHz sine while CLK is high, keep
+ngspice's tolerances, and take the same 50 ns step limit through the power-up and the retentions. `doc/failures.rst` (Time step too small) gives the cause of the time-step stops and the attempts on
 them.
 
 A run that stops on the installed ngspice is never a figure: its rows stand in `signoff/pending` with a
 reason that starts with 'tool:'. `make standin BENCH=... CORNER=... STANDIN_FLAGS=...` runs one
 whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`, `--pattern-step`,
-`--clock-hz` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
+`--clock-hz`, `--tolerances` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
 that a cut of the step control is checked against.
 
 ## Layout of the repository
