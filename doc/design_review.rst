@@ -275,10 +275,9 @@ are the findings, with what the design does about each.
      - The windowed cap and the 50 ns step limit in the pattern runs, 4 clock cycles in the address run's
        clocked retention, the march in a configuration of its own (``signoff/march.toml``), and the
        macro's runs 16 at a time, so that all eleven long runs start at once. That CI run (b54c253) took
-       6,479 s, over the 100-minute target; since then the pattern runs take trtol=14, abstol=1e-10 and
-       vntol=1e-5 (19 and 24% less CPU on the first 15 cycles of the ss_cold address and tt checkerboard
-       decks, checked against the same decks at ngspice's defaults, ``doc/failures.rst``, Cost of the long
-       runs), and every whole-macro run a 50 ns step limit.
+       6,479 s, over the 100-minute target. Since then the retention, power and RET-during-write runs take a 50 ns step limit.
+       Looser tolerances in the pattern runs (19 to 24% less CPU) made 7 of 11 stop in their first writes
+       and were not taken (``doc/failures.rst``, Cost of the long runs). The time is still open.
      - the README's table of every whole-macro run and the time of the last clean-clone CI run
 
 Review of the ripple budget with the extracted loads

@@ -282,7 +282,7 @@ Cost of the long runs
    With every run ending or standing in, the CI run of b54c253 took 6,479 s on 8 cores, over its 100
    minutes: the eleven pattern runs cost about 2,600 CPU s each (3,200 the march), and no cap frequency
    helped (400 MHz saved under 1% against 800 MHz), because the circuit's own edges, not the caps, hold
-   the step down through most of each 40 ns cycle. Fix: looser truncation-error and convergence
+   the step down through most of each 40 ns cycle. Tried: looser truncation-error and convergence
    tolerances in the pattern runs only, checked against the same decks at ngspice's defaults over the
    power-up and the first 15 writes (8.7 us, one thread, schematic, commit b54c253 decks):
 
@@ -319,12 +319,12 @@ Cost of the long runs
         - 698
         - 6,179
         - fewer Newton iterations, same points
-      * - trtol=14 abstol=1e-10 vntol=1e-5 (taken)
+      * - trtol=14 abstol=1e-10 vntol=1e-5 (tried on all eleven)
         - tt checkerboard
         - 582
         - 4,554
         - crossings within 51 ps, VBIAS within 0.4 mV, charge within 2%
-      * - the same, taken
+      * - the same
         - ss_cold address
         - 561 (690 at the defaults)
         - 4,305 (5,710)
@@ -350,9 +350,17 @@ Cost of the long runs
         - 3,444
         - crossings within 235 ps and a false fall on DOUT7 during the writes: refused
 
-   The short runs keep ngspice's defaults, since they print times and currents. Every whole-macro run
-   now takes a 50 ns step limit (was 10 ns in the short runs) through the power-up and the retentions
-   with the clock stopped, checked against the tt access and retention runs at 10 ns.
+   The eleven pattern decks of commit c603c04 built with trtol=14, abstol=1e-10 and vntol=1e-5 were run
+   with ``signoff sim``, one thread each: 7 of them stopped with 'Timestep too small' in their first
+   writes (checkerboard sf_cold at 8.002 us, ss_cold 8.848, tt 8.887; address sf_cold 8.607, tt 8.887,
+   ss_cold 9.008; march tt 8.565 us), where at ngspice's tolerances 4 of 11 had stopped, all in their read
+   passes. Larger steps give the Newton solve larger moves to make, and each failed solve restarts from the
+   rejected iterate (Time step too small, above). The pattern runs keep ngspice's tolerances; the cut is
+   not taken. What stays: the retention, power and RET-during-write runs take a 50 ns step limit through
+   the power-up and the retentions with the clock stopped (was 10 ns), checked against the tt retention
+   run at 10 ns (the same current and ratio to the printed digits, settling 0.6248 against 0.6225 us; 264
+   against 349 CPU s). The access run keeps 10 ns: at 50 ns its sf_cold run stopped at 8.323 us, where at
+   10 ns it ended (5.416 ns, 0 errors); the tt access time was 5.16311 ns at both.
 
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.

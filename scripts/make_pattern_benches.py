@@ -251,6 +251,10 @@ CAP_EDGE = 1e-9
 # step down by truncation error; the 8 us power-up, where only VBIAS charges, and the retentions with the
 # clock stopped take 50 ns steps in place of 10 ns.
 PATTERN_STEP = "50n"
+# The access run keeps 10 ns: with 50 ns its sf_cold run stopped at 8.323 us, in its first reads, where
+# with 10 ns it ended (5.416 ns, 0 errors) and the tt access time came out the same to the last printed
+# digit at both (5.16311 ns; signoff sim, schematic, commit 2c9ce07).
+ACCESS_STEP = "10n"
 # The pattern runs keep ngspice's truncation-error and convergence tolerances. Looser ones (trtol=14,
 # abstol=1e-10, vntol=1e-5) took 19 to 24% off the cost of the first 15 writes and moved no written
 # cell's crossing by more than 51 ps, but with them 7 of the 11 pattern runs stopped with 'Timestep too
@@ -470,7 +474,7 @@ def access():
               'echo "hold_errors = $&hold_errors"']
     control = state_check(initial, first - 1e-9, DRAWN_COLUMN) + read_checks(seq) + "\n".join(lines) + "\n"
     return deck("access time of the slowest word, and DOUT held with the clock stopped high", seq, control,
-                initial=initial, drawn=DRAWN_COLUMN, clock_cap=True, clock_until=hold_from)
+                initial=initial, drawn=DRAWN_COLUMN, clock_cap=True, clock_until=hold_from, step=ACCESS_STEP)
 
 
 def march():
@@ -615,7 +619,7 @@ def main():
                         help="frequency of the pattern runs' windowed step cap")
     parser.add_argument("--cap-on", type=float, default=T_CAP_ON,
                         help="how long after CLK rise the pattern runs' window stays full, in s")
-    parser.add_argument("--pattern-step", default=PATTERN_STEP, help="the whole-macro runs' step limit")
+    parser.add_argument("--pattern-step", default=PATTERN_STEP, help="the whole-macro runs' step limit, but the access run's")
     parser.add_argument("--tolerances", default=PATTERN_TOLERANCES,
                         help="the pattern runs' ngspice tolerance options, '' for ngspice's defaults")
     parser.add_argument("--clock-hz", type=float, default=CAP_CLOCK_HZ,

@@ -155,8 +155,11 @@ def test_other_step_control_for_runs_outside_ci(tmp_path):
     window = pwl_points(text, "Vcapwin")
     rise = rising_edges(pwl_points(text, "Vclk"))[-1]
     assert level_at(window, rise + 18.9e-9) > 0.999 and level_at(window, rise + 20.5e-9) == 0.0
-    # the step limit is every whole-macro run's; the window's frequency and length are the pattern runs' only
-    assert re.search(r"^tran 1n \S+ 0 10n uic$", (tmp_path / "access.sp").read_text(), re.M)
+    # the step limit is every whole-macro run's but the access run's, which keeps 10 ns; the window's
+    # frequency and length are the pattern runs' only
+    assert re.search(r"^tran 1n \S+ 0 10n uic$", (tmp_path / "retention.sp").read_text(), re.M)
+    assert re.search(r"^tran 1n \S+ 0 10n uic$", benches.access(), re.M)
+    assert re.search(r"^tran 1n \S+ 0 50n uic$", benches.retention(), re.M)
     run = subprocess.run([sys.executable, script_path, "--out", str(tmp_path), "--window-hz", "800e6",
                           "--cap-on", "19e-9"], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr

@@ -300,11 +300,14 @@ ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz
 over the first 13 ns of each access cycle (the decode, the write pulse with its dip, the sense and the DOUT
 change) and over each RET edge, with a 50 ns step limit elsewhere, so that the 8 us power-up takes about
 180 time points; 4 clock cycles, in place of 24, in the address run's retention with the clock
-running, where only the clock tree moves; and in the pattern runs looser truncation-error and
-convergence tolerances (trtol=14, abstol=1e-10, vntol=1e-5), which took 19 to 24% off the runs' cost
-and moved no written cell's crossing by more than 51 ps against ngspice's defaults (`doc/failures.rst`,
-Cost of the long runs). The short runs cap the step with a 400 MHz sine while CLK is high, keep
-ngspice's tolerances, and take the same 50 ns step limit through the power-up and the retentions. `doc/failures.rst` (Time step too small) gives the cause of the time-step stops and the attempts on
+running, where only the clock tree moves. The short runs cap the step with a 400 MHz sine while CLK is
+high; the retention, power and RET-during-write runs take the same 50 ns step limit through the
+power-up and the retentions (the retention run's figures at tt moved by 2.4 ns of settling
+against a 10 ns limit, for 24% less CPU), and the access run keeps 10 ns, with which its sf_cold run ends
+where with 50 ns it stopped. Looser tolerances
+(trtol=14, abstol=1e-10, vntol=1e-5) took 19 to 24% off a pattern run's cost, but 7 of the 11 runs then
+stopped in their first writes, so every run keeps ngspice's tolerances (`doc/failures.rst`, Cost of the
+long runs). `doc/failures.rst` (Time step too small) gives the cause of the time-step stops and the attempts on
 them.
 
 A run that stops on the installed ngspice is never a figure: its rows stand in `signoff/pending` with a
