@@ -242,8 +242,9 @@ are the findings, with what the design does about each.
        13 ns of each access cycle and over each RET edge, and a 50 ns step limit outside them
        (``doc/failures.rst``, Time step too small, attempts 6 and 7). A run that still stops keeps its rows
        in ``signoff/pending`` with a 'tool:' reason and a stand-in run (``make standin``).
-     - ``checkerboard``, ``address`` at every corner and ``march`` at tt; the runs that stop stand in
-       ``signoff/pending`` with 'tool:' reasons (open: their ngspice-restore and stand-in runs)
+     - ``checkerboard``, ``address`` at every corner and ``march`` at tt. In the CI run of c4610a6 ten of
+       the eleven ended with 0 errors; the sf_cold address run stopped at 9.661 us and stands in
+       ``signoff/pending`` with its ngspice-restore and stand-in results (README, Whole-macro runs)
    * - W6
      - The schematic carried a fraction of the drawn wiring: 13 fF on VGND against 89.8 fF extracted, 13 to
        18 fF on lines that carry 105 to 261 fF across 16 columns.
@@ -274,10 +275,11 @@ are the findings, with what the design does about each.
      - serious
      - The windowed cap and the 50 ns step limit in the pattern runs, 4 clock cycles in the address run's
        clocked retention, the march in a configuration of its own (``signoff/march.toml``), and the
-       macro's runs 16 at a time, so that all eleven long runs start at once. That CI run (b54c253) took
-       6,479 s, over the 100-minute target. Since then the retention, power and RET-during-write runs take a 50 ns step limit.
-       Looser tolerances in the pattern runs (19 to 24% less CPU) made 7 of 11 stop in their first writes
-       and were not taken (``doc/failures.rst``, Cost of the long runs). The time is still open.
+       macro's runs 16 at a time, so that all eleven long runs start at once. The CI run of b54c253 took
+       6,479 s, over the 100-minute target. Since then the retention, power and RET-during-write runs
+       take a 50 ns step limit. Looser tolerances in the pattern runs (19 to 24% less CPU) made 7 of 11
+       stop in their first writes and were not taken (``doc/failures.rst``, Cost of the long runs). The
+       CI run of c4610a6 took 6,430 s (107 minutes), still over the target: open.
      - the README's table of every whole-macro run and the time of the last clean-clone CI run
 
 Review of the ripple budget with the extracted loads

@@ -227,8 +227,20 @@ Time step too small, and bistables landing in their other state (cause in the si
           fs_hot ended with 0 errors (2,532 and 2,649 s); tt, ss_cold and ff_hot stopped at 10.545, 10.664
           and 10.782 us in the read pass. The 400 MHz sine saved under 1% of CPU against 800 MHz (tt
           checkerboard 2,644 against 2,669 s): the events, not the cap, set the steps. The tt march ended with 0 errors in
-          the CI run of b54c253 (24,042 points). Kept for this commit, whose CI run it is; the 800 MHz windows are the
-          stand-in recipe (``make standin``).
+          the CI run of b54c253 (24,042 points). Kept; the 800 MHz windows are the stand-in recipe
+          (``make standin``).
+      * - 8
+        - With the select drivers (commit c603c04): trtol=14, abstol=1e-10 and vntol=1e-5 in the pattern
+          runs, to cut their cost (Cost of the long runs, below)
+        - 7 of 11 stopped in their first writes, at 8.002 to 9.008 us. Not adopted.
+      * - 9
+        - The recipe of attempt 7 with the select drivers and ngspice's tolerances (commit c4610a6, its
+          clean-clone CI run)
+        - All five checkerboards, four address runs and the tt march ended with 0 errors and every cell
+          in its power-up state (19,446 to 24,759 points); the sf_cold address run stopped at 9.661 us.
+          The tt power run stops at 8.322 us at a 50 and a 10 ns step limit alike; ngspice-restore ended
+          it with 0 errors (124.2 uW) and the 800 MHz CLK-high cap ends it on the installed ngspice
+          (124.43 uW).
 
 Readout bench stopped on its last step
    The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and
@@ -361,6 +373,8 @@ Cost of the long runs
    run at 10 ns (the same current and ratio to the printed digits, settling 0.6248 against 0.6225 us; 264
    against 349 CPU s). The access run keeps 10 ns: at 50 ns its sf_cold run stopped at 8.323 us, where at
    10 ns it ended (5.416 ns, 0 errors); the tt access time was 5.16311 ns at both.
+   The clean-clone CI run of c4610a6, with these, took 6,430 s (107 minutes): still over the 100 minutes,
+   with the tt march ending 106.5 minutes in. Open: the pattern runs' cost per cycle.
 
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.

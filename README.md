@@ -130,8 +130,8 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
-Every figure below is the CI run of commit b54c253 on 2026-12-25 (`.ci/run` on a clean clone, 8 cores,
-6,479 s, about 108 minutes, over the 100 minutes that the CI should take and under its 120-minute limit; SIGNOFF OPEN for bharm and column, SIGNOFF PASS for march; 97 pytest tests passed), copied from its
+Every figure below is the CI run of commit c4610a6 on 2026-12-26 (`.ci/run` on a clean clone, 8 cores,
+6,430 s, about 107 minutes, over the 100 minutes that the CI should take and under its 120-minute limit; SIGNOFF OPEN for bharm and column, SIGNOFF PASS for march; 98 pytest tests passed), copied from its
 `build/signoff/bharm/spec/table.md`, `build/signoff/march/spec/table.md` and
 `build/signoff/column/spec/table.md`. All figures come from the schematic (junction areas on every device,
 wire loads at least the extracted figures, as the kit's `cparasitic`), except the column rows, which come
@@ -143,10 +143,10 @@ stops is never a figure.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Checkerboard over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
+| Checkerboard over all 32 words at 25 MHz, every corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Address-in-data over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
-| Clock to valid read data | at most 10 | 6.7433 | ns | fs_hot | 4.7884 | 6.7433 | met on the schematic |
-| Clock to valid read data, stretch | at most 6 | 6.7433 | ns | fs_hot | 4.7884 | 6.7433 | missed on the schematic (stretch) |
+| Clock to valid read data | at most 10 | 6.7432 | ns | fs_hot | 4.7951 | 6.7432 | met on the schematic |
+| Clock to valid read data, stretch | at most 6 | 6.7432 | ns | fs_hot | 4.7951 | 6.7432 | missed on the schematic (stretch) |
 | hs_mean_tt | at least 50 | 166.95 | mV | tt, mean of 100 samples | 166.95 | 166.95 | met on the schematic |
 | hs_sigma_tt | no limit | 9.2766 | mV | tt, sigma of 100 samples | 9.2766 | 9.2766 | measured on the schematic (stretch) |
 | hs_mean_ss_cold | at least 50 | 128.24 | mV | ss_cold, mean of 100 samples | 128.24 | 128.24 | met on the schematic |
@@ -159,15 +159,15 @@ stops is never a figure.
 | hs_sigma_fs_hot | no limit | 6.8589 | mV | fs_hot, sigma of 100 samples | 6.8589 | 6.8589 | measured on the schematic (stretch) |
 | Retention hold SNM, mean minus 3 sigma, 1.08 V, 85 C, VGND trimmed | at least 80 | 318.15 | mV | sf_cold temp=85 vdd=1.08, 3sigma of 100 samples | 318.15 | 402.24 | met on the schematic |
 | Retention current, array and bias generator with the reference | at most 3 | 1.4578 | uA | ff_hot | 1.4578 | 1.4578 | met on the schematic |
-| Array retention current against the grounded array | at most 40 | 18.214 | % | ff_hot | 18.214 | 18.214 | met on the schematic (stretch) |
+| Array retention current against the grounded array | at most 40 | 18.215 | % | ff_hot | 18.215 | 18.215 | met on the schematic (stretch) |
 | VGND error from 300 mV after one trim at 27 C | at most 25 | 18.312 | mV | sf_cold temp=27 vdd=1.32 | 5.49 | 18.312 | met on the schematic |
 | Trim range beyond 300 mV on its nearer side, with the rhigh spread | at least 0 | 7.466 | mV | fs_hot temp=27 vdd=1.08 | 7.466 | 67.169 | met on the schematic |
 | VGND spread before trim, at the middle code | no limit | -2.612 | mV | tt temp=27 vdd=1.2 | -76.754 | 73.679 | measured on the schematic (stretch) |
 | VGND drift from -40 to 85 C at the trimmed code | no limit | 82.74 | mV | tt temp=27 vdd=1.2 | 77.863 | 87.718 | measured on the schematic (stretch) |
 | Average power, alternating reads and writes at 25 MHz | at most 150 |  | uW |  |  |  | not measured |
-| VGND regulator phase margin, retention bias | at least 45 | 56.81 | deg | ff_hot | 56.81 | 83.465 | met on the schematic |
-| VGND regulator phase margin, active bias | at least 45 | 59.447 | deg | ss_cold | 59.447 | 64.892 | met on the schematic |
-| VGND settling within 5 mV after retention entry | at most 10 | 3.9315 | us | fs_hot | 0.6006 | 3.9315 | met on the schematic (stretch) |
+| VGND regulator phase margin, retention bias | at least 45 | 57.623 | deg | ff_hot | 57.623 | 83.551 | met on the schematic |
+| VGND regulator phase margin, active bias | at least 45 | 59.826 | deg | ss_cold | 59.826 | 65.582 | met on the schematic |
+| VGND settling within 5 mV after retention entry | at most 10 | 3.9383 | us | fs_hot | 0.61619 | 3.9383 | met on the schematic (stretch) |
 | VGND settling within 5 mV after a write | at most 20 |  | ns |  |  |  | not measured (stretch) |
 | Model access time against transistors | at most 15 |  | % |  |  |  | not measured |
 | March test on the model | at most 0 |  | errors |  |  |  | not measured |
@@ -180,7 +180,7 @@ stops is never a figure.
 | flow_hold | at least 0 |  | ns |  |  |  | not measured |
 | The other word of a row holds when RET cuts a write at WWL rise, mid-pulse and WWL fall | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | DOUT holds a read 1 through 2 us of clock stopped high and RET | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Every cell powers up in the complement of the checkerboard data written into it | at most 0 |  | cells |  |  |  | not measured |
+| Every cell powers up in the complement of the checkerboard data written into it | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
 | Every cell powers up in the complement of the address-in-data word written into it | at most 0 |  | cells |  |  |  | not measured |
 | Every read of the access run returns the word written, so that its access time counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
@@ -196,22 +196,24 @@ stops is never a figure.
 | write_margin_sigma_sf_cold | no limit | 8.2917 | mV | sf_cold, sigma of 100 samples | 8.2917 | 8.2917 | measured on the schematic (stretch) |
 | Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 121.54 | mV | fs_hot, mean of 100 samples | 121.54 | 121.54 | met on the schematic |
 | write_margin_sigma_fs_hot | no limit | 9.1832 | mV | fs_hot, sigma of 100 samples | 9.1832 | 9.1832 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 3.3962 | ns | tt, mean of 100 samples | 3.3962 | 3.3962 | met on the schematic |
-| write_time_sigma_tt | no limit | 0.12454 | ns | tt, sigma of 100 samples | 0.12454 | 0.12454 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.3168 | ns | ss_cold, mean of 100 samples | 2.3168 | 2.3168 | met on the schematic |
-| write_time_sigma_ss_cold | no limit | 0.16168 | ns | ss_cold, sigma of 100 samples | 0.16168 | 0.16168 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.872 | ns | ff_hot, mean of 100 samples | 2.872 | 2.872 | met on the schematic |
-| write_time_sigma_ff_hot | no limit | 0.22146 | ns | ff_hot, sigma of 100 samples | 0.22146 | 0.22146 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.4811 | ns | sf_cold, mean of 100 samples | 2.4811 | 2.4811 | met on the schematic |
-| write_time_sigma_sf_cold | no limit | 0.15714 | ns | sf_cold, sigma of 100 samples | 0.15714 | 0.15714 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 4.5907 | ns | fs_hot, mean of 100 samples | 4.5907 | 4.5907 | met on the schematic |
-| write_time_sigma_fs_hot | no limit | 0.14168 | ns | fs_hot, sigma of 100 samples | 0.14168 | 0.14168 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 3.2118 | ns | tt, mean of 100 samples | 3.2118 | 3.2118 | met on the schematic |
+| write_time_sigma_tt | no limit | 0.11712 | ns | tt, sigma of 100 samples | 0.11712 | 0.11712 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.2136 | ns | ss_cold, mean of 100 samples | 2.2136 | 2.2136 | met on the schematic |
+| write_time_sigma_ss_cold | no limit | 0.1753 | ns | ss_cold, sigma of 100 samples | 0.1753 | 0.1753 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.6129 | ns | ff_hot, mean of 100 samples | 2.6129 | 2.6129 | met on the schematic |
+| write_time_sigma_ff_hot | no limit | 0.24021 | ns | ff_hot, sigma of 100 samples | 0.24021 | 0.24021 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.2946 | ns | sf_cold, mean of 100 samples | 2.2946 | 2.2946 | met on the schematic |
+| write_time_sigma_sf_cold | no limit | 0.16926 | ns | sf_cold, sigma of 100 samples | 0.16926 | 0.16926 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 4.5068 | ns | fs_hot, mean of 100 samples | 4.5068 | 4.5068 | met on the schematic |
+| write_time_sigma_fs_hot | no limit | 0.14146 | ns | fs_hot, sigma of 100 samples | 0.14146 | 0.14146 | measured on the schematic (stretch) |
 | The written cell holds its new value and its neighbour its old one once VGND is back at VSS, every sample | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
 | Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.5415 | ns | tt sample 30 | 2.5415 | 2.9917 | met on the schematic |
 | A '0' and a '1' read of row 15 against 15 cells holding the other value, every one of 30 samples | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
 | VGND error from 300 mV after one trim at 27 C, every one of 30 mismatch samples | at most 25 | 20.67 | mV | tt temp=27 vdd=1.2 sample 6 | 4.572 | 20.67 | met on the schematic |
-| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 11.223 | ns | fs_hot | 8.3493 | 11.223 | met on the schematic |
-| CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 12.575 | ns | fs_hot | 8.9184 | 12.575 | met on the schematic |
+| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 11.224 | ns | fs_hot | 8.3554 | 11.224 | met on the schematic |
+| CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 12.575 | ns | fs_hot | 8.915 | 12.575 | met on the schematic |
+| The sequencer's outputs through the select drivers, sampled in each cycle of the row-decoder run, are the values that its logic gives | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| CLK rise to the later of wsel and bsel, within the 1.2 ns with which the write_time bench drives its selects | at most 1.2 | 0.98077 | ns | ss_cold | 0.44082 | 0.98077 | met on the schematic |
 | DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 
 The march (`signoff/march.toml`):
@@ -231,39 +233,42 @@ The drawn column (`signoff/column.toml`):
 
 Each whole-macro run in that CI run: ngspice's total analysis time, which is wall time (up to 16 of the
 macro's runs, the march and the column's runs shared the 8 cores), with its time points, rejected points
-and end. The same decks took 2,524 to 2,683 CPU s each for the pattern runs, 440 to 476 s for access, 338
-to 365 s for retention and 614 to 672 s for RET during a write, run one at a time with `signoff sim`
-before the CI run (user time, schematic).
+and end. ngspice 45 prints no CPU time here; the same decks run one at a time with `signoff sim` before
+the CI run took 399 to 439 CPU s for access, 247 to 266 s for retention, 554 to 617 s for RET during a
+write and 399 s for the power run up to its stop (user time, schematic, commit 2c9ce07, whose decks are
+these but for the access run's step limit, which those access runs had). The pattern decks of this
+commit were not run apart from CI; those of b54c253, the same but for the select drivers, took 2,524 to
+2,683 CPU s each.
 
 | Bench | Corner | Wall s in CI | Time points | Rejected | End |
 |---|---|---|---|---|---|
-| checkerboard | tt | 5,880 | 20238 | 4711 | runs to its end |
-| checkerboard | ss_cold | 5,849 | 18923 | 4325 | runs to its end |
-| checkerboard | ff_hot | 5,848 | 20367 | 4754 | runs to its end |
-| checkerboard | sf_cold | 5,161 | 18180 | 3967 | stops at 11.584 us |
-| checkerboard | fs_hot | 5,657 | 19214 | 4485 | runs to its end |
-| address | tt | 5,725 | 18540 | 4291 | stops at 10.545 us |
-| address | ss_cold | 5,796 | 18096 | 4210 | stops at 10.664 us |
-| address | ff_hot | 5,928 | 20455 | 4839 | stops at 10.782 us |
-| address | sf_cold | 5,724 | 19458 | 4289 | runs to its end |
-| address | fs_hot | 5,962 | 19901 | 4674 | runs to its end |
-| march | tt | 6,442 | 24042 | 5535 | runs to its end |
-| access | tt | 997 | 4018 | 710 | runs to its end |
-| access | ss_cold | 935 | 3894 | 678 | runs to its end |
-| access | ff_hot | 957 | 4020 | 692 | runs to its end |
-| access | sf_cold | 892 | 3865 | 660 | runs to its end |
-| access | fs_hot | 906 | 3860 | 664 | runs to its end |
-| power | tt | 555 | 2354 | 372 | stops at 8.162 us |
-| retention | tt | 733 | 3678 | 438 | runs to its end |
-| retention | ss_cold | 723 | 3645 | 450 | runs to its end |
-| retention | ff_hot | 761 | 3702 | 454 | runs to its end |
-| retention | sf_cold | 723 | 3626 | 426 | runs to its end |
-| retention | fs_hot | 675 | 3593 | 414 | runs to its end |
-| ret_write | tt | 1,386 | 5255 | 1045 | runs to its end |
-| ret_write | ss_cold | 1,324 | 5006 | 986 | runs to its end |
-| ret_write | ff_hot | 1,428 | 5367 | 1098 | runs to its end |
-| ret_write | sf_cold | 1,352 | 5086 | 1015 | runs to its end |
-| ret_write | fs_hot | 1,334 | 5018 | 984 | runs to its end |
+| checkerboard | tt | 5,799 | 20607 | 4781 | runs to its end |
+| checkerboard | ss_cold | 5,744 | 19628 | 4413 | runs to its end |
+| checkerboard | ff_hot | 5,829 | 21285 | 5065 | runs to its end |
+| checkerboard | sf_cold | 5,384 | 19446 | 4253 | runs to its end |
+| checkerboard | fs_hot | 5,592 | 19897 | 4684 | runs to its end |
+| address | tt | 6,012 | 21229 | 4883 | runs to its end |
+| address | ss_cold | 5,887 | 20170 | 4604 | runs to its end |
+| address | ff_hot | 5,963 | 22031 | 5286 | runs to its end |
+| address | sf_cold | 3,399 | 12542 | 2954 | stops at 9.661 us |
+| address | fs_hot | 5,785 | 20545 | 4857 | runs to its end |
+| march | tt | 6,389 | 24759 | 5688 | runs to its end |
+| access | tt | 968 | 4041 | 716 | runs to its end |
+| access | ss_cold | 977 | 3939 | 682 | runs to its end |
+| access | ff_hot | 960 | 4072 | 718 | runs to its end |
+| access | sf_cold | 965 | 3945 | 687 | runs to its end |
+| access | fs_hot | 941 | 3902 | 672 | runs to its end |
+| power | tt | 842 | 2947 | 668 | stops at 8.322 us |
+| retention | tt | 567 | 2297 | 465 | runs to its end |
+| retention | ss_cold | 568 | 2257 | 451 | runs to its end |
+| retention | ff_hot | 564 | 2311 | 470 | runs to its end |
+| retention | sf_cold | 568 | 2263 | 451 | runs to its end |
+| retention | fs_hot | 521 | 2217 | 434 | runs to its end |
+| ret_write | tt | 1,365 | 4765 | 1105 | runs to its end |
+| ret_write | ss_cold | 1,298 | 4557 | 1045 | runs to its end |
+| ret_write | ff_hot | 1,384 | 4929 | 1184 | runs to its end |
+| ret_write | sf_cold | 1,294 | 4619 | 1071 | runs to its end |
+| ret_write | fs_hot | 1,235 | 4538 | 1048 | runs to its end |
 
 ## Running it
 
@@ -315,6 +320,16 @@ reason that starts with 'tool:'. `make standin BENCH=... CORNER=... STANDIN_FLAG
 whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`, `--pattern-step`,
 `--clock-hz`, `--tolerances` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
 that a cut of the step control is checked against.
+
+The runs of c4610a6 that stop on the installed ngspice, with what ngspice-restore (a diagnostic build that
+restarts a retried step from the last accepted solution; its figures are never sign-off figures) and the
+stand-in gave on the same deck (schematic, one thread):
+
+| Run | Installed ngspice | ngspice-restore | Stand-in (`make standin`) |
+|---|---|---|---|
+| power, tt | stops at 8.322 us (10 and 50 ns step limit alike) | ends, 0 errors, 124.2 uW | `--clock-hz 800e6`: ends, 0 errors, 124.43 uW, VGND within 5 mV 28.8 ns after a write |
+| address, sf_cold | stops at 9.661 us, 0.6 ns after the CLK rise of its second read | ADDR_RESTORE | ADDR_STANDIN |
+
 
 ## Layout of the repository
 
