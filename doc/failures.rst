@@ -237,7 +237,10 @@ Time step too small, and bistables landing in their other state (cause in the si
         - The recipe of attempt 7 with the select drivers and ngspice's tolerances (commit c4610a6, its
           clean-clone CI run)
         - All five checkerboards, four address runs and the tt march ended with 0 errors and every cell
-          in its power-up state (19,446 to 24,759 points); the sf_cold address run stopped at 9.661 us.
+          in its power-up state (19,446 to 24,759 points); the sf_cold address run stopped at 9.661 us,
+          in its read pass. ngspice-restore ran that deck to its end with 0 errors; the same deck with the
+          windows' cap at 800 MHz ends on the installed ngspice with 0 errors (the stand-in), with 600 MHz
+          it stopped at 9.985 us.
           The tt power run stops at 8.322 us at a 50 and a 10 ns step limit alike; ngspice-restore ended
           it with 0 errors (124.2 uW) and the 800 MHz CLK-high cap ends it on the installed ngspice
           (124.43 uW).

@@ -328,7 +328,7 @@ stand-in gave on the same deck (schematic, one thread):
 | Run | Installed ngspice | ngspice-restore | Stand-in (`make standin`) |
 |---|---|---|---|
 | power, tt | stops at 8.322 us (10 and 50 ns step limit alike) | ends, 0 errors, 124.2 uW | `--clock-hz 800e6`: ends, 0 errors, 124.43 uW, VGND within 5 mV 28.8 ns after a write |
-| address, sf_cold | stops at 9.661 us, 0.6 ns after the CLK rise of its second read | ADDR_RESTORE | ADDR_STANDIN |
+| address, sf_cold | stops at 9.661 us, 0.6 ns after the CLK rise of its second read | ends, 0 errors, every cell in its power-up state (2,838 CPU s, 20,148 points) | `--window-hz 800e6`: ends, 0 errors, every cell in its power-up state (2,860 CPU s, 24,543 points); with 600 MHz it stopped at 9.985 us |
 
 
 ## Layout of the repository
