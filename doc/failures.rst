@@ -379,6 +379,13 @@ Cost of the long runs
    The clean-clone CI run of c4610a6, with these, took 6,430 s (107 minutes): still over the 100 minutes,
    with the tt march ending 106.5 minutes in. Open: the pattern runs' cost per cycle.
 
+write_time's figure moves with its step cap (cause not found, open)
+   Probing the cost of the ``write_time`` samples, the tt deck of sample 1 gave a write slack of 3.264 ns
+   with its 0.25 ns step cap, 2.861 ns with 0.5 ns and 3.537 ns with 1 ns; sample 2 gave 3.380, 3.312 and
+   3.096 ns (0 write errors in each; ngspice run of the generated decks of c603c04, schematic). A figure
+   that moves by 0.4 ns with the step cap may not be settled at 0.25 ns either: a run at a tighter cap, and
+   the crossing measurement's own interpolation, are still to be checked against it.
+
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.
 
