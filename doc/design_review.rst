@@ -357,7 +357,7 @@ with its selects moved later, all on the schematic; no whole-macro run and no mi
        its own reason: at ss_cold VGND's rise through the switch's NOR chain takes 1.72 ns (10 to 90%), and
        VGND stood at 304.5 of 350 mV when WWL rose 1.84 ns after bsel.
      - serious
-     - The lead is reported, not limited. The ``write_time`` bench, which measures the write against WWL
+     - How far bsel runs ahead of WWL is reported, not limited. The ``write_time`` bench, which measures the write against WWL
        fall with the column's own switch and VGND line, now drives its selects 1.2 ns after CLK at every
        corner, and the row select_delay holds the product's select at most 1.2 ns after CLK (0.98 ns at
        ss_cold).
