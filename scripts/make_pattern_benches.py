@@ -377,7 +377,7 @@ def pattern_pass(title, pattern, clock_running):
         seq.cycle(address, expect=pattern[address])
     complement = {a: 0xFF ^ d for a, d in pattern.items()}
     control = state_check(complement, first_write - 1e-9) + read_checks(seq)
-    return deck(title, seq, control, initial=complement, step=PATTERN_STEP, windows=seq.cap_windows())
+    return deck(title, seq, control, initial=complement, windows=seq.cap_windows())
 
 
 def checkerboard():
@@ -500,7 +500,7 @@ def march():
     watched = {address: initial[address] for address in addresses}
     control = state_check(watched, first - 1e-9) + read_checks(seq)
     return deck("March C- over four words of two rows in two data backgrounds", seq, control, initial=initial,
-                step=PATTERN_STEP, windows=seq.cap_windows())
+                windows=seq.cap_windows())
 
 
 def power():
