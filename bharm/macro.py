@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -41,15 +42,27 @@ def check_log(log, required=()):
     return values
 
 
+def child_cpu_seconds():
+    """User and system CPU time of this process's ended children."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, name, text, minutes):
     path = Path(folder) / name
     path.write_text(text)
+    before = child_cpu_seconds()
     try:
         run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                              timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise MacroError(f"{name} ran past {minutes} minutes")
     log = run.stdout + run.stderr
+    # ngspice 45 prints no CPU time (its 'analysis time' is wall time, which depends on the load of the
+    # machine), so the run's own CPU time goes into its log and to stderr, where no figure is read
+    cpu = child_cpu_seconds() - before
+    log += f"\nngspice CPU time of {name}: {cpu:.1f} s (user and system)\n"
+    print(f"ngspice CPU time of {name}: {cpu:.1f} s", file=sys.stderr)
     path.with_suffix(".log").write_text(log)
     if run.returncode != 0:
         raise MacroError(f"ngspice exited with {run.returncode} on {name}")

@@ -261,6 +261,16 @@ ACCESS_STEP = "10n"
 # small' at 8.00 to 9.01 us, in their first writes (doc/failures.rst, Cost of the long runs). --tolerances
 # sets such options for a run outside CI.
 PATTERN_TOLERANCES = ""
+# Integration. The pattern runs take the trapezoidal rule, the short runs Gear. The trapezoidal rule's
+# truncation error is smaller than Gear's at the second order (error constant 1/12 against 2/9), so where
+# the circuit's own edges hold the step down it takes longer steps: over the power-up and the first 13
+# writes of the tt checkerboard it took 29% fewer Newton iterations (16,244 against 22,996), and every
+# cell crossed in the same direction as with Gear, within 60 ps, with VBIAS within 2.1 mV and each
+# cycle's VDDM charge within 1.4% (doc/failures.rst, Cost of the long runs). The pattern runs print
+# errors and power-up states only; the short runs, whose figures are times, currents and settling, keep
+# Gear, under which their figures were taken. Gear had been chosen when the trapezoidal rule rang on the
+# latches' nodes of the first circuit.
+PATTERN_METHOD = "trap"
 
 
 def step_cap(ramp_end=T_RAMP_SHORT, clock=False, clock_until=None, windows=None):
@@ -353,10 +363,9 @@ def deck(title, seq, control, initial=None, step=None, extra_saves=(), drawn=Non
                 saved += [f"v({cell_node(column, row, node, drawn)})" for node in ("q", "qb")]
     text.append(".control")
     text.append("save " + " ".join(saved))
-    # Gear integration; the step limit is large because the quiet phases are long, and the edges hold the
-    # step down by truncation error. Runs still stop with 'Timestep too small' in some active cycles
-    # (doc/failures.rst)
-    text.append("option method=gear")
+    # the step limit is large because the quiet phases are long, and the edges hold the step down by
+    # truncation error; runs still stop with 'Timestep too small' in some active cycles (doc/failures.rst)
+    text.append(f"option method={PATTERN_METHOD if windows else 'gear'}")
     if windows and PATTERN_TOLERANCES:
         text.append(f"option {PATTERN_TOLERANCES}")
     text.append(f"tran 1n {ns(seq.end())} 0 {step} uic")
@@ -610,7 +619,7 @@ def ret_write():
 
 
 def main():
-    global CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON, PATTERN_STEP, PATTERN_TOLERANCES
+    global CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON, PATTERN_STEP, PATTERN_TOLERANCES, PATTERN_METHOD
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches")
     # other step control, for runs outside CI only (make standin): a stand-in for a
@@ -622,13 +631,15 @@ def main():
     parser.add_argument("--pattern-step", default=PATTERN_STEP, help="the whole-macro runs' step limit, but the access run's")
     parser.add_argument("--tolerances", default=PATTERN_TOLERANCES,
                         help="the pattern runs' ngspice tolerance options, '' for ngspice's defaults")
+    parser.add_argument("--pattern-method", choices=("trap", "gear"), default=PATTERN_METHOD,
+                        help="the pattern runs' integration method")
     parser.add_argument("--clock-hz", type=float, default=CAP_CLOCK_HZ,
                         help="frequency of the short runs' CLK-high step cap")
     args = parser.parse_args()
     if not 0 < args.cap_on < PERIOD / 2:
         parser.error("--cap-on must lie inside the CLK high phase")
     CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON = args.clock_hz, args.window_hz, args.cap_on
-    PATTERN_STEP, PATTERN_TOLERANCES = args.pattern_step, args.tolerances
+    PATTERN_STEP, PATTERN_TOLERANCES, PATTERN_METHOD = args.pattern_step, args.tolerances, args.pattern_method
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "checkerboard.sp").write_text(checkerboard())

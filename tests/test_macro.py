@@ -89,3 +89,15 @@ def test_bias_low_takes_vbias_when_lower():
 def test_bias_low_refuses_garbage(vbias, trimmed):
     with pytest.raises(macro.MacroError):
         macro.bias_low(vbias, trimmed)
+
+
+def test_run_ngspice_logs_its_cpu_time(tmp_path):
+    """The run's CPU time goes into its log as a line that is not a figure, and fails nothing."""
+    deck = "cpu time\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\necho \"va = $&v(a)\"\n.endc\n.end\n"
+    log = macro.run_ngspice(tmp_path, "cpu.sp", deck, minutes=1)
+    line = [text for text in log.splitlines() if text.startswith("ngspice CPU time of cpu.sp: ")]
+    assert len(line) == 1
+    seconds = float(line[0].split(": ")[1].split(" s")[0])
+    assert 0 <= seconds < 60
+    assert macro.check_log(log, ["va"])["va"] == pytest.approx(1.0)
+    assert "ngspice CPU time" in (tmp_path / "cpu.log").read_text()
