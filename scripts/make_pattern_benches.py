@@ -271,6 +271,10 @@ PATTERN_TOLERANCES = ""
 # Gear, under which their figures were taken. Gear had been chosen when the trapezoidal rule rang on the
 # latches' nodes of the first circuit.
 PATTERN_METHOD = "trap"
+# The trapezoidal rule's weight (ngspice's xmu; 0.5 is the pure rule, 0 backward Euler). At 0.5 the cell
+# and RET nodes rang from step to step by up to 25 mV, and 4 of the 12 pattern runs stopped in their
+# first writes; 0.4 damps it.
+TRAP_XMU = 0.4
 
 
 def step_cap(ramp_end=T_RAMP_SHORT, clock=False, clock_until=None, windows=None):
@@ -365,7 +369,10 @@ def deck(title, seq, control, initial=None, step=None, extra_saves=(), drawn=Non
     text.append("save " + " ".join(saved))
     # the step limit is large because the quiet phases are long, and the edges hold the step down by
     # truncation error; runs still stop with 'Timestep too small' in some active cycles (doc/failures.rst)
-    text.append(f"option method={PATTERN_METHOD if windows else 'gear'}")
+    if windows and PATTERN_METHOD == "trap":
+        text.append(f"option method=trap xmu={TRAP_XMU:g}")
+    else:
+        text.append("option method=gear")
     if windows and PATTERN_TOLERANCES:
         text.append(f"option {PATTERN_TOLERANCES}")
     text.append(f"tran 1n {ns(seq.end())} 0 {step} uic")

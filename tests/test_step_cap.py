@@ -171,19 +171,19 @@ def test_other_step_control_for_runs_outside_ci(tmp_path):
 
 
 def test_integration_method(tmp_path):
-    """The pattern decks integrate with the trapezoidal rule and the short decks with Gear;
+    """The pattern decks integrate with the damped trapezoidal rule and the short decks with Gear;
     --pattern-method reaches the pattern decks only."""
     import subprocess
     import sys
-    method = lambda text: re.findall(r"^option method=(\w+)$", text, re.M)
+    method = lambda text: re.findall(r"^option (method=.*)$", text, re.M)
     for name in PATTERN:
-        assert method(getattr(benches, name)()) == ["trap"], name
+        assert method(getattr(benches, name)()) == ["method=trap xmu=0.4"], name
     for name in SHORT:
-        assert method(getattr(benches, name)()) == ["gear"], name
+        assert method(getattr(benches, name)()) == ["method=gear"], name
     run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--pattern-method", "gear"],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    assert method((tmp_path / "march.sp").read_text()) == ["gear"]
+    assert method((tmp_path / "march.sp").read_text()) == ["method=gear"]
     assert (tmp_path / "power.sp").read_text() == benches.power()
     run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--pattern-method", "euler"],
                          capture_output=True, text=True)
