@@ -244,6 +244,19 @@ Time step too small, and bistables landing in their other state (cause in the si
           The tt power run stops at 8.322 us at a 50 and a 10 ns step limit alike; ngspice-restore ended
           it with 0 errors (124.2 uW) and the 800 MHz CLK-high cap ends it on the installed ngspice
           (124.43 uW).
+      * - 10
+        - The trapezoidal rule in the pattern runs (commit 48a3281), to cut their cost (Cost of the long
+          runs, below)
+        - 4 of the 12 runs stopped within their first 12 access cycles (address ss_cold at 8.208 us,
+          sf_cold 8.407, checkerboard sf_cold 8.527, march tt 8.322); the other eight were ended then.
+          Not adopted.
+      * - 11
+        - The trapezoidal rule damped with xmu=0.4 (commit a813c4e)
+        - 5 of the 12 runs stopped (address ff_hot at 9.704 us, ss_cold 10.465; checkerboard sf_cold
+          10.622, ss_cold 11.065, ff_hot 11.585), and the fs_hot checkerboard ended with 8 wrong bits, where
+          the same deck under Gear reads none (the wrong word was not traced; the run keeps no waveforms);
+          the address sf_cold run and the march were ended after 49 minutes without an end. Not adopted: every whole-macro
+          run keeps Gear.
 
 Readout bench stopped on its last step
    The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and
@@ -378,6 +391,57 @@ Cost of the long runs
    10 ns it ended (5.416 ns, 0 errors); the tt access time was 5.16311 ns at both.
    The clean-clone CI run of c4610a6, with these, took 6,430 s (107 minutes): still over the 100 minutes,
    with the tt march ending 106.5 minutes in. Open: the pattern runs' cost per cycle.
+
+   Where the steps go (the tt checkerboard deck of c4610a6 to 8.6 us, one thread): 4,248 accepted and
+   1,283 rejected time points, 22,996 Newton iterations, 80% of the time in the device load. The supply
+   ramp takes 515 points and the rest of the power-up 382; each 40 ns access cycle about 223, of them 47
+   in the 2 ns after CLK rise, 44 after CLK fall, 17 at the input change, 32 at the window edges and 65
+   inside the window. A window made by a PWL function inside the cap's behavioural source, which sets no
+   breakpoints, saved nothing under Gear (23,154 iterations); the inputs made the same way took 14% fewer
+   points up to 8.237 us, where the run stopped.
+
+   The trapezoidal rule takes longer steps where the circuit's edges hold the step down (error constant
+   1/12 against Gear's 2/9). Checked against the same decks at reltol=1e-4 under Gear (schematic, one
+   thread):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (to 8.6 us, checkerboard tt; to 8.8 us, march tt)
+        - Newton iterations
+        - Worst cell crossing
+        - Worst DOUT crossing
+        - VBIAS, charge a cycle
+      * - checkerboard, Gear, ngspice defaults
+        - 22,996
+        - 31 ps
+        - no read yet
+        - 2.3 mV, 0.5% (VDDM), 1.3% (VDDP)
+      * - checkerboard, trapezoidal rule
+        - 16,244
+        - 78 ps
+        - no read yet
+        - 4.1 mV, 1.1%, 1.8%; cell and RET nodes ring by up to 25 mV from step to step
+      * - march, Gear, ngspice defaults
+        - 28,933
+        - 38 ps
+        - 23 ps
+        - 2.6 mV, 0.9%, 1.3%
+      * - march, trapezoidal rule damped (xmu=0.4)
+        - 20,368
+        - 120 ps
+        - 0.43 ns early
+        - 1.9 mV, 2.6%, 4.2%
+      * - march, trapezoidal rule (xmu=0.5)
+        - 11,113 up to its stop
+        - stopped at 8.322 us
+        -
+        -
+
+   On all twelve pattern decks both stopped more often than Gear (attempts 10 and 11 of Time step too
+   small), and the damped rule read wrong data in the fs_hot checkerboard: not taken. What stays for the
+   CI's time is the schedule: the macro's runs take a lower scheduling priority than the march (Makefile),
+   which had ended last.
 
 write_time's figure moves with its step cap (cause not found, open)
    Probing the cost of the ``write_time`` samples, the tt deck of sample 1 gave a write slack of 3.264 ns

@@ -261,20 +261,17 @@ ACCESS_STEP = "10n"
 # small' at 8.00 to 9.01 us, in their first writes (doc/failures.rst, Cost of the long runs). --tolerances
 # sets such options for a run outside CI.
 PATTERN_TOLERANCES = ""
-# Integration. The pattern runs take the trapezoidal rule, the short runs Gear. The trapezoidal rule's
-# truncation error is smaller than Gear's at the second order (error constant 1/12 against 2/9), so where
-# the circuit's own edges hold the step down it takes longer steps: over the power-up and the first 13
-# writes of the tt checkerboard it took 29% fewer Newton iterations (16,244 against 22,996), and every
-# cell crossed in the same direction as with Gear, within 60 ps, with VBIAS within 2.1 mV and each
-# cycle's VDDM charge within 1.4% (doc/failures.rst, Cost of the long runs). The pattern runs print
-# errors and power-up states only; the short runs, whose figures are times, currents and settling, keep
-# Gear, under which their figures were taken. Gear had been chosen when the trapezoidal rule rang on the
-# latches' nodes of the first circuit.
-PATTERN_METHOD = "trap"
-# The trapezoidal rule's weight (ngspice's xmu; 0.5 is the pure rule, 0 backward Euler). At 0.5 the cell
-# and RET nodes rang from step to step by up to 25 mV, and 4 of the 12 pattern runs stopped in their
-# first writes; 0.4 damps it.
-TRAP_XMU = 0.4
+# Integration: Gear in every whole-macro run. The trapezoidal rule, whose smaller truncation error (error
+# constant 1/12 against Gear's 2/9 at the second order) lets it take longer steps where the circuit's own
+# edges hold the step down, was tried in the pattern runs to cut their cost, checked against the same
+# decks at reltol=1e-4 under Gear. Pure (xmu=0.5), it took 29% fewer Newton iterations over the tt
+# checkerboard's first 13 writes and moved cell crossings by up to 78 ps (Gear at the defaults: 31 ps),
+# but the cell and RET nodes rang from step to step by up to 25 mV and 4 of the 12 pattern runs stopped in
+# their first writes. Damped (xmu=0.4), it took 30% fewer iterations over the tt march's first 17
+# cycles, but moved DOUT's crossing 0.43 ns early (Gear: 23 ps), 5 of the 12 runs stopped, and the fs_hot
+# checkerboard read one word wrong (8 bits) where Gear reads none (doc/failures.rst, Time step too small,
+# attempts 10 and 11). --integration sets other options for the pattern runs outside CI.
+PATTERN_INTEGRATION = "method=gear"
 
 
 def step_cap(ramp_end=T_RAMP_SHORT, clock=False, clock_until=None, windows=None):
@@ -369,10 +366,7 @@ def deck(title, seq, control, initial=None, step=None, extra_saves=(), drawn=Non
     text.append("save " + " ".join(saved))
     # the step limit is large because the quiet phases are long, and the edges hold the step down by
     # truncation error; runs still stop with 'Timestep too small' in some active cycles (doc/failures.rst)
-    if windows and PATTERN_METHOD == "trap":
-        text.append(f"option method=trap xmu={TRAP_XMU:g}")
-    else:
-        text.append("option method=gear")
+    text.append(f"option {PATTERN_INTEGRATION if windows else 'method=gear'}")
     if windows and PATTERN_TOLERANCES:
         text.append(f"option {PATTERN_TOLERANCES}")
     text.append(f"tran 1n {ns(seq.end())} 0 {step} uic")
@@ -626,7 +620,7 @@ def ret_write():
 
 
 def main():
-    global CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON, PATTERN_STEP, PATTERN_TOLERANCES, PATTERN_METHOD
+    global CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON, PATTERN_STEP, PATTERN_TOLERANCES, PATTERN_INTEGRATION
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches")
     # other step control, for runs outside CI only (make standin): a stand-in for a
@@ -638,15 +632,17 @@ def main():
     parser.add_argument("--pattern-step", default=PATTERN_STEP, help="the whole-macro runs' step limit, but the access run's")
     parser.add_argument("--tolerances", default=PATTERN_TOLERANCES,
                         help="the pattern runs' ngspice tolerance options, '' for ngspice's defaults")
-    parser.add_argument("--pattern-method", choices=("trap", "gear"), default=PATTERN_METHOD,
-                        help="the pattern runs' integration method")
+    parser.add_argument("--integration", default=PATTERN_INTEGRATION,
+                        help="the pattern runs' integration options, e.g. 'method=trap xmu=0.4'")
     parser.add_argument("--clock-hz", type=float, default=CAP_CLOCK_HZ,
                         help="frequency of the short runs' CLK-high step cap")
     args = parser.parse_args()
     if not 0 < args.cap_on < PERIOD / 2:
         parser.error("--cap-on must lie inside the CLK high phase")
     CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON = args.clock_hz, args.window_hz, args.cap_on
-    PATTERN_STEP, PATTERN_TOLERANCES, PATTERN_METHOD = args.pattern_step, args.tolerances, args.pattern_method
+    if not args.integration.startswith("method="):
+        parser.error("--integration must name the method first, e.g. 'method=gear'")
+    PATTERN_STEP, PATTERN_TOLERANCES, PATTERN_INTEGRATION = args.pattern_step, args.tolerances, args.integration
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "checkerboard.sp").write_text(checkerboard())

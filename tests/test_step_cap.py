@@ -171,20 +171,20 @@ def test_other_step_control_for_runs_outside_ci(tmp_path):
 
 
 def test_integration_method(tmp_path):
-    """The pattern decks integrate with the damped trapezoidal rule and the short decks with Gear;
-    --pattern-method reaches the pattern decks only."""
+    """Every whole-macro deck integrates with Gear; --integration reaches the pattern decks only, and a
+    setting that does not name the method is refused."""
     import subprocess
     import sys
     method = lambda text: re.findall(r"^option (method=.*)$", text, re.M)
-    for name in PATTERN:
-        assert method(getattr(benches, name)()) == ["method=trap xmu=0.4"], name
-    for name in SHORT:
+    for name in PATTERN + SHORT:
         assert method(getattr(benches, name)()) == ["method=gear"], name
-    run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--pattern-method", "gear"],
-                         capture_output=True, text=True)
+    run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--integration",
+                          "method=trap xmu=0.4"], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    assert method((tmp_path / "march.sp").read_text()) == ["method=gear"]
+    assert method((tmp_path / "march.sp").read_text()) == ["method=trap xmu=0.4"]
+    assert method((tmp_path / "checkerboard.sp").read_text()) == ["method=trap xmu=0.4"]
     assert (tmp_path / "power.sp").read_text() == benches.power()
-    run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--pattern-method", "euler"],
+    assert (tmp_path / "access.sp").read_text() == benches.access()
+    run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--integration", "xmu=0.4"],
                          capture_output=True, text=True)
     assert run.returncode != 0

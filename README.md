@@ -296,7 +296,9 @@ make check
 signoff starts a configuration's runs in the order of its rows, the locked rows first, and `make signoff`
 runs the macro's 16 at a time on 8 cores. Its first ten runs are the checkerboard and address runs at the
 five corners, so all of them start at once, and the march, in `signoff/march.toml`, starts beside them;
-the access, retention, power and RET-during-write runs and the mismatch samples fill in around them. A
+the access, retention, power and RET-during-write runs and the mismatch samples fill in around them. The
+macro's runs take a lower scheduling priority (nice 5) than the march, the longest single run, so that it
+keeps a core of its own; at equal priority it had ended last. A
 pattern run costs 2,300 to 2,700 CPU s on one thread; the table of every whole-macro run in the CI run
 is under Results.
 
@@ -312,13 +314,15 @@ against a 10 ns limit, for 24% less CPU), and the access run keeps 10 ns, with w
 where with 50 ns it stopped. Looser tolerances
 (trtol=14, abstol=1e-10, vntol=1e-5) took 19 to 24% off a pattern run's cost, but 7 of the 11 runs then
 stopped in their first writes, so every run keeps ngspice's tolerances (`doc/failures.rst`, Cost of the
-long runs). `doc/failures.rst` (Time step too small) gives the cause of the time-step stops and the attempts on
-them.
+long runs). The trapezoidal rule, pure or damped, took 29 to 30% of the Newton iterations out of a pattern
+run, but 4 and 5 of the 12 pattern runs then stopped, and the damped rule read one word wrong at fs_hot:
+every whole-macro run integrates with Gear. `doc/failures.rst` (Time step too small) gives the cause of
+the time-step stops and the attempts on them.
 
 A run that stops on the installed ngspice is never a figure: its rows stand in `signoff/pending` with a
 reason that starts with 'tool:'. `make standin BENCH=... CORNER=... STANDIN_FLAGS=...` runs one
 whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`, `--pattern-step`,
-`--clock-hz`, `--tolerances` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
+`--clock-hz`, `--tolerances`, `--integration` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
 that a cut of the step control is checked against.
 
 The runs of c4610a6 that stop on the installed ngspice, with what ngspice-restore (a diagnostic build that
