@@ -608,15 +608,18 @@ def retention():
 
 
 def ret_write():
-    """RET raised at WWL rise, mid-pulse and WWL fall during a write of word 0; word 1 of the row must hold."""
+    """RET raised at WWL rise, mid-pulse and WWL fall during a write of word 0; word 1 of the row must hold
+    the 0xA5 that it holds from power-up (a write of its own would add 3 cycles to the run's 10)."""
     seq = Sequence(ramp=T_RAMP_SHORT)
     offsets = [T_WWL, T_WWL + T_WRITE_PULSE / 2, T_WWL + T_WRITE_PULSE]
+    initial = {address: 0x00 for address in range(32)}
     for index, offset in enumerate(offsets):
         row = 5 * index + 2
-        seq.cycle(2 * row + 1, 0xA5)
+        initial[2 * row + 1] = 0xA5
         seq.write_with_ret(2 * row, 0x3C, offset, 300e-9)
         seq.cycle(2 * row + 1, expect=0xA5)
-    return deck("RET during a write: the other word of the row holds", seq, read_checks(seq), clock_cap=True)
+    return deck("RET during a write: the other word of the row holds", seq, read_checks(seq), initial=initial,
+                clock_cap=True)
 
 
 def main():
