@@ -440,8 +440,10 @@ Cost of the long runs
 
    On all twelve pattern decks both stopped more often than Gear (attempts 10 and 11 of Time step too
    small), and the damped rule read wrong data in the fs_hot checkerboard: not taken. What stays for the
-   CI's time is the schedule: the macro's runs take a lower scheduling priority than the march (Makefile),
-   which had ended last.
+   CI's time: the macro's runs take a lower scheduling priority than the march (Makefile), which had ended
+   last; and the RET-during-write run presets the other word of each row from power-up instead of writing
+   it in a cycle of its own, 10 cycles in place of 13 (all five corners ended with 0 errors in 451 to
+   495 CPU s, ``signoff sim``, schematic, commit 93c1bb5, where the 13-cycle deck took 554 to 617 s).
 
 write_time's figure moves with its step cap (cause not found, open)
    Probing the cost of the ``write_time`` samples, the tt deck of sample 1 gave a write slack of 3.264 ns
