@@ -32,15 +32,14 @@ build/layout/column.spice: scripts/column_schematic.py circuit/column.spice circ
 # Three configurations side by side: the macro's, the march's and the drawn column's. The macro's runs
 # go 16 at a time on 8 cores: its first 10 runs are the long checkerboard and address runs (the locked
 # rows come first), so that all of them start at once with the march instead of in two rounds, and the
-# shorter runs fill in beside them. The march is the longest single run; the macro's runs take a lower
-# scheduling priority (nice 5) so that the march keeps a core of its own and ends before them, where at
-# equal priority it shared the 8 cores with 17 other runs and ended last (CI run of c4610a6: the macro's
-# runs ended at 6,036 s, the march at 6,416 s).
+# shorter runs fill in beside them. All three run at one scheduling priority: with the macro's runs at
+# nice 5 the march ended at 3,404 s, but the pattern runs took 2,784 to 3,279 CPU s each and the CI run of
+# 28287ac 6,593 s, against 6,430 s at one priority (c4610a6; doc/failures.rst, Cost of the long runs).
 signoff: all
 	mkdir -p build
 	$(SIGNOFF) run signoff/column.toml > build/column.signoff.log 2>&1 & column=$$!; \
 	$(SIGNOFF) run signoff/march.toml > build/march.signoff.log 2>&1 & march=$$!; \
-	nice -n 5 $(SIGNOFF) run -j 16 signoff/bharm.toml; bharm=$$?; \
+	$(SIGNOFF) run -j 16 signoff/bharm.toml; bharm=$$?; \
 	wait $$march; marchstatus=$$?; wait $$column; status=$$?; \
 	cat build/march.signoff.log build/column.signoff.log; \
 	test $$bharm -eq 0 && test $$marchstatus -eq 0 && test $$status -eq 0

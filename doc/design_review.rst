@@ -279,7 +279,10 @@ are the findings, with what the design does about each.
        6,479 s, over the 100-minute target. Since then the retention, power and RET-during-write runs
        take a 50 ns step limit. Looser tolerances in the pattern runs (19 to 24% less CPU) made 7 of 11
        stop in their first writes and were not taken (``doc/failures.rst``, Cost of the long runs). The
-       CI run of c4610a6 took 6,430 s (107 minutes), still over the target: open.
+       CI run of c4610a6 took 6,430 s (107 minutes), still over the target. The trapezoidal rule, pure and
+       damped, took 29 to 30% of the iterations out of a pattern run but stopped 4 and 5 of the 12 runs, and
+       the damped rule read one word wrong at fs_hot: not taken. The RET-during-write run lost 3 of its 13
+       cycles. The CI run of 28287ac, with the macro's runs at nice 5, took 6,593 s: open.
      - the README's table of every whole-macro run and the time of the last clean-clone CI run
 
 Review of the ripple budget with the extracted loads

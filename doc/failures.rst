@@ -445,6 +445,17 @@ Cost of the long runs
    it in a cycle of its own, 10 cycles in place of 13 (all five corners ended with 0 errors in 451 to
    495 CPU s, ``signoff sim``, schematic, commit 93c1bb5, where the 13-cycle deck took 554 to 617 s).
 
+   The clean-clone CI run of 28287ac (the decks of c4610a6 but for that of RET during a write, the
+   macro's runs at nice 5) took 6,593 s, longer than c4610a6's 6,430 s. Every run ended or stopped at the
+   same point as in c4610a6, with the same time points. The march, on a core of its own, ended at 3,404 s,
+   but the pattern runs took 2,784 to 3,279 CPU s each (``bharm/macro.py`` now logs each run's CPU time)
+   and the last of them ended at about 6,500 s; the whole-macro runs took 39,844 CPU s together. The same
+   decks cost 10 to 25% less CPU on a lighter load (RET during a write 451 to 495 against 546 to 614 s),
+   so 16 to 18 runs on the 8 cores lose a tenth or more to their sharing of the caches and memory. The
+   Makefile is back at one priority. Open: the CI still takes about 107 to 110 minutes; the cost per
+   cycle under Gear is set by the circuit's own edges, every cheaper step control tried stopped more runs,
+   and what is left to try is fewer runs at once (less sharing) with the pattern runs first.
+
 write_time's figure moves with its step cap (cause not found, open)
    Probing the cost of the ``write_time`` samples, the tt deck of sample 1 gave a write slack of 3.264 ns
    with its 0.25 ns step cap, 2.861 ns with 0.5 ns and 3.537 ns with 1 ns; sample 2 gave 3.380, 3.312 and

@@ -130,8 +130,8 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
-Every figure below is the CI run of commit c4610a6 on 2026-12-26 (`.ci/run` on a clean clone, 8 cores,
-6,430 s, about 107 minutes, over the 100 minutes that the CI should take and under its 120-minute limit; SIGNOFF OPEN for bharm and column, SIGNOFF PASS for march; 98 pytest tests passed), copied from its
+Every figure below is the CI run of commit 28287ac on 2026-12-26 (`.ci/run` on a clean clone, 8 cores,
+6,593 s, 109.9 minutes, over the 100 minutes that the CI should take and under its 120-minute limit; SIGNOFF OPEN for bharm and column, SIGNOFF PASS for march; 100 pytest tests passed), copied from its
 `build/signoff/bharm/spec/table.md`, `build/signoff/march/spec/table.md` and
 `build/signoff/column/spec/table.md`. All figures come from the schematic (junction areas on every device,
 wire loads at least the extracted figures, as the kit's `cparasitic`), except the column rows, which come
@@ -231,44 +231,43 @@ The drawn column (`signoff/column.toml`):
 | Every N+ area outside NWell lies within 20 um of a contacted substrate tie (LU.b) | at most 0 |  | violations |  |  |  | not measured |
 | Lines wider than the wide-line widths keep the wider space beside them (M1.e/f, Mn.e/f, TM2 wide) | at most 0 |  | violations |  |  |  | not measured |
 
-Each whole-macro run in that CI run: ngspice's total analysis time, which is wall time (up to 16 of the
-macro's runs, the march and the column's runs shared the 8 cores), with its time points, rejected points
-and end. ngspice 45 prints no CPU time here; the same decks run one at a time with `signoff sim` before
-the CI run took 399 to 439 CPU s for access, 247 to 266 s for retention, 554 to 617 s for RET during a
-write and 399 s for the power run up to its stop (user time, schematic, commit 2c9ce07, whose decks are
-these but for the access run's step limit, which those access runs had). The pattern decks of this
-commit were not run apart from CI; those of b54c253, the same but for the select drivers, took 2,524 to
-2,683 CPU s each.
+Each whole-macro run in that CI run: the CPU time of its ngspice run (user and system, which
+`bharm/macro.py` writes into the run's `macro.log`), ngspice's total analysis time, which is wall time (up
+to 16 of the macro's runs at nice 5, the march and the column's runs shared the 8 cores; the Makefile has
+since dropped the nice, Whole-macro runs below), its time points, rejected points and end. Together 39,844
+CPU s, 32,756 s of them in the checkerboard, address and march runs. The same decks cost 10 to 25% less CPU
+on a lighter load: the RET-during-write runs took 451 to 495 CPU s with five runs on the 8 cores against
+546 to 614 s here, the access runs 399 to 439 s (commit 2c9ce07) against 456 to 478 s.
 
-| Bench | Corner | Wall s in CI | Time points | Rejected | End |
-|---|---|---|---|---|---|
-| checkerboard | tt | 5,799 | 20607 | 4781 | runs to its end |
-| checkerboard | ss_cold | 5,744 | 19628 | 4413 | runs to its end |
-| checkerboard | ff_hot | 5,829 | 21285 | 5065 | runs to its end |
-| checkerboard | sf_cold | 5,384 | 19446 | 4253 | runs to its end |
-| checkerboard | fs_hot | 5,592 | 19897 | 4684 | runs to its end |
-| address | tt | 6,012 | 21229 | 4883 | runs to its end |
-| address | ss_cold | 5,887 | 20170 | 4604 | runs to its end |
-| address | ff_hot | 5,963 | 22031 | 5286 | runs to its end |
-| address | sf_cold | 3,399 | 12542 | 2954 | stops at 9.661 us |
-| address | fs_hot | 5,785 | 20545 | 4857 | runs to its end |
-| march | tt | 6,389 | 24759 | 5688 | runs to its end |
-| access | tt | 968 | 4041 | 716 | runs to its end |
-| access | ss_cold | 977 | 3939 | 682 | runs to its end |
-| access | ff_hot | 960 | 4072 | 718 | runs to its end |
-| access | sf_cold | 965 | 3945 | 687 | runs to its end |
-| access | fs_hot | 941 | 3902 | 672 | runs to its end |
-| power | tt | 842 | 2947 | 668 | stops at 8.322 us |
-| retention | tt | 567 | 2297 | 465 | runs to its end |
-| retention | ss_cold | 568 | 2257 | 451 | runs to its end |
-| retention | ff_hot | 564 | 2311 | 470 | runs to its end |
-| retention | sf_cold | 568 | 2263 | 451 | runs to its end |
-| retention | fs_hot | 521 | 2217 | 434 | runs to its end |
-| ret_write | tt | 1,365 | 4765 | 1105 | runs to its end |
-| ret_write | ss_cold | 1,298 | 4557 | 1045 | runs to its end |
-| ret_write | ff_hot | 1,384 | 4929 | 1184 | runs to its end |
-| ret_write | sf_cold | 1,294 | 4619 | 1071 | runs to its end |
-| ret_write | fs_hot | 1,235 | 4538 | 1048 | runs to its end |
+| Bench | Corner | CPU s | Wall s | Time points | Rejected | End |
+|---|---|---|---|---|---|---|
+| checkerboard | tt | 3,074 | 6,323 | 20,607 | 4,781 | runs to its end |
+| checkerboard | ss_cold | 3,034 | 6,284 | 19,628 | 4,413 | runs to its end |
+| checkerboard | ff_hot | 3,094 | 6,344 | 21,285 | 5,065 | runs to its end |
+| checkerboard | sf_cold | 2,784 | 5,982 | 19,446 | 4,253 | runs to its end |
+| checkerboard | fs_hot | 2,910 | 6,163 | 19,897 | 4,684 | runs to its end |
+| address | tt | 3,279 | 6,543 | 21,229 | 4,883 | runs to its end |
+| address | ss_cold | 3,188 | 6,446 | 20,170 | 4,604 | runs to its end |
+| address | ff_hot | 3,250 | 6,501 | 22,031 | 5,286 | runs to its end |
+| address | sf_cold | 1,742 | 3,910 | 12,542 | 2,954 | stops at 9.661 us |
+| address | fs_hot | 3,056 | 6,319 | 20,545 | 4,857 | runs to its end |
+| march | tt | 3,346 | 3,393 | 24,759 | 5,688 | runs to its end |
+| access | tt | 478 | 1,069 | 4,041 | 716 | runs to its end |
+| access | ss_cold | 478 | 1,083 | 3,939 | 682 | runs to its end |
+| access | ff_hot | 476 | 1,102 | 4,072 | 718 | runs to its end |
+| access | sf_cold | 476 | 1,069 | 3,945 | 687 | runs to its end |
+| access | fs_hot | 456 | 1,035 | 3,902 | 672 | runs to its end |
+| power | tt | 444 | 966 | 2,947 | 668 | stops at 8.322 us |
+| retention | tt | 284 | 626 | 2,297 | 465 | runs to its end |
+| retention | ss_cold | 279 | 617 | 2,257 | 451 | runs to its end |
+| retention | ff_hot | 285 | 630 | 2,311 | 470 | runs to its end |
+| retention | sf_cold | 277 | 618 | 2,263 | 451 | runs to its end |
+| retention | fs_hot | 258 | 561 | 2,217 | 434 | runs to its end |
+| ret_write | tt | 614 | 1,225 | 3,817 | 872 | runs to its end |
+| ret_write | ss_cold | 565 | 1,116 | 3,665 | 822 | runs to its end |
+| ret_write | ff_hot | 607 | 1,202 | 3,932 | 920 | runs to its end |
+| ret_write | sf_cold | 565 | 1,119 | 3,683 | 835 | runs to its end |
+| ret_write | fs_hot | 546 | 1,084 | 3,622 | 812 | runs to its end |
 
 ## Running it
 
@@ -297,8 +296,9 @@ signoff starts a configuration's runs in the order of its rows, the locked rows 
 runs the macro's 16 at a time on 8 cores. Its first ten runs are the checkerboard and address runs at the
 five corners, so all of them start at once, and the march, in `signoff/march.toml`, starts beside them;
 the access, retention, power and RET-during-write runs and the mismatch samples fill in around them. The
-macro's runs take a lower scheduling priority (nice 5) than the march, the longest single run, so that it
-keeps a core of its own; at equal priority it had ended last. A
+march is the longest single run. With the macro's runs at a lower scheduling priority (nice 5) it ended
+at 3,404 s, but the CI run of 28287ac took 6,593 s against 6,430 s at one priority (c4610a6), so all runs
+share one priority. A
 pattern run costs 2,300 to 2,700 CPU s on one thread; the table of every whole-macro run in the CI run
 is under Results.
 
@@ -325,7 +325,7 @@ whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`,
 `--clock-hz`, `--tolerances`, `--integration` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
 that a cut of the step control is checked against.
 
-The runs of c4610a6 that stop on the installed ngspice, with what ngspice-restore (a diagnostic build that
+The runs that stop on the installed ngspice (the same points in the CI runs of c4610a6 and 28287ac), with what ngspice-restore (a diagnostic build that
 restarts a retried step from the last accepted solution; its figures are never sign-off figures) and the
 stand-in gave on the same deck (schematic, one thread):
 
