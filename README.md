@@ -299,8 +299,8 @@ the access, retention, power and RET-during-write runs and the mismatch samples 
 march is the longest single run. With the macro's runs at a lower scheduling priority (nice 5) it ended
 at 3,404 s, but the CI run of 28287ac took 6,593 s against 6,430 s at one priority (c4610a6), so all runs
 share one priority. A
-pattern run costs 2,300 to 2,700 CPU s on one thread; the table of every whole-macro run in the CI run
-is under Results.
+pattern run costs 2,800 to 3,300 CPU s with 16 to 18 runs sharing the 8 cores (CI run of 28287ac), 10 to
+25% more than on a lighter load; the table of every whole-macro run in the CI run is under Results.
 
 The decks hold the cost down without measuring less: saves of only the measured nodes; a 250 ns supply
 ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz sine cap inside windows
