@@ -392,7 +392,8 @@ Cost of the long runs
    The clean-clone CI run of c4610a6, with these, took 6,430 s (107 minutes): still over the 100 minutes,
    with the tt march ending 106.5 minutes in. Open: the pattern runs' cost per cycle.
 
-   Where the steps go (the tt checkerboard deck of c4610a6 to 8.6 us, one thread): 4,248 accepted and
+   Where the steps go (the tt checkerboard deck of c4610a6 cut at 8.6 us, schematic, plain ngspice, one
+   thread): 4,248 accepted and
    1,283 rejected time points, 22,996 Newton iterations, 80% of the time in the device load. The supply
    ramp takes 515 points and the rest of the power-up 382; each 40 ns access cycle about 223, of them 47
    in the 2 ns after CLK rise, 44 after CLK fall, 17 at the input change, 32 at the window edges and 65
