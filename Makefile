@@ -3,9 +3,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables sequencer array benches layout signoff test check clean standin
+.PHONY: setup march all tables sequencer array benches layout signoff test check clean standin
 
-all: tables sequencer array benches layout
+all: setup tables sequencer array benches layout
+
+# the tools and Python packages that the build uses, where they are missing
+setup:
+	PYTHON=$(PYTHON) bash scripts/setup.sh
 
 tables:
 	$(PYTHON) scripts/tables.py --out build/tables
@@ -29,20 +33,20 @@ build/layout/column.gds: layout/column.py circuit/bitcell.spice circuit/vgnd_swi
 build/layout/column.spice: scripts/column_schematic.py circuit/column.spice circuit/bitcell.spice circuit/vgnd_switch.spice circuit/precharge_write.spice circuit/sense_latch.spice
 	$(PYTHON) scripts/column_schematic.py
 
-# Three configurations side by side: the macro's, the march's and the drawn column's. The macro's runs
-# go 16 at a time on 8 cores: its first 10 runs are the long checkerboard and address runs (the locked
-# rows come first), so that all of them start at once with the march instead of in two rounds, and the
-# shorter runs fill in beside them. All three run at one scheduling priority: with the macro's runs at
-# nice 5 the march ended at 3,404 s, but the pattern runs took 2,784 to 3,279 CPU s each and the CI run of
-# 28287ac 6,593 s, against 6,430 s at one priority (c4610a6; doc/failures.rst, Cost of the long runs).
+# The macro's and the drawn column's configurations side by side. The macro's runs go 16 at a time on 8
+# cores: its first 10 runs are the long checkerboard and address runs (the locked rows come first), so
+# that all of them start at once and the shorter runs fill in beside them.
 signoff: all
 	mkdir -p build
 	$(SIGNOFF) run signoff/column.toml > build/column.signoff.log 2>&1 & column=$$!; \
-	$(SIGNOFF) run signoff/march.toml > build/march.signoff.log 2>&1 & march=$$!; \
 	$(SIGNOFF) run -j 16 signoff/bharm.toml; bharm=$$?; \
-	wait $$march; marchstatus=$$?; wait $$column; status=$$?; \
-	cat build/march.signoff.log build/column.signoff.log; \
-	test $$bharm -eq 0 && test $$marchstatus -eq 0 && test $$status -eq 0
+	wait $$column; status=$$?; \
+	cat build/column.signoff.log; \
+	test $$bharm -eq 0 && test $$status -eq 0
+
+# Outside CI: the transistor-level March C- at tt, about an hour of one core (README, The march)
+march: all
+	$(SIGNOFF) run march/march.toml
 
 test:
 	$(PYTHON) -m pytest -q tests
