@@ -35,13 +35,17 @@ build/layout/column.spice: scripts/column_schematic.py circuit/column.spice circ
 
 # The macro's and the drawn column's configurations side by side. The macro's runs go 16 at a time on 8
 # cores: its first 10 runs are the long checkerboard and address runs (the locked rows come first), so
-# that all of them start at once and the shorter runs fill in beside them.
+# that all of them start at once and the shorter runs fill in beside them. scripts/cpu_meter.py samples
+# the CPU time of every run and prints it by bench and corner at the end (build/cpu.tsv).
 signoff: all
-	mkdir -p build
+	mkdir -p build/signoff
+	$(PYTHON) scripts/cpu_meter.py watch build/signoff build/cpu.tsv & meter=$$!; \
 	$(SIGNOFF) run signoff/column.toml > build/column.signoff.log 2>&1 & column=$$!; \
 	$(SIGNOFF) run -j 16 signoff/bharm.toml; bharm=$$?; \
 	wait $$column; status=$$?; \
+	kill $$meter; wait $$meter; \
 	cat build/column.signoff.log; \
+	$(PYTHON) scripts/cpu_meter.py table build/cpu.tsv; \
 	test $$bharm -eq 0 && test $$status -eq 0
 
 # Outside CI: the transistor-level March C- at tt, about an hour of one core (README, The march)

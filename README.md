@@ -75,11 +75,12 @@ In a write the addressed word's 8 columns move to VBIAS when bsel rises after CL
 through two more long-channel stages, to 6.2 ns at tt, 6.6 ns at ss_cold and 8.0 ns at fs_hot, and the
 bit-line dip outlasts it by about 0.35 ns. The written columns return to VSS at CLK fall. These figures
 are from the ``rowdec`` bench with the extracted wire loads (schematic, ``signoff sim`` outside CI, commit
-be10fab). On those loads bsel rises 2.4 ns after CLK at tt and 4.4 ns at ss_cold, after WWL: its driver is
-not yet sized for the wire (``signoff/pending``, select_drive). The ``write_time`` bench measures how long
-before WWL falls the written cell has crossed, with the column bias 40 mV below the lowest trimmed level
-for the write's VBIAS dip: 3.40 ns mean and 0.12 ns sigma over 100 samples at tt, 2.32 ns and 0.16 ns at
-ss_cold (schematic, ``signoff sim`` outside CI, commit 1aa4512); the CI run's figures are under Results.
+be10fab). Each select (wsel, bsel) is driven by an sg13g2_buf_8, and CLK rise to the later of the two is
+0.44 to 0.98 ns over the five corners, the latest at ss_cold (``rowdec``, schematic, CI run of 28287ac),
+ahead of WWL. The
+``write_time`` bench measures how long before WWL falls the written cell has crossed, with the column bias
+40 mV below the lowest trimmed level for the write's VBIAS dip; its figures at every corner are under
+Results.
 
 ## The drawn column
 
@@ -271,9 +272,12 @@ on a lighter load: the RET-during-write runs took 451 to 495 CPU s with five run
 
 ## Running it
 
-The design needs `signoff`, the project's sign-off command, on the PATH, along with ngspice 45, Yosys, Icarus
-Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The design needs `signoff`, the project's sign-off command, on the PATH, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`. Every make target that builds starts with `make setup`
+(`scripts/setup.sh`), which installs what is missing of ngspice, Yosys and Icarus Verilog (apt-get, as
+root) and of the Python packages gdstk, numpy and pytest (pip), so the two commands below work on a fresh
+clone.
 
 The main job, the checkerboard over all 32 words at the typical corner, with the access time:
 
@@ -281,14 +285,23 @@ The main job, the checkerboard over all 32 words at the typical corner, with the
 make all && signoff sim signoff/bharm.toml checkerboard --corner tt && signoff sim signoff/bharm.toml access --corner tt
 ```
 
-The tests, which build everything from source, run `signoff run` whole on `signoff/bharm.toml`,
-`signoff/march.toml` and `signoff/column.toml` (side by side) and run pytest:
+The tests, which build everything from source, run `signoff run` whole on `signoff/bharm.toml` and
+`signoff/column.toml` (side by side) and run pytest:
 
 ```
 make check
 ```
 
-`.ci/run` installs what the build uses and calls `make check`.
+`.ci/run` installs make where it is missing and calls `make check`.
+
+### The march
+
+The March C- over both words of rows 0 and 15 in the solid and 0x55 backgrounds runs on the whole macro
+at tt outside CI, since it costs about an hour of one core and the specification runs the march on the
+real-number model: `make march` (`march/march.toml`, its deck typed out by
+`scripts/make_pattern_benches.py`).
+
+MARCH_RESULT
 
 ### Whole-macro runs and the CI's time
 
