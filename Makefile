@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup march all tables sequencer array benches layout signoff test check clean standin
+.PHONY: setup march all tables sequencer rowdec array benches layout signoff test check clean standin
 
-all: setup tables sequencer array benches layout
+all: setup tables sequencer rowdec array benches layout
 
 # the tools and Python packages that the build uses, where they are missing
 setup:
@@ -18,6 +18,11 @@ sequencer: build/sequencer/sequencer.spice
 
 build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.py
 	$(PYTHON) scripts/synth_sequencer.py --out $@
+
+rowdec: build/rowdec/rowdec_parts.spice
+
+build/rowdec/rowdec_parts.spice: circuit/row_decoder.spice scripts/make_rowdec_parts.py
+	$(PYTHON) scripts/make_rowdec_parts.py --out $@
 
 array:
 	$(PYTHON) scripts/make_array.py --out circuit/array.spice

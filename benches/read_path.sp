@@ -10,20 +10,16 @@ Read path: a '0' read against the window end and a '1' read against 15 leaking c
 vsupply vddm 0 {vdd}
 vperiph vddp 0 {vddp_v}
 
-* row decoder, row 15 selected, a read cycle; CLK rises at 8 ns, high 20 ns
+* row decoder, row 15 selected, a read cycle; CLK rises at 8 ns, high 20 ns. Its timing part and
+* row 15 are the decoder's own blocks; the other 15 rows are their loads below
 vclk clks 0 pwl(0 0 8n 0 8.15n {vddp_v} 28n {vddp_v} 28.15n 0)
 rclk clks clk 1k
 rret zero ret 1k
 rrd one rd 1k
 rwr zero wr 1k
-ra1 one a1 1k
-ra2 one a2 1k
-ra3 one a3 1k
-ra4 one a4 1k
-xrowdec clk a1 a2 a3 a4 rd wr ret
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwin wpulse retd vddp 0 row_decoder
+xtiming clk rd wr ret rpn wpn reti rwin wpulse retd vddp 0 rowdec_timing
+* row 15 gate inputs: predecoder outputs, static high for address 15
+xrow15 one one rpn wpn reti rwl15 wwl15 vddp 0 rowdec_row
 xrstinv rst clk vddp 0 sg13g2_inv_4
 
 * logic levels through 1 kOhm, from VDDP; no column is written, so every VGND stays at VSS
@@ -44,6 +40,80 @@ xzero blzero blbzero rblzero vgndzero
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vbiascol zero zero wpulse zero rwin rst soutzero vddm vddp 0 column_schematic
 
+* the other 15 rows: their word-line drivers' gates on the shared lines (rpn and wpn: the latest
+* input, reti: the retention input of both drivers), with the sizes of rowdec_nor3 in
+* circuit/row_decoder.spice; in an idle row the word line is low, so the rpn and wpn gates sit over
+* channels at VSS and the reti PMOS over one at VDDP
+xloadrpnn 0 rpn 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=15
+xloadrpnp 0 rpn 0 vddp sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u m=15
+xloadwpnn 0 wpn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=15
+xloadwpnp 0 wpn 0 vddp sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u m=15
+xloadretrn 0 reti 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=15
+xloadretrp vddp reti vddp vddp sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u m=15
+xloadretwn 0 reti 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=15
+xloadretwp vddp reti vddp vddp sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u m=15
+* their word lines, low: held through 1 kOhm each, with the row's own 10 fF of wire
+rrwl0 rwl0 0 1k
+rrwl1 rwl1 0 1k
+rrwl2 rwl2 0 1k
+rrwl3 rwl3 0 1k
+rrwl4 rwl4 0 1k
+rrwl5 rwl5 0 1k
+rrwl6 rwl6 0 1k
+rrwl7 rwl7 0 1k
+rrwl8 rwl8 0 1k
+rrwl9 rwl9 0 1k
+rrwl10 rwl10 0 1k
+rrwl11 rwl11 0 1k
+rrwl12 rwl12 0 1k
+rrwl13 rwl13 0 1k
+rrwl14 rwl14 0 1k
+rwwl0 wwl0 0 1k
+rwwl1 wwl1 0 1k
+rwwl2 wwl2 0 1k
+rwwl3 wwl3 0 1k
+rwwl4 wwl4 0 1k
+rwwl5 wwl5 0 1k
+rwwl6 wwl6 0 1k
+rwwl7 wwl7 0 1k
+rwwl8 wwl8 0 1k
+rwwl9 wwl9 0 1k
+rwwl10 wwl10 0 1k
+rwwl11 wwl11 0 1k
+rwwl12 wwl12 0 1k
+rwwl13 wwl13 0 1k
+rwwl14 wwl14 0 1k
+xwirerwl0 rwl0 0 cparasitic c=10f
+xwirerwl1 rwl1 0 cparasitic c=10f
+xwirerwl2 rwl2 0 cparasitic c=10f
+xwirerwl3 rwl3 0 cparasitic c=10f
+xwirerwl4 rwl4 0 cparasitic c=10f
+xwirerwl5 rwl5 0 cparasitic c=10f
+xwirerwl6 rwl6 0 cparasitic c=10f
+xwirerwl7 rwl7 0 cparasitic c=10f
+xwirerwl8 rwl8 0 cparasitic c=10f
+xwirerwl9 rwl9 0 cparasitic c=10f
+xwirerwl10 rwl10 0 cparasitic c=10f
+xwirerwl11 rwl11 0 cparasitic c=10f
+xwirerwl12 rwl12 0 cparasitic c=10f
+xwirerwl13 rwl13 0 cparasitic c=10f
+xwirerwl14 rwl14 0 cparasitic c=10f
+xwirewwl0 wwl0 0 cparasitic c=10f
+xwirewwl1 wwl1 0 cparasitic c=10f
+xwirewwl2 wwl2 0 cparasitic c=10f
+xwirewwl3 wwl3 0 cparasitic c=10f
+xwirewwl4 wwl4 0 cparasitic c=10f
+xwirewwl5 wwl5 0 cparasitic c=10f
+xwirewwl6 wwl6 0 cparasitic c=10f
+xwirewwl7 wwl7 0 cparasitic c=10f
+xwirewwl8 wwl8 0 cparasitic c=10f
+xwirewwl9 wwl9 0 cparasitic c=10f
+xwirewwl10 wwl10 0 cparasitic c=10f
+xwirewwl11 wwl11 0 cparasitic c=10f
+xwirewwl12 wwl12 0 cparasitic c=10f
+xwirewwl13 wwl13 0 cparasitic c=10f
+xwirewwl14 wwl14 0 cparasitic c=10f
+
 * the readout of the pair is the sense outputs' load
 xreadout soutone soutzero one rwin dout vddp 0 readout
 xload dbuf dout vddp 0 sg13g2_buf_1
@@ -55,6 +125,18 @@ xrwlload 0 rwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=14
 xwirerwl rwl15 0 cparasitic c=87f
 xwirerwin rwin 0 cparasitic c=256f
 xwirerst rst 0 cparasitic c=52f
+
+* step cap (numerics only, not connected to the macro). The read slack moves with the step: with a
+* 0.25 ns limit over the whole run it came out 0.27 ns high (doc/failures.rst). A 2 GHz sine on a dummy
+* node holds the step near 0.05 ns from 1 ns before CLK rise until the read window has closed, which it
+* reads through controlled sources that draw no current; the step limit is 1 ns elsewhere
+vcapon capon 0 pwl(0 0 7n 0 8n 1 11n 1 12n 0)
+bcapwin capraw 0 v = max(v(capon), v(rwin) / v(vddp))
+rcapwin capraw capwin 1k
+ccapwin capwin 0 0.3p
+bgrid grid 0 v = v(capwin) * sin(1.2566e10 * time)
+cgrid grid 0 1p
+rgrid grid 0 1meg
 
 * starting states
 .ic v(xone.xcell0.q)=0 v(xone.xcell0.qb)={vdd} v(xone.xcell1.q)=0 v(xone.xcell1.qb)={vdd}
@@ -75,7 +157,7 @@ xwirerst rst 0 cparasitic c=52f
 .ic v(xzero.xcell14.q)={vdd} v(xzero.xcell14.qb)=0 v(xzero.xcell15.q)=0 v(xzero.xcell15.qb)={vdd}
 
 .control
-tran 0.25n 40n uic
+tran 1n 40n uic
 let half = v(vddp)[0] / 2
 meas tran windowend when v(rwin)=half fall=1
 meas tran flipzero when v(soutzero)=half fall=1

@@ -105,26 +105,45 @@ def bias_low(vbias, trimmed_volts):
     return min(vbias, TRIM_LOW_V * drift) - RIPPLE_V
 
 
-def lowest_bias(folder, header, netlist, load, trimmed):
-    """VBIAS at this corner's temperature and supply with the trimmed code, active mode, and the lowest
-    column bias that trim, supply and ripple allow around it."""
+def pick_lines(code, target=trim.TARGET_V):
+    """ngspice control lines after the sweep point of code: keep the code nearest the target, and on a tie
+    the lower one, as trim.pick_code does (the codes come in rising order)."""
+    return [f"let err = abs(vb - {target})", "if err < $besterr", f"set best = {code}", 'set besterr = "$&err"',
+            "end"]
+
+
+def trim_and_bias(folder, header, netlist, load):
+    """The production trim sweep and, in the same ngspice run, VBIAS at this corner's temperature and supply
+    with the code that the sweep gives, active mode; then the lowest column bias that trim, supply and ripple
+    allow around it. ngspice picks the code for the corner point itself, and the pick must be trim's."""
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    control = trim.operating_point("corner", trimmed.code, temp, vdd, 1, trim.periphery_vdd(vdd))
-    text = trim.deck(header, netlist, load, vdd)
+    control = ["set best = -1", "set besterr = 1"]
+    for code in trim.CODES:
+        control += trim.operating_point("sweep", code, trim.TRIM_TEMP, trim.TRIM_VDD, 0) + pick_lines(code)
+    for code in trim.CODES:
+        control += [f"if $best eq {code}",
+                    *trim.operating_point("corner", code, temp, vdd, 1, trim.periphery_vdd(vdd)), "end"]
+    text = trim.deck(header, netlist, load, trim.TRIM_VDD)
     start = text.index(".control\n") + len(".control\n")
     stop = text.index('echo "sweep done"')
     text = text[:start] + "\n".join(control) + "\n" + text[stop:]
-    log = run_ngspice(folder, "corner.sp", text, minutes=10)
+    log = run_ngspice(folder, "trim.sp", text, minutes=10)
     check_log(log)
+    if "sweep done" not in log:
+        raise MacroError("trim sweep stopped early")
     points = trim.parse_points(log)
+    sweep = [(code, points[("sweep", code, trim.TRIM_TEMP, trim.TRIM_VDD, 0)][0])
+             for code in trim.CODES if ("sweep", code, trim.TRIM_TEMP, trim.TRIM_VDD, 0) in points]
+    trimmed = trim.pick_code(sweep)
     key = ("corner", trimmed.code, temp, vdd, 1)
-    if key not in points:
-        raise MacroError("no VBIAS from the corner operating point")
+    taken = [point for point in points if point[0] == "corner"]
+    if taken != [key]:
+        raise MacroError(f"the corner point was taken at {taken or 'no code'}, where trim picks code {trimmed.code}")
     vbias, tap = points[key]
     if abs(vbias - tap) > trim.ACTIVE_TAP_GUARD_V:
         raise MacroError(f"VBIAS {vbias:.4f} V is far from its tap {tap:.4f} V")
-    return vbias, bias_low(vbias, trimmed.volts)
+    return trimmed, vbias, bias_low(vbias, trimmed.volts)
 
 
 def corner_params(header):
@@ -157,12 +176,14 @@ def run(bench, root, minutes, bias_low=False):
     (folder / ".spiceinit").write_text(trim.spiceinit(folder))
 
     load = Path(root) / "benches" / "vbias_load.spice"
-    result = trim_code(folder, header, netlist, load)
-    print(f"trim_code = {result.code}")
-    print(f"trim_vbias_mv = {result.volts * 1e3:.2f}")
     params = []
     if bias_low:
-        vbias, low = lowest_bias(folder, header, netlist, load, result)
+        result, vbias, low = trim_and_bias(folder, header, netlist, load)
+    else:
+        result = trim_code(folder, header, netlist, load)
+    print(f"trim_code = {result.code}")
+    print(f"trim_vbias_mv = {result.volts * 1e3:.2f}")
+    if bias_low:
         print(f"vbias_mv = {vbias * 1e3:.2f}")
         print(f"vbias_low_mv = {low * 1e3:.2f}")
         params.append(f"vbias_low={low:.6f}")
@@ -180,7 +201,8 @@ def main(argv=None):
     parser.add_argument("bench", help="whole-macro deck, from scripts/make_pattern_benches.py")
     parser.add_argument("--minutes", type=int, default=55)
     parser.add_argument("--bias-low", action="store_true",
-                        help="also find the lowest column bias at this corner and pass it as vbias_low")
+                        help="also find the lowest column bias at this corner (in the trim's own ngspice run) "
+                             "and pass it as vbias_low")
     args = parser.parse_args(argv)
     try:
         run(args.bench, Path.cwd(), args.minutes, args.bias_low)

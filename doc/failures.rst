@@ -326,12 +326,91 @@ Cost of the long runs
       * - The transistor march out of CI, and cheaper mismatch decks
         - See the README's CPU table of the CI run.
 
-write_time's figure moves with its step cap (cause not found, open)
+write_time's figure moves with its step cap (settled; read_path's too)
    Probing the cost of the ``write_time`` samples, the tt deck of sample 1 gave a write slack of 3.264 ns
    with its 0.25 ns step cap, 2.861 ns with 0.5 ns and 3.537 ns with 1 ns; sample 2 gave 3.380, 3.312 and
-   3.096 ns (0 write errors in each; ngspice run of the generated decks of c603c04, schematic). A figure
-   that moves by 0.4 ns with the step cap may not be settled at 0.25 ns either: a run at a tighter cap, and
-   the crossing measurement's own interpolation, are still to be checked against it.
+   3.096 ns (0 write errors in each; ngspice run of the generated decks of c603c04, schematic).
+
+   Cause: the delay chain's timing, not the crossing measurement. On the deck of 80c5594 (tt, sample 1),
+   the 0.25 ns cap against 0.025 ns moved the cell's crossing by 19 ps (13.272 against 13.253 ns) and WWL's
+   fall by 179 ps (16.364 against 16.185 ns); the error builds up along the chain (ckw 38 ps, cke 77 ps)
+   and in the gates from cke to WWL. ``read_path`` moves the same way: its window end and sense flip come
+   from the same chain. A step cap over the whole run settles both figures (ngspice runs of the decks of
+   80c5594, tt, sample 1, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step cap over the whole run
+        - write_slack_ns
+        - read_slack_ns
+      * - 0.25 ns (the decks until now)
+        - 3.092
+        - 2.781
+      * - 0.1 ns
+        - 2.966
+        - 2.545
+      * - 0.05 ns
+        - 2.936
+        - 2.518
+      * - 0.025 ns
+        - 2.932
+        - 2.514
+      * - 0.0125 ns
+        - 2.929
+        - 2.512
+
+   Fix: both decks cap the step with a sine on a dummy node from 1 ns before CLK rise until the
+   write-driver pulse has ended (``write_time``) or the read window has closed (``read_path``), read
+   through controlled sources, and take a 1 ns step limit elsewhere. Two tighter sines agree within 17 ps,
+   so the decks use the looser, 2 GHz (ngspice runs, schematic, sample 1; the write decks are those of
+   this fix, the read deck that of 80c5594):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step cap
+        - write_slack_ns, tt
+        - write_slack_ns, ss_cold
+        - read_slack_ns, tt
+      * - 1.5 GHz sine
+        - 2.952
+        - 1.822
+        - 2.546
+      * - 2 GHz sine (the decks)
+        - 2.930
+        - 1.804
+        - 2.525
+      * - 3 GHz sine
+        - 2.915
+        - 1.796
+        - 2.526
+      * - 4 GHz sine
+        - 2.912
+        - 1.795
+        - 2.517
+      * - 0.0125 ns over the whole run
+        - 2.908
+        - 1.793
+        - 2.512
+
+   The 2 GHz figures lie 11 to 22 ps above the 0.0125 ns run, which took about six times the CPU. Over
+   20 samples at tt (``signoff sim``, same seeds, decks of 80c5594 with the 0.25 ns cap and with the 2 GHz
+   cap), the mean write slack went from 3.185 to 3.113 ns, the mean row_hold_min from 912 to 889 mV and
+   the mean read slack from 2.784 to 2.594 ns: the figures of the 0.25 ns cap were optimistic.
+
+Decoder split moved the whole-macro runs' steps
+   To take the idle 15 rows out of the ``write_time`` and ``read_path`` decks, ``row_decoder`` was first
+   split into a timing part, predecoders and 16 row subcircuits, the same devices, sizes, nets and loads
+   when flattened (``rowdec`` at tt gave the same figures and time points). The tt power run, which stops
+   on the installed ngspice at 8.32214 us after 2,947 time points (reproduced with the unchanged decoder,
+   ``signoff sim``, schematic), then ran to its end: 6,092 points, 0 errors, 124.07 uW. A split that kept
+   every device in its old order, with only the timing part as a subcircuit, also carried that run past
+   8.322 us. The new device or net names alone change the whole-macro runs' step sequences, and with them
+   which runs stop (Time step too small, above), which only a CI run of all of them would show. Fix:
+   ``row_decoder`` is left exactly as it was, and ``scripts/make_rowdec_parts.py`` copies its timing part
+   and row 15 out of it into ``build/rowdec/rowdec_parts.spice`` (``rowdec_timing``, ``rowdec_row``), which
+   the two benches take.
 
 Power-up state check
    ``meas ... find v(q,qb)`` is refused for saved vectors. The check now measures Q and QB apart.

@@ -101,3 +101,43 @@ def test_run_ngspice_logs_its_cpu_time(tmp_path):
     assert 0 <= seconds < 60
     assert macro.check_log(log, ["va"])["va"] == pytest.approx(1.0)
     assert "ngspice CPU time" in (tmp_path / "cpu.log").read_text()
+
+
+# the trim and the corner point in one ngspice run
+
+@pytest.mark.parametrize("volts", [
+    (0.24, 0.26, 0.28, 0.305, 0.33, 0.36, 0.39, 0.42),
+    (0.20, 0.22, 0.24, 0.26, 0.28, 0.296, 0.33, 0.36),
+    (0.31, 0.33, 0.35, 0.37, 0.39, 0.41, 0.43, 0.45),
+    (0.10, 0.12, 0.14, 0.16, 0.18, 0.20, 0.22, 0.24),
+])
+def test_pick_lines_pick_as_trim_does(tmp_path, volts):
+    """ngspice's pick in the control section is trim.pick_code's, the ends of the range included."""
+    control = ["op", "set best = -1", "set besterr = 1"]
+    for code, value in enumerate(volts):
+        control += [f"let vb = {value}"] + macro.pick_lines(code)
+    deck = "pick\nr1 a 0 1k\n.control\n" + "\n".join(control) + '\necho "picked $best"\n.endc\n.end\n'
+    log = macro.run_ngspice(tmp_path, "pick.sp", deck, minutes=1)
+    picked = [line.split()[1] for line in log.splitlines() if line.startswith("picked ")]
+    assert picked == [str(macro.trim.pick_code(list(enumerate(volts))).code)]
+
+
+def test_trim_and_bias_refuses_a_corner_point_at_another_code(tmp_path, monkeypatch):
+    sweep = [f"point sweep {code} 27.0 1.2 0 {0.24 + 0.03 * code:.3f} {0.24 + 0.03 * code:.3f}" for code in range(8)]
+    log = "\n".join(sweep + ["point corner 3 -40.0 1.08 1 0.35 0.34", "sweep done"]) + "\n"
+    monkeypatch.setattr(macro, "run_ngspice", lambda *args, **kwargs: log)
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    with pytest.raises(macro.MacroError, match="trim picks code 2"):
+        macro.trim_and_bias(tmp_path, "header.spice", "cells.spice", "load.spice")
+
+
+def test_trim_and_bias_takes_the_corner_point_of_the_trimmed_code(tmp_path, monkeypatch):
+    sweep = [f"point sweep {code} 27.0 1.2 0 {0.24 + 0.03 * code:.3f} {0.24 + 0.03 * code:.3f}" for code in range(8)]
+    log = "\n".join(sweep + ["point corner 2 -40.0 1.08 1 0.35 0.34", "sweep done"]) + "\n"
+    monkeypatch.setattr(macro, "run_ngspice", lambda *args, **kwargs: log)
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    trimmed, vbias, low = macro.trim_and_bias(tmp_path, "header.spice", "cells.spice", "load.spice")
+    assert (trimmed.code, vbias) == (2, 0.35)
+    assert low == pytest.approx(macro.bias_low(0.35, 0.30))
