@@ -2,12 +2,19 @@ Half-select margins and write margin of the cell
 
 .include benches/vbias_load.spice
 
+* Two stages: 0 is the generator and its load (trim, bias levels), 1 the cells,
+* which take the bias only as bench levels. A reset moves from 0 to 1; a line
+* that an .if leaves out still takes its mismatch draw, so each device keeps it
+.param stage = 0
+
 * supplies; the trim moves them to 1.2 V and back
 * VDDM follows vdd, the corner's supply; VDDP is vddp_v, which follows vdd unless a crossing
 * corner sets it (crossings/crossings.toml)
 .param vddp_v = {vdd}
 vsupply vddm 0 {vdd}
 vperiph vddp 0 {vddp_v}
+
+.if (stage == 0)
 
 * bias generator, trimmed in retention in this run, then active as in a write
 iref vddm iref 200n
@@ -22,7 +29,8 @@ vact actlevel 0 0
 ract actlevel act 1k
 xbias iref trim0 trim1 trim2 act vbias vddm 0 vgnd_bias
 xload vbias vddm 0 vbias_load
-btemp temperature 0 v=temper
+
+.else
 
 * bench levels for the bias extremes, set after the trim
 vhigh biashigh 0 0.3
@@ -65,36 +73,71 @@ rqbl force xcolbl.q 1e15
 rqbbl force xcolbl.qb 1e15
 rqblb force xcolblb.q 1e15
 rqbblb force xcolblb.qb 1e15
+.endif
 
 .control
-* corner temperature and supply, read before anything moves them
-op
-let cornertemp = v(temperature)
-let cornervdd = v(vddm)
-let cornervddp = v(vddp)
-set tcorner = "$&cornertemp"
+* straight to gmin stepping: a plain Newton start never converges on this bench
+option noopiter
+
+* corner temperature and supplies, read before anything moves them: the
+* temperature from the deck's .temp, the supplies from their sources
+set tcorner = $temp
+let cornervdd = @vsupply[dc]
+let cornervddp = @vperiph[dc]
 set vcorner = "$&cornervdd"
 set vpcorner = "$&cornervddp"
 
-* trim at 27 C, 1.2 V: the code nearest 300 mV
+* Trim at 27 C, 1.2 V: the code nearest 300 mV, a tie to the lower code. VBIAS
+* rises with the code, so code 3 and the 8.5% tap step give a first guess, and
+* the trim walks from it toward 300 mV until two neighbouring codes hold 300 mV
+* or an end code is reached; codes further off cannot be nearer
 option temp=27
 alter vsupply dc=1.2
 alter vperiph dc=1.2
-dc vcode 0 7 1
-let codeerror = abs(v(vbias) - 0.3)
-set bestcode = 0
-let best = 0
-let index = 1
-while index < 8
-  if codeerror[index] < codeerror[best]
-    let best = index
-  end
-  let index = index + 1
+alter vcode dc = 3
+op
+let vnow = v(vbias)
+let guess = floor(3.5 + ln(0.3 / vnow) / ln(1.085))
+let guess = max(0, min(7, guess))
+set startcode = "$&guess"
+if $startcode ne 3
+  alter vcode dc = $startcode
+  op
+  let vnow = v(vbias)
 end
-let trimvolt = v(vbias)[best]
-set bestcode = "$&best"
-set trimvolt = "$&trimvolt"
-let trimmv = 1000 * trimvolt
+set lowcode = $startcode
+set highcode = $startcode
+set lowvolt = "$&vnow"
+set highvolt = "$&vnow"
+while $lowcode > 0 and $lowvolt > 0.3
+  let next = $lowcode - 1
+  set highcode = $lowcode
+  set highvolt = $lowvolt
+  set lowcode = "$&next"
+  alter vcode dc = $lowcode
+  op
+  let vnow = v(vbias)
+  set lowvolt = "$&vnow"
+end
+while $highcode < 7 and $highvolt < 0.3
+  let next = $highcode + 1
+  set lowcode = $highcode
+  set lowvolt = $highvolt
+  set highcode = "$&next"
+  alter vcode dc = $highcode
+  op
+  let vnow = v(vbias)
+  set highvolt = "$&vnow"
+end
+let lowerror = abs($lowvolt - 0.3)
+let higherror = abs($highvolt - 0.3)
+set bestcode = $lowcode
+set trimvolt = $lowvolt
+if higherror < lowerror
+  set bestcode = $highcode
+  set trimvolt = $highvolt
+end
+let trimmv = 1000 * $trimvolt
 echo "trim_code = $bestcode"
 echo "vbias_27c_mv = $&trimmv"
 
@@ -117,8 +160,8 @@ let vbiascorner = v(vbias)
 let drift = vbiascorner / $trimvolt
 let biashigh = max(vbiascorner, 0.31275 * drift) + 0.025
 let biaslow = min(vbiascorner, 0.28725 * drift)
-alter vhigh dc = $&biashigh
-alter vlow dc = $&biaslow
+set biashigh = "$&biashigh"
+set biaslow = "$&biaslow"
 let vbiasmv = 1000 * vbiascorner
 let highmv = 1000 * biashigh
 let lowmv = 1000 * biaslow
@@ -126,9 +169,26 @@ echo "vbias_mv = $&vbiasmv"
 echo "vbias_high_mv = $&highmv"
 echo "vbias_low_mv = $&lowmv"
 
+* stage 1, the cells at the corner with the bias levels
+alterparam stage = 1
+reset
+option noopiter
+option temp=$tcorner
+alter vsupply dc=$vcorner
+alter vperiph dc=$vpcorner
+alter vhigh dc = $biashigh
+alter vlow dc = $biaslow
+
 * Write trips: a 9 mV/ns ramp from the old state, slow against the cell.
 * A DC sweep can start from the metastable point, so it is not used here.
+* The run stops once both cells sit past their crossings, high node above
+* 75% of VDDM and low node below 40% (WAX holds a flipped cell near 85% and
+* 26% at tt); a cell that never flips runs the whole ramp and fails its measure
+let qhigh = 0.75 * $vcorner
+let qlow = 0.4 * $vcorner
+stop when v(xwrone.q) gt $&qhigh when v(xwrone.qb) lt $&qlow when v(xwrzero.qb) gt $&qhigh when v(xwrzero.q) lt $&qlow
 tran 1n 102n
+delete all
 meas tran tripone find v(sweep) when v(xwrone.q)=v(xwrone.qb) cross=1
 meas tran tripzero find v(sweep) when v(xwrzero.q)=v(xwrzero.qb) cross=1
 

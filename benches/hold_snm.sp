@@ -17,7 +17,6 @@ rtrim2 trimh2 trim2 1k
 ract act 0 1k
 xbias iref trim0 trim1 trim2 act vbias vddm 0 vgnd_bias
 xload vbias vddm 0 vbias_load
-btemp temperature 0 v=temper
 
 * retention: word lines low, column at the bias, bit lines and RBL precharged
 vhigh logichigh 0 {vdd}
@@ -33,27 +32,62 @@ rforceq force xcell.q 1e15
 rforceqb force xcell.qb 1e15
 
 .control
-* corner temperature and supply, read before anything moves them
-op
-let cornertemp = v(temperature)
-let cornervdd = v(vddm)
-set tcorner = "$&cornertemp"
+* straight to gmin stepping: a plain Newton start never converges on this bench
+option noopiter
+
+* corner temperature and supply, read before anything moves them: the
+* temperature from the deck's .temp, the supply from its source
+set tcorner = $temp
+let cornervdd = @vsupply[dc]
 set vcorner = "$&cornervdd"
 
-* trim at 27 C, 1.2 V: the code nearest 300 mV
+* Trim at 27 C, 1.2 V: the code nearest 300 mV, a tie to the lower code. VBIAS
+* rises with the code, so code 3 and the 8.5% tap step give a first guess, and
+* the trim walks from it toward 300 mV until two neighbouring codes hold 300 mV
+* or an end code is reached; codes further off cannot be nearer
 option temp=27
 alter vsupply dc=1.2
-dc vcode 0 7 1
-let codeerror = abs(v(vbias) - 0.3)
-let best = 0
-let index = 1
-while index < 8
-  if codeerror[index] < codeerror[best]
-    let best = index
-  end
-  let index = index + 1
+alter vcode dc = 3
+op
+let vnow = v(vbias)
+let guess = floor(3.5 + ln(0.3 / vnow) / ln(1.085))
+let guess = max(0, min(7, guess))
+set startcode = "$&guess"
+if $startcode ne 3
+  alter vcode dc = $startcode
+  op
+  let vnow = v(vbias)
 end
-set bestcode = "$&best"
+set lowcode = $startcode
+set highcode = $startcode
+set lowvolt = "$&vnow"
+set highvolt = "$&vnow"
+while $lowcode > 0 and $lowvolt > 0.3
+  let next = $lowcode - 1
+  set highcode = $lowcode
+  set highvolt = $lowvolt
+  set lowcode = "$&next"
+  alter vcode dc = $lowcode
+  op
+  let vnow = v(vbias)
+  set lowvolt = "$&vnow"
+end
+while $highcode < 7 and $highvolt < 0.3
+  let next = $highcode + 1
+  set lowcode = $highcode
+  set lowvolt = $highvolt
+  set highcode = "$&next"
+  alter vcode dc = $highcode
+  op
+  let vnow = v(vbias)
+  set highvolt = "$&vnow"
+end
+let lowerror = abs($lowvolt - 0.3)
+let higherror = abs($highvolt - 0.3)
+set bestcode = $lowcode
+if higherror < lowerror
+  set bestcode = $highcode
+end
 echo "trim_code = $bestcode"
 
 * back to the corner with the chosen code
