@@ -5,7 +5,11 @@ import math
 import os
 import sys
 
-import numpy as np
+# One BLAS thread: the arithmetic here uses none, and the idle threads that
+# OpenBLAS starts on import cost about 0.8 s of CPU a run
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 MIN_POINTS = 10
 
