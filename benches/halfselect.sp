@@ -187,7 +187,9 @@ alter vlow dc = $biaslow
 let qhigh = 0.75 * $vcorner
 let qlow = 0.4 * $vcorner
 stop when v(xwrone.q) gt $&qhigh when v(xwrone.qb) lt $&qlow when v(xwrzero.qb) gt $&qhigh when v(xwrzero.q) lt $&qlow
-tran 1n 102n
+* 0.2 ns step cap: with 1 ns the trip read up to 11.5 mV high at ff_hot, and
+* 0.2 ns agrees with 0.05 ns within 0.3 mV
+tran 0.2n 102n
 delete all
 meas tran tripone find v(sweep) when v(xwrone.q)=v(xwrone.qb) cross=1
 meas tran tripzero find v(sweep) when v(xwrzero.q)=v(xwrzero.qb) cross=1
