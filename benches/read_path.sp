@@ -52,37 +52,38 @@ xloadretrn 0 reti 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xloadretrp vddp reti vddp vddp sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u m=15
 xloadretwn 0 reti 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=15
 xloadretwp vddp reti vddp vddp sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u m=15
-* their word lines, low: held through 1 kOhm each, with the row's own 10 fF of wire
-rrwl0 rwl0 0 1k
-rrwl1 rwl1 0 1k
-rrwl2 rwl2 0 1k
-rrwl3 rwl3 0 1k
-rrwl4 rwl4 0 1k
-rrwl5 rwl5 0 1k
-rrwl6 rwl6 0 1k
-rrwl7 rwl7 0 1k
-rrwl8 rwl8 0 1k
-rrwl9 rwl9 0 1k
-rrwl10 rwl10 0 1k
-rrwl11 rwl11 0 1k
-rrwl12 rwl12 0 1k
-rrwl13 rwl13 0 1k
-rrwl14 rwl14 0 1k
-rwwl0 wwl0 0 1k
-rwwl1 wwl1 0 1k
-rwwl2 wwl2 0 1k
-rwwl3 wwl3 0 1k
-rwwl4 wwl4 0 1k
-rwwl5 wwl5 0 1k
-rwwl6 wwl6 0 1k
-rwwl7 wwl7 0 1k
-rwwl8 wwl8 0 1k
-rwwl9 wwl9 0 1k
-rwwl10 wwl10 0 1k
-rwwl11 wwl11 0 1k
-rwwl12 wwl12 0 1k
-rwwl13 wwl13 0 1k
-rwwl14 wwl14 0 1k
+* their word lines, low: each held by its driver's NMOS on the row-select input (on in an idle row,
+* sizes of rowdec_nor3), with the row's own 10 fF of wire
+xholdrwl0 rwl0 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl1 rwl1 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl2 rwl2 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl3 rwl3 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl4 rwl4 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl5 rwl5 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl6 rwl6 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl7 rwl7 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl8 rwl8 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl9 rwl9 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl10 rwl10 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl11 rwl11 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl12 rwl12 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl13 rwl13 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdrwl14 rwl14 vddp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdwwl0 wwl0 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl1 wwl1 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl2 wwl2 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl3 wwl3 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl4 wwl4 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl5 wwl5 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl6 wwl6 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl7 wwl7 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl8 wwl8 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl9 wwl9 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl10 wwl10 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl11 wwl11 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl12 wwl12 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl13 wwl13 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdwwl14 wwl14 vddp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwirerwl0 rwl0 0 cparasitic c=10f
 xwirerwl1 rwl1 0 cparasitic c=10f
 xwirerwl2 rwl2 0 cparasitic c=10f

@@ -379,3 +379,61 @@ with its selects moved later, all on the schematic; no whole-macro run and no mi
      - minor
      - None to the design: the average-power row (150 uW) holds the total.
      - the power run at tt
+
+Review of the pattern runs, the loads and the CI
+------------------------------------------------
+
+The landed design up to 78cbaa4 was read (bias generator, VGND switch, write driver, the pattern-bench
+generator, ``signoff/pending``, the CI script and the failure notes) and copies of it were run with
+``signoff sim``, schematic, fixed seeds, one thread a run. The findings on the CI and the benches are
+below; those on the VGND regulator through write bursts, the leaf wiring, standby with the clock running,
+the VBIAS test pin, RET inside an access and the integration rules are repaired in later work and stand
+in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - CI left no room for the model, the logic bench and the flow: the CI runs of d6dda85, d8020af and
+       78cbaa4 took 6,556, 6,620 and 6,627 s against the hard limit of 7,200 s, with 39,844 CPU s of
+       whole-macro runs (the transistor march 3,346 of them), about 11,000 of mismatch samples (a
+       write_time sample 10.3 s, halfselect 5.9, read_path 8.2, hold_snm 4.0) and about 2,500 of the rest.
+     - serious
+     - The transistor march is a make target outside CI (``make march``). The mismatch decks measure the
+       same for less: ``write_time`` and ``read_path`` drive row 15 through the decoder's timing part and
+       one row copied out of the unchanged ``row_decoder``, with the other rows as gate loads, and take
+       the corner point in the trim's ngspice run; ``halfselect`` solves the generator and the cells in
+       two stages and searches the trim code instead of sweeping all eight; both SNM benches skip the
+       plain Newton start that never converged, and the SNM arithmetic imports numpy with one BLAS
+       thread. Each cheaper deck was checked against the old one on the same seeds (20 samples at two
+       corners; every difference inside the sampling noise). ``scripts/cpu_meter.py`` gives the CPU of
+       every run of the CI by bench and corner.
+     - The README's CPU table of the CI run; ``make march`` (README, The march)
+   * - X4
+     - ``write_time``'s slack moved by 0.4 ns with its step cap (tt, one sample: 3.264 ns at 0.25 ns, 2.861
+       at 0.5 ns, 3.537 at 1 ns), and ``read_path``'s 30 samples ran at tt only, where the ss_cold sense
+       trip and the ff_hot '0' read against 15 leaking cells matter.
+     - minor
+     - The error was in the delay chain's timing at the 0.25 ns cap (WWL fall 179 ps late against
+       0.025 ns). Both decks take a 2 GHz sine step cap over the decode and window: 2 and 4 GHz agree
+       within 18 ps, 11 to 22 ps above a 0.0125 ns cap (``doc/failures.rst``). The old figures were
+       optimistic by 0.07 ns (write) and 0.19 ns (read) on the tt means. The same check found the
+       ``halfselect`` write trip read up to 11.5 mV high at a 1 ns step at ff_hot; it now takes 0.2 ns.
+       ``read_path`` runs its 30 samples at ss_cold and ff_hot too.
+     - ``write_time`` at every corner; ``read_path`` rows read_slack_corners and
+       read_path_errors_corners; ``halfselect`` write margin at every corner
+   * - X5
+     - On a fresh clone ``make all`` stopped at ``import gdstk``: only the CI script installed the Python
+       packages. The README still named a select_drive row that was gone and said that bsel's driver was
+       not sized.
+     - minor
+     - ``make setup`` (``scripts/setup.sh``), on which every build target depends, installs the missing
+       tools and Python packages; the README's timing section gives the select drivers' delays from the
+       CI run of 28287ac.
+     - The README's main-job command on a fresh clone with an empty HOME

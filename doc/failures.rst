@@ -399,6 +399,13 @@ write_time's figure moves with its step cap (settled; read_path's too)
    cap), the mean write slack went from 3.185 to 3.113 ns, the mean row_hold_min from 912 to 889 mV and
    the mean read slack from 2.784 to 2.594 ns: the figures of the 0.25 ns cap were optimistic.
 
+Write trip read high at a 1 ns step
+   The ``halfselect`` write trips come from a 9 mV/ns ramp on one bit line, run at a 1 ns step. On 20
+   samples a corner (``signoff sim``, schematic, same seeds), 0.2 and 0.05 ns agree within 0.3 mV, while
+   1 ns reads the trip high: the write margin moves by -0.5 mV at tt and +0.1 mV at ss_cold, but at ff_hot
+   its mean falls from 53.1 to 45.5 mV, by up to 11.5 mV in one sample. The margin at 1 ns was optimistic
+   exactly where it is thinnest. Fix: the write-trip transient takes a 0.2 ns step cap.
+
 Decoder split moved the whole-macro runs' steps
    To take the idle 15 rows out of the ``write_time`` and ``read_path`` decks, ``row_decoder`` was first
    split into a timing part, predecoders and 16 row subcircuits, the same devices, sizes, nets and loads

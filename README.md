@@ -301,19 +301,57 @@ at tt outside CI, since it costs about an hour of one core and the specification
 real-number model: `make march` (`march/march.toml`, its deck typed out by
 `scripts/make_pattern_benches.py`).
 
-MARCH_RESULT
+Its last run, `make march` on a clean clone of commit 80c5594 (whose march deck is the one committed now),
+gave SIGNOFF PASS in 3,247 s, sharing the machine with other runs (schematic, installed ngspice):
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| March C- over both words of rows 0 and 15 in the solid and 0x55 backgrounds, whole macro | at most 0 errors | 0 | met on the schematic |
+| The march words power up in the complement of their first write | at most 0 cells | 0 | met on the schematic |
+
+The run took 3,228 CPU s and 24,759 time points (5,688 rejected) and ran to its end.
 
 ### Whole-macro runs and the CI's time
 
 signoff starts a configuration's runs in the order of its rows, the locked rows first, and `make signoff`
-runs the macro's 16 at a time on 8 cores. Its first ten runs are the checkerboard and address runs at the
-five corners, so all of them start at once, and the march, in `signoff/march.toml`, starts beside them;
-the access, retention, power and RET-during-write runs and the mismatch samples fill in around them. The
-march is the longest single run. With the macro's runs at a lower scheduling priority (nice 5) it ended
-at 3,404 s, but the CI run of 28287ac took 6,593 s against 6,430 s at one priority (c4610a6), so all runs
-share one priority. A
-pattern run costs 2,800 to 3,300 CPU s with 16 to 18 runs sharing the 8 cores (CI run of 28287ac), 10 to
-25% more than on a lighter load; the table of every whole-macro run in the CI run is under Results.
+runs the macro's 16 at a time on 8 cores, beside the drawn column's configuration. Its first ten runs are
+the checkerboard and address runs at the five corners, so all of them start at once; the access,
+retention, power and RET-during-write runs and the mismatch samples fill in around them. Everything runs
+at once, so the CI's wall time is its CPU over the 8 cores, and a deck's CPU moves by up to 17% from run
+to run. `scripts/cpu_meter.py` samples the CPU of every run of the CI from /proc every 0.1 s (a run's last
+0.1 s may be missed) and prints it by bench and corner at the end; the tables under Results come from it
+and from each whole-macro run's `macro.log`.
+
+The mismatch decks measure the same as before for less. `write_time` and `read_path` drive row 15 through
+the row decoder's timing part and its row 15 alone, which `scripts/make_rowdec_parts.py` copies out of
+`circuit/row_decoder.spice` (the whole-macro runs keep that file unchanged, since any change to its text
+moves their time steps and so which of them stop), with the other 15 rows as gate loads on the lines that
+they share; `write_time` finds its corner bias in the trim's own ngspice run. `halfselect` solves the
+generator for the trim and the bias levels and then the cells on their own, searches the trim code from a
+first guess instead of sweeping all eight, and stops the write-trip ramp once both cells have flipped.
+Both SNM benches skip ngspice's plain Newton start, which never converged on them, and the SNM arithmetic
+imports numpy with one BLAS thread. Each cheaper deck was checked against the old one on the same seeds,
+20 samples at two corners, with every difference inside the sampling noise (`doc/design_review.rst`, X1).
+
+| Bench, corner | Figure | Old deck, mean / sigma | Cheaper deck, mean / sigma |
+|---|---|---|---|
+| write_time, tt | write_slack_ns | 3.113 / 0.112 | 3.096 / 0.105 |
+| write_time, ss_cold | write_slack_ns | 2.019 / 0.189 | 2.034 / 0.172 |
+| read_path, tt | read_slack_ns | 2.594 / 0.084 | 2.591 / 0.074 |
+| read_path, ff_hot | read_slack_ns | 3.019 / 0.071 | 3.017 / 0.066 |
+| halfselect, tt | hs_nm_mv, write_margin_mv | 166.389 / 9.925, 122.971 / 8.889 | 166.387 / 9.925, 122.971 / 8.889 |
+| halfselect, ss_cold | hs_nm_mv, write_margin_mv | 127.323 / 11.062, 82.573 / 7.258 | 127.324 / 11.061, 82.622 / 7.224 |
+| hold_snm, tt | snm_mv | 365.412 / 5.396 | the same in every sample |
+| hold_snm, ff_hot | snm_mv | 359.981 / 7.174 | the same in every sample |
+
+Samples 1 to 20 (`signoff sim`, schematic). The old `write_time` and `read_path` decks ran with the 2 GHz
+step cap of the new ones, so that the table compares the decks and not the caps; both benches' devices
+take other mismatch draws in the new decks, so their comparison is statistical, while the halfselect and
+hold_snm samples keep every draw. The halfselect rows are at the old 1 ns write-trip step, which was then
+cut to 0.2 ns (`doc/failures.rst`, Write trip read high at a 1 ns step). The cheaper `write_time` and `read_path` decks
+then hold their 15 idle rows' word lines with the drivers' own NMOS (on the row-select input) in place
+of 1 kOhm: on the same 20 samples at tt the write slack is 3.095 / 0.106 ns and the read slack
+2.590 / 0.075 ns.
 
 The decks hold the cost down without measuring less: saves of only the measured nodes; a 250 ns supply
 ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz sine cap inside windows
@@ -358,7 +396,8 @@ stand-in gave on the same deck (schematic, one thread):
 | `bharm/` | The production trim procedure (`trim.py`), the SNM arithmetic (`snm.py`) and the trimmed-bias run (`macro.py`), which trims the generator as production does and then runs a deck with that code, and for `write_time` with the lowest bias around it. |
 | `layout/column.py` | The drawn column (`make layout` writes `build/layout/column.gds`; `scripts/column_schematic.py` writes its LVS netlist). `scripts/rules.py` measures LU.b and the wide-line spaces on it. |
 | `crossings/` | Corners at the crossings of the ranges, for single runs outside CI (`doc/crossings.rst`). |
-| `signoff/` | `bharm.toml` and its bench fragments, `march.toml` (the transistor-level march), `column.toml` (the drawn column), the locked limits, and `pending`, the list of what is not met or not built yet. |
+| `signoff/` | `bharm.toml` and its bench fragments, `column.toml` (the drawn column), the locked limits, and `pending`, the list of what is not met or not built yet. |
+| `march/` | `march.toml`, the transistor-level march, run outside CI by `make march`. |
 | `tb/` | Icarus testbench of the sequencer, on the RTL and on its gate netlist. |
 | `tests/` | pytest tests of the Python code; inputs in `tests/cases/`. |
 | `doc/` | `design_review.rst` (review findings and what covers them), `failures.rst` (design failures with cause and fix), `crossings.rst` (the crossing runs). |
