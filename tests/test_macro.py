@@ -122,22 +122,23 @@ def test_pick_lines_pick_as_trim_does(tmp_path, volts):
     assert picked == [str(macro.trim.pick_code(list(enumerate(volts))).code)]
 
 
-def test_trim_and_bias_refuses_a_corner_point_at_another_code(tmp_path, monkeypatch):
+def fake_trim_run(monkeypatch, corner_code):
+    """A trim run whose sweep picks code 2 (0.30 V) and whose corner point was taken at corner_code."""
     sweep = [f"point sweep {code} 27.0 1.2 0 {0.24 + 0.03 * code:.3f} {0.24 + 0.03 * code:.3f}" for code in range(8)]
-    log = "\n".join(sweep + ["point corner 3 -40.0 1.08 1 0.35 0.34", "sweep done"]) + "\n"
+    log = "\n".join(sweep + [f"point corner {corner_code} -40.0 1.08 1 0.35 0.34", "sweep done"]) + "\n"
     monkeypatch.setattr(macro, "run_ngspice", lambda *args, **kwargs: log)
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+
+
+def test_trim_and_bias_refuses_a_corner_point_at_another_code(tmp_path, monkeypatch):
+    fake_trim_run(monkeypatch, 3)
     with pytest.raises(macro.MacroError, match="trim picks code 2"):
         macro.trim_and_bias(tmp_path, "header.spice", "cells.spice", "load.spice")
 
 
 def test_trim_and_bias_takes_the_corner_point_of_the_trimmed_code(tmp_path, monkeypatch):
-    sweep = [f"point sweep {code} 27.0 1.2 0 {0.24 + 0.03 * code:.3f} {0.24 + 0.03 * code:.3f}" for code in range(8)]
-    log = "\n".join(sweep + ["point corner 2 -40.0 1.08 1 0.35 0.34", "sweep done"]) + "\n"
-    monkeypatch.setattr(macro, "run_ngspice", lambda *args, **kwargs: log)
-    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    fake_trim_run(monkeypatch, 2)
     trimmed, vbias, low = macro.trim_and_bias(tmp_path, "header.spice", "cells.spice", "load.spice")
     assert (trimmed.code, vbias) == (2, 0.35)
     assert low == pytest.approx(macro.bias_low(0.35, 0.30))
