@@ -278,8 +278,8 @@ Ripple budget short with the extracted VGND lines (cause found, open)
 
 Cost of the long runs
    Cause. A pattern run costs about 300 time points a 40 ns cycle, set by the circuit's own edges (in the
-   tt checkerboard of c4610a6: 47 points in the 2 ns after CLK rise, 44 after CLK fall, 65 inside the
-   window), at about 4 Newton iterations a point, 80% of the time in the device load. With 16 to 18 runs
+   tt checkerboard of c4610a6, of about 223 accepted points a cycle, 47 in the 2 ns after CLK rise, 44
+   after CLK fall and 65 inside the window), at about 4 Newton iterations a point, 80% of the time in the device load. With 16 to 18 runs
    on the 8 cores the same deck costs 10 to 25% more CPU than on a light load (caches and memory shared),
    and from run to run its CPU moves by up to 17% at the same time points. The CI run of 28287ac took
    6,593 s: 39,844 CPU s of whole-macro runs (the transistor march 3,346 of them), about 11,000 of
@@ -405,6 +405,16 @@ Write trip read high at a 1 ns step
    1 ns reads the trip high: the write margin moves by -0.5 mV at tt and +0.1 mV at ss_cold, but at ff_hot
    its mean falls from 53.1 to 45.5 mV, by up to 11.5 mV in one sample. The margin at 1 ns was optimistic
    exactly where it is thinnest. Fix: the write-trip transient takes a 0.2 ns step cap.
+
+A write_time sample stopped on the installed ngspice
+   In the clean-clone CI run of b42b919, sample 21 of ``write_time`` at ss_cold stopped with 'Timestep too
+   small' at 20.57 ns, after the write, naming node vbiascol; the other 99 samples at ss_cold ended. The
+   stop repeats to the digit. ngspice-restore ran the same deck to its end (write slack 2.1737 ns, 0
+   errors), so the stop is the simulator's (Time step too small, above), and the same deck with a 0.5 ns
+   step limit in place of 1 ns outside the capped window ends on the installed ngspice with 2.1685 ns and
+   0 errors. Fix: ``bharm/macro.py --retry-step 0.5n`` runs a ``write_time`` sample that stops once more
+   at the 0.5 ns limit and prints ``step_retried = 1`` beside its figures; a sample whose second run
+   stops too, or that fails in any other way, still fails its rows.
 
 Decoder split moved the whole-macro runs' steps
    To take the idle 15 rows out of the ``write_time`` and ``read_path`` decks, ``row_decoder`` was first
