@@ -158,7 +158,9 @@ rgrid grid 0 1meg
 .ic v(xzero.xcell14.q)={vdd} v(xzero.xcell14.qb)=0 v(xzero.xcell15.q)=0 v(xzero.xcell15.qb)={vdd}
 
 .control
-tran 1n 40n uic
+* 0.5 ns step limit outside the capped window: at 1 ns sample 16 at ss_cold stopped with 'Timestep too
+* small' at 38.2 ns on the installed ngspice (doc/failures.rst)
+tran 0.5n 40n uic
 let half = v(vddp)[0] / 2
 meas tran windowend when v(rwin)=half fall=1
 meas tran flipzero when v(soutzero)=half fall=1
