@@ -167,18 +167,7 @@ def required_figures(bench):
     return sorted(set(re.findall(r'^echo "([A-Za-z_]\w*) = ', Path(bench).read_text(), re.M)))
 
 
-def finer_step(deck, step):
-    """The deck with the step limit of its first tran command set to step."""
-    lines = deck.split("\n")
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[:1] == ["tran"] and len(words) >= 3:
-            lines[index] = " ".join(["tran", step] + words[2:])
-            return "\n".join(lines)
-    raise MacroError("no tran command to take a finer step")
-
-
-def run(bench, root, minutes, bias_low=False, retry_step=None):
+def run(bench, root, minutes, bias_low=False):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -200,21 +189,7 @@ def run(bench, root, minutes, bias_low=False, retry_step=None):
         params.append(f"vbias_low={low:.6f}")
 
     deck = macro_deck(bench, header, netlist, kit_cells, result.code, params, corner_params(header))
-    retried = 0
-    try:
-        log = run_ngspice(folder, "macro.sp", deck, minutes)
-        check_log(log)
-    except MacroError:
-        stopped = (folder / "macro.log").exists() and "Timestep too small" in (folder / "macro.log").read_text()
-        if not (retry_step and stopped):
-            raise
-        # ngspice stopped (doc/failures.rst, Time step too small): the same deck once more at a finer
-        # step limit, whose figures agree with the first's where both end
-        print(f"macro.sp stopped with 'Timestep too small'; run again with tran {retry_step}", file=sys.stderr)
-        retried = 1
-        log = run_ngspice(folder, "macro_retry.sp", finer_step(deck, retry_step), minutes)
-    if retry_step:
-        print(f"step_retried = {retried}")
+    log = run_ngspice(folder, "macro.sp", deck, minutes)
     required = required_figures(bench)
     values = check_log(log, required)
     for name in required:
@@ -228,11 +203,9 @@ def main(argv=None):
     parser.add_argument("--bias-low", action="store_true",
                         help="also find the lowest column bias at this corner (in the trim's own ngspice run) "
                              "and pass it as vbias_low")
-    parser.add_argument("--retry-step", help="run a deck that stops with 'Timestep too small' once more with "
-                                             "this step limit on its tran command (for example 0.5n)")
     args = parser.parse_args(argv)
     try:
-        run(args.bench, Path.cwd(), args.minutes, args.bias_low, args.retry_step)
+        run(args.bench, Path.cwd(), args.minutes, args.bias_low)
         return 0
     except KeyError as name:
         print(f"macro: {name} is not set", file=sys.stderr)

@@ -408,17 +408,13 @@ Write trip read high at a 1 ns step
 
 A write_time and a read_path sample stopped on the installed ngspice
    In the clean-clone CI run of b42b919, sample 21 of ``write_time`` at ss_cold stopped with 'Timestep too
-   small' at 20.57 ns, after the write, naming node vbiascol; the other 99 samples at ss_cold ended. The
-   stop repeats to the digit. ngspice-restore ran the same deck to its end (write slack 2.1737 ns, 0
-   errors), so the stop is the simulator's (Time step too small, above), and the same deck with a 0.5 ns
-   step limit in place of 1 ns outside the capped window ends on the installed ngspice with 2.1685 ns and
-   0 errors. Fix: ``bharm/macro.py --retry-step 0.5n`` runs a ``write_time`` sample that stops once more
-   at the 0.5 ns limit and prints ``step_retried = 1`` beside its figures; a sample whose second run
-   stops too, or that fails in any other way, still fails its rows. In the same CI run sample 16 of
-   ``read_path`` at ss_cold stopped at 38.2 ns (node clk), after its last measurement; ngspice-restore
-   ended that deck (read slack 2.0607 ns, 0 errors), and so did the installed ngspice with a 0.5 ns step
-   limit in place of 1 ns outside the capped window (2.0603 ns). ``read_path`` is a deck of signoff's
-   own runs, so it takes the 0.5 ns limit in every sample.
+   small' at 20.57 ns, after the write (node vbiascol), and sample 16 of ``read_path`` at ss_cold at
+   38.2 ns, after its last measurement (node clk); every other sample of both benches ended. Both stops
+   repeat to the digit. ngspice-restore ran both decks to their ends (write slack 2.1737 ns, read slack
+   2.0607 ns, 0 errors), so the stops are the simulator's (Time step too small, above). Fix: both decks
+   take a 0.5 ns step limit in place of 1 ns outside their capped windows; on the installed ngspice the
+   two samples then end with 2.1685 and 2.0603 ns and 0 errors, and every sample of both benches at every
+   corner ended (``signoff sim``, schematic, before the CI run named in the README).
 
 Decoder split moved the whole-macro runs' steps
    To take the idle 15 rows out of the ``write_time`` and ``read_path`` decks, ``row_decoder`` was first

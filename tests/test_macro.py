@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import pytest
 
 from bharm import macro
@@ -144,66 +142,3 @@ def test_trim_and_bias_takes_the_corner_point_of_the_trimmed_code(tmp_path, monk
     trimmed, vbias, low = macro.trim_and_bias(tmp_path, "header.spice", "cells.spice", "load.spice")
     assert (trimmed.code, vbias) == (2, 0.35)
     assert low == pytest.approx(macro.bias_low(0.35, 0.30))
-
-
-# a stopped run once more at a finer step
-
-def test_finer_step_sets_the_first_tran_step():
-    deck = "t\nr1 a 0 1k\n.control\ntran 1n 48n uic\nmeas tran x find v(a) at=1n\ntran 2n 9n\n.endc\n.end\n"
-    changed = macro.finer_step(deck, "0.5n")
-    assert "tran 0.5n 48n uic\n" in changed
-    assert "tran 2n 9n\n" in changed
-    assert changed.replace("tran 0.5n 48n uic", "tran 1n 48n uic") == deck
-
-
-def test_finer_step_without_tran_fails():
-    with pytest.raises(macro.MacroError):
-        macro.finer_step("t\nr1 a 0 1k\n.end\n", "0.5n")
-
-
-def fake_macro_run(tmp_path, monkeypatch, first_log, retry_step):
-    """macro.run with the trim faked and ngspice's first run ending with first_log; returns the decks run."""
-    bench = tmp_path / "bench.sp"
-    bench.write_text('bench\nr1 a 0 1k\n.control\ntran 1n 48n uic\necho "errors = 0"\n.endc\n.end\n')
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n.param vdd=1.2\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setattr(macro, "trim_code", lambda *args: macro.trim.TrimResult(3, 0.30, True))
-    decks = []
-
-    def ngspice(folder, name, text, minutes):
-        decks.append(text)
-        log = first_log if len(decks) == 1 else "errors = 0\n"
-        (Path(folder) / name).with_suffix(".log").write_text(log)
-        if "Timestep too small" in log or "Error" in log:
-            raise macro.MacroError(f"ngspice exited with 1 on {name}")
-        return log
-
-    monkeypatch.setattr(macro, "run_ngspice", ngspice)
-    macro.run(str(bench), tmp_path, 1, retry_step=retry_step)
-    return decks
-
-
-def test_stopped_run_is_run_again_at_the_finer_step(tmp_path, monkeypatch, capsys):
-    decks = fake_macro_run(tmp_path, monkeypatch, "doAnalyses: TRAN:  Timestep too small; time = 2e-08\n", "0.5n")
-    assert len(decks) == 2
-    assert "tran 1n 48n uic" in decks[0] and "tran 0.5n 48n uic" in decks[1]
-    out = capsys.readouterr().out
-    assert "step_retried = 1" in out and "errors = 0" in out
-
-
-def test_run_that_ends_is_not_run_again(tmp_path, monkeypatch, capsys):
-    decks = fake_macro_run(tmp_path, monkeypatch, "errors = 0\n", "0.5n")
-    assert len(decks) == 1
-    assert "step_retried = 0" in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("first_log, retry_step", [
-    ("doAnalyses: TRAN:  Timestep too small; time = 2e-08\n", None),
-    ("Error: no such vector v(b)\n", "0.5n"),
-])
-def test_other_faults_and_runs_without_the_option_still_fail(tmp_path, monkeypatch, first_log, retry_step):
-    with pytest.raises(macro.MacroError):
-        fake_macro_run(tmp_path, monkeypatch, first_log, retry_step)
