@@ -422,7 +422,8 @@ in ``signoff/pending`` until then.
      - minor
      - The error was in the delay chain's timing at the 0.25 ns cap (WWL fall 179 ps late against
        0.025 ns). Both decks take a 2 GHz sine step cap over the decode and window: 2 and 4 GHz agree
-       within 18 ps, 11 to 22 ps above a 0.0125 ns cap (``doc/failures.rst``). The old figures were
+       within 18 ps, 11 to 22 ps above a 0.0125 ns cap (``doc/failures.rst``), and a 0.5 ns step limit
+       outside it, with which every sample ends on the installed ngspice. The old figures were
        optimistic by 0.07 ns (write) and 0.19 ns (read) on the tt means. The same check found the
        ``halfselect`` write trip read up to 11.5 mV high at a 1 ns step at ff_hot; it now takes 0.2 ns.
        ``read_path`` runs its 30 samples at ss_cold and ff_hot too.

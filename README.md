@@ -131,15 +131,15 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
-Every figure below is the CI run of commit 28287ac on 2026-12-26 (`.ci/run` on a clean clone, 8 cores,
-6,593 s, 109.9 minutes, over the 100 minutes that the CI should take and under its 120-minute limit; SIGNOFF OPEN for bharm and column, SIGNOFF PASS for march; 100 pytest tests passed), copied from its
-`build/signoff/bharm/spec/table.md`, `build/signoff/march/spec/table.md` and
-`build/signoff/column/spec/table.md`. All figures come from the schematic (junction areas on every device,
-wire loads at least the extracted figures, as the kit's `cparasitic`), except the column rows, which come
-from the extracted drawn column, and the rows of the access run, whose array has the extracted column at
-column 14 among 15 schematic columns (signoff's table labels those 'on the schematic' too). No figure comes
-from a model. A row that is missed or not measured stands in `signoff/pending` with its reason; a run that
-stops is never a figure.
+Every figure below is the CI run of commit 1d9994d on 2026-12-26 (`.ci/run` on a clean clone, 8 cores,
+5,243 s of `make check`, 87.4 minutes, under the 95 minutes that it should take; SIGNOFF OPEN for bharm and for column;
+123 pytest tests passed), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
+All figures come from the schematic (junction areas on every device, wire loads at least the extracted
+figures, as the kit's `cparasitic`), except the column rows, which come from the extracted drawn column,
+and the rows of the access run, whose array has the extracted column at column 14 among 15 schematic
+columns (signoff's table labels those 'on the schematic' too). No figure comes from a model. A row that
+is missed or not measured stands in `signoff/pending` with its reason; a run that stops is never a
+figure. The march is under Running it (The march).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -149,15 +149,15 @@ stops is never a figure.
 | Clock to valid read data | at most 10 | 6.7432 | ns | fs_hot | 4.7951 | 6.7432 | met on the schematic |
 | Clock to valid read data, stretch | at most 6 | 6.7432 | ns | fs_hot | 4.7951 | 6.7432 | missed on the schematic (stretch) |
 | hs_mean_tt | at least 50 | 166.95 | mV | tt, mean of 100 samples | 166.95 | 166.95 | met on the schematic |
-| hs_sigma_tt | no limit | 9.2766 | mV | tt, sigma of 100 samples | 9.2766 | 9.2766 | measured on the schematic (stretch) |
+| hs_sigma_tt | no limit | 9.2764 | mV | tt, sigma of 100 samples | 9.2764 | 9.2764 | measured on the schematic (stretch) |
 | hs_mean_ss_cold | at least 50 | 128.24 | mV | ss_cold, mean of 100 samples | 128.24 | 128.24 | met on the schematic |
-| hs_sigma_ss_cold | no limit | 8.6805 | mV | ss_cold, sigma of 100 samples | 8.6805 | 8.6805 | measured on the schematic (stretch) |
+| hs_sigma_ss_cold | no limit | 8.6799 | mV | ss_cold, sigma of 100 samples | 8.6799 | 8.6799 | measured on the schematic (stretch) |
 | hs_mean_ff_hot | at least 50 | 233.14 | mV | ff_hot, mean of 100 samples | 233.14 | 233.14 | met on the schematic |
-| hs_sigma_ff_hot | no limit | 8.558 | mV | ff_hot, sigma of 100 samples | 8.558 | 8.558 | measured on the schematic (stretch) |
+| hs_sigma_ff_hot | no limit | 8.5613 | mV | ff_hot, sigma of 100 samples | 8.5613 | 8.5613 | measured on the schematic (stretch) |
 | hs_mean_sf_cold | at least 50 | 105.55 | mV | sf_cold, mean of 100 samples | 105.55 | 105.55 | met on the schematic |
-| hs_sigma_sf_cold | no limit | 8.082 | mV | sf_cold, sigma of 100 samples | 8.082 | 8.082 | measured on the schematic (stretch) |
+| hs_sigma_sf_cold | no limit | 8.0816 | mV | sf_cold, sigma of 100 samples | 8.0816 | 8.0816 | measured on the schematic (stretch) |
 | hs_mean_fs_hot | at least 50 | 165.14 | mV | fs_hot, mean of 100 samples | 165.14 | 165.14 | met on the schematic |
-| hs_sigma_fs_hot | no limit | 6.8589 | mV | fs_hot, sigma of 100 samples | 6.8589 | 6.8589 | measured on the schematic (stretch) |
+| hs_sigma_fs_hot | no limit | 6.8594 | mV | fs_hot, sigma of 100 samples | 6.8594 | 6.8594 | measured on the schematic (stretch) |
 | Retention hold SNM, mean minus 3 sigma, 1.08 V, 85 C, VGND trimmed | at least 80 | 318.15 | mV | sf_cold temp=85 vdd=1.08, 3sigma of 100 samples | 318.15 | 402.24 | met on the schematic |
 | Retention current, array and bias generator with the reference | at most 3 | 1.4578 | uA | ff_hot | 1.4578 | 1.4578 | met on the schematic |
 | Array retention current against the grounded array | at most 40 | 18.215 | % | ff_hot | 18.215 | 18.215 | met on the schematic (stretch) |
@@ -187,29 +187,31 @@ stops is never a figure.
 | DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Every read of the power run returns the word written, so that its power figure counts | at most 0 |  | errors |  |  |  | not measured |
 | The word read in the retention run returns what was written, so that its current figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 120.4 | mV | tt, mean of 100 samples | 120.4 | 120.4 | met on the schematic |
-| write_margin_sigma_tt | no limit | 9.4478 | mV | tt, sigma of 100 samples | 9.4478 | 9.4478 | measured on the schematic (stretch) |
-| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 79.15 | mV | ss_cold, mean of 100 samples | 79.15 | 79.15 | met on the schematic |
-| write_margin_sigma_ss_cold | no limit | 9.6195 | mV | ss_cold, sigma of 100 samples | 9.6195 | 9.6195 | measured on the schematic (stretch) |
-| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 49.063 | mV | ff_hot, mean of 100 samples | 49.063 | 49.063 | met on the schematic |
-| write_margin_sigma_ff_hot | no limit | 10.866 | mV | ff_hot, sigma of 100 samples | 10.866 | 10.866 | measured on the schematic (stretch) |
-| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 57.087 | mV | sf_cold, mean of 100 samples | 57.087 | 57.087 | met on the schematic |
-| write_margin_sigma_sf_cold | no limit | 8.2917 | mV | sf_cold, sigma of 100 samples | 8.2917 | 8.2917 | measured on the schematic (stretch) |
-| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 121.54 | mV | fs_hot, mean of 100 samples | 121.54 | 121.54 | met on the schematic |
-| write_margin_sigma_fs_hot | no limit | 9.1832 | mV | fs_hot, sigma of 100 samples | 9.1832 | 9.1832 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 3.2118 | ns | tt, mean of 100 samples | 3.2118 | 3.2118 | met on the schematic |
-| write_time_sigma_tt | no limit | 0.11712 | ns | tt, sigma of 100 samples | 0.11712 | 0.11712 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.2136 | ns | ss_cold, mean of 100 samples | 2.2136 | 2.2136 | met on the schematic |
-| write_time_sigma_ss_cold | no limit | 0.1753 | ns | ss_cold, sigma of 100 samples | 0.1753 | 0.1753 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.6129 | ns | ff_hot, mean of 100 samples | 2.6129 | 2.6129 | met on the schematic |
-| write_time_sigma_ff_hot | no limit | 0.24021 | ns | ff_hot, sigma of 100 samples | 0.24021 | 0.24021 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.2946 | ns | sf_cold, mean of 100 samples | 2.2946 | 2.2946 | met on the schematic |
-| write_time_sigma_sf_cold | no limit | 0.16926 | ns | sf_cold, sigma of 100 samples | 0.16926 | 0.16926 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 4.5068 | ns | fs_hot, mean of 100 samples | 4.5068 | 4.5068 | met on the schematic |
-| write_time_sigma_fs_hot | no limit | 0.14146 | ns | fs_hot, sigma of 100 samples | 0.14146 | 0.14146 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 119.89 | mV | tt, mean of 100 samples | 119.89 | 119.89 | met on the schematic |
+| write_margin_sigma_tt | no limit | 9.4211 | mV | tt, sigma of 100 samples | 9.4211 | 9.4211 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 79.326 | mV | ss_cold, mean of 100 samples | 79.326 | 79.326 | met on the schematic |
+| write_margin_sigma_ss_cold | no limit | 9.5506 | mV | ss_cold, sigma of 100 samples | 9.5506 | 9.5506 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 42.936 | mV | ff_hot, mean of 100 samples | 42.936 | 42.936 | met on the schematic |
+| write_margin_sigma_ff_hot | no limit | 10.718 | mV | ff_hot, sigma of 100 samples | 10.718 | 10.718 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 57.341 | mV | sf_cold, mean of 100 samples | 57.341 | 57.341 | met on the schematic |
+| write_margin_sigma_sf_cold | no limit | 8.2827 | mV | sf_cold, sigma of 100 samples | 8.2827 | 8.2827 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 121.29 | mV | fs_hot, mean of 100 samples | 121.29 | 121.29 | met on the schematic |
+| write_margin_sigma_fs_hot | no limit | 9.181 | mV | fs_hot, sigma of 100 samples | 9.181 | 9.181 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 3.1371 | ns | tt, mean of 100 samples | 3.1371 | 3.1371 | met on the schematic |
+| write_time_sigma_tt | no limit | 0.12637 | ns | tt, sigma of 100 samples | 0.12637 | 0.12637 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.083 | ns | ss_cold, mean of 100 samples | 2.083 | 2.083 | met on the schematic |
+| write_time_sigma_ss_cold | no limit | 0.1881 | ns | ss_cold, sigma of 100 samples | 0.1881 | 0.1881 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.6132 | ns | ff_hot, mean of 100 samples | 2.6132 | 2.6132 | met on the schematic |
+| write_time_sigma_ff_hot | no limit | 0.25108 | ns | ff_hot, sigma of 100 samples | 0.25108 | 0.25108 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.1691 | ns | sf_cold, mean of 100 samples | 2.1691 | 2.1691 | met on the schematic |
+| write_time_sigma_sf_cold | no limit | 0.19444 | ns | sf_cold, sigma of 100 samples | 0.19444 | 0.19444 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 4.4371 | ns | fs_hot, mean of 100 samples | 4.4371 | 4.4371 | met on the schematic |
+| write_time_sigma_fs_hot | no limit | 0.14834 | ns | fs_hot, sigma of 100 samples | 0.14834 | 0.14834 | measured on the schematic (stretch) |
 | The written cell holds its new value and its neighbour its old one once VGND is back at VSS, every sample | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
-| Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.5415 | ns | tt sample 30 | 2.5415 | 2.9917 | met on the schematic |
+| Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.4523 | ns | tt sample 30 | 2.4523 | 2.7942 | met on the schematic |
 | A '0' and a '1' read of row 15 against 15 cells holding the other value, every one of 30 samples | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
+| Read window end less the '0' read's sense flip, every one of 30 samples at ss_cold and at ff_hot | at least 0 | 1.7708 | ns | ss_cold sample 27 | 1.7708 | 3.195 | met on the schematic |
+| A '0' and a '1' read of row 15 against 15 cells holding the other value, every one of 30 samples at ss_cold and at ff_hot | at most 0 | 0 | errors | ss_cold sample 1 | 0 | 0 | met on the schematic |
 | VGND error from 300 mV after one trim at 27 C, every one of 30 mismatch samples | at most 25 | 20.67 | mV | tt temp=27 vdd=1.2 sample 6 | 4.572 | 20.67 | met on the schematic |
 | CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 11.224 | ns | fs_hot | 8.3554 | 11.224 | met on the schematic |
 | CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 12.575 | ns | fs_hot | 8.915 | 12.575 | met on the schematic |
@@ -217,12 +219,11 @@ stops is never a figure.
 | CLK rise to the later of wsel and bsel, within the 1.2 ns with which the write_time bench drives its selects | at most 1.2 | 0.98077 | ns | ss_cold | 0.44082 | 0.98077 | met on the schematic |
 | DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 
-The march (`signoff/march.toml`):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| March C- over both words of rows 0 and 15 in the solid and 0x55 backgrounds, whole macro | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| The march words power up in the complement of their first write | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
+The goals (mean less 4 sigma, from the same run's report): half-select margin 73.2 mV at sf_cold to
+198.9 mV at ff_hot (at least 50); write margin 0.07 mV at ff_hot, 24.2 mV at sf_cold and 41.1 to 84.6 mV
+elsewhere (above zero), the ff_hot figure met by a hair since the write trip is taken at a 0.2 ns step
+(`doc/failures.rst`, Write trip read high at a 1 ns step); write time 1.33 ns at ss_cold to 3.84 ns at
+fs_hot (above zero).
 
 The drawn column (`signoff/column.toml`):
 
@@ -232,43 +233,73 @@ The drawn column (`signoff/column.toml`):
 | Every N+ area outside NWell lies within 20 um of a contacted substrate tie (LU.b) | at most 0 |  | violations |  |  |  | not measured |
 | Lines wider than the wide-line widths keep the wider space beside them (M1.e/f, Mn.e/f, TM2 wide) | at most 0 |  | violations |  |  |  | not measured |
 
-Each whole-macro run in that CI run: the CPU time of its ngspice run (user and system, which
-`bharm/macro.py` writes into the run's `macro.log`), ngspice's total analysis time, which is wall time (up
-to 16 of the macro's runs at nice 5, the march and the column's runs shared the 8 cores; the Makefile has
-since dropped the nice, Whole-macro runs below), its time points, rejected points and end. Together 39,844
-CPU s, 32,756 s of them in the checkerboard, address and march runs. The same decks cost 10 to 25% less CPU
-on a lighter load: the RET-during-write runs took 451 to 495 CPU s with five runs on the 8 cores against
-546 to 614 s here, the access runs 399 to 439 s (commit 2c9ce07) against 456 to 478 s.
+### CPU of the CI run
+
+The CI run of 1d9994d took 5,243 s for `make check` and 40,317 CPU s in all (user and system of
+every process that it started, from `times` in `.ci/run`), against 41,944 core-seconds on the 8 cores.
+`scripts/cpu_meter.py` saw 39,738 CPU s in the run folders: 33,213 in the whole-macro runs,
+5,339 in the mismatch samples and 1,186 in the other benches (loop, row decoder, readout and its
+planted fault, trim, logic, the drawn column's runs); the rest is the build, signoff itself, the SNM
+arithmetic after each halfselect and hold_snm sample and pytest, which run outside the run folders.
+
+Each whole-macro run: the CPU time of its ngspice run (user and system, which `bharm/macro.py` writes
+into the run's `macro.log`), ngspice's total analysis time, which is wall time with up to 16 of the
+macro's runs and the column's sharing the 8 cores, its time points, rejected points and end. Together
+33,197 CPU s.
 
 | Bench | Corner | CPU s | Wall s | Time points | Rejected | End |
 |---|---|---|---|---|---|---|
-| checkerboard | tt | 3,074 | 6,323 | 20,607 | 4,781 | runs to its end |
-| checkerboard | ss_cold | 3,034 | 6,284 | 19,628 | 4,413 | runs to its end |
-| checkerboard | ff_hot | 3,094 | 6,344 | 21,285 | 5,065 | runs to its end |
-| checkerboard | sf_cold | 2,784 | 5,982 | 19,446 | 4,253 | runs to its end |
-| checkerboard | fs_hot | 2,910 | 6,163 | 19,897 | 4,684 | runs to its end |
-| address | tt | 3,279 | 6,543 | 21,229 | 4,883 | runs to its end |
-| address | ss_cold | 3,188 | 6,446 | 20,170 | 4,604 | runs to its end |
-| address | ff_hot | 3,250 | 6,501 | 22,031 | 5,286 | runs to its end |
-| address | sf_cold | 1,742 | 3,910 | 12,542 | 2,954 | stops at 9.661 us |
-| address | fs_hot | 3,056 | 6,319 | 20,545 | 4,857 | runs to its end |
-| march | tt | 3,346 | 3,393 | 24,759 | 5,688 | runs to its end |
-| access | tt | 478 | 1,069 | 4,041 | 716 | runs to its end |
-| access | ss_cold | 478 | 1,083 | 3,939 | 682 | runs to its end |
-| access | ff_hot | 476 | 1,102 | 4,072 | 718 | runs to its end |
-| access | sf_cold | 476 | 1,069 | 3,945 | 687 | runs to its end |
-| access | fs_hot | 456 | 1,035 | 3,902 | 672 | runs to its end |
-| power | tt | 444 | 966 | 2,947 | 668 | stops at 8.322 us |
-| retention | tt | 284 | 626 | 2,297 | 465 | runs to its end |
-| retention | ss_cold | 279 | 617 | 2,257 | 451 | runs to its end |
-| retention | ff_hot | 285 | 630 | 2,311 | 470 | runs to its end |
-| retention | sf_cold | 277 | 618 | 2,263 | 451 | runs to its end |
-| retention | fs_hot | 258 | 561 | 2,217 | 434 | runs to its end |
-| ret_write | tt | 614 | 1,225 | 3,817 | 872 | runs to its end |
-| ret_write | ss_cold | 565 | 1,116 | 3,665 | 822 | runs to its end |
-| ret_write | ff_hot | 607 | 1,202 | 3,932 | 920 | runs to its end |
-| ret_write | sf_cold | 565 | 1,119 | 3,683 | 835 | runs to its end |
-| ret_write | fs_hot | 546 | 1,084 | 3,622 | 812 | runs to its end |
+| checkerboard | tt | 2,781 | 4,985 | 20,607 | 4,781 | runs to its end |
+| checkerboard | ss_cold | 2,736 | 4,951 | 19,628 | 4,413 | runs to its end |
+| checkerboard | ff_hot | 2,809 | 5,004 | 21,285 | 5,065 | runs to its end |
+| checkerboard | sf_cold | 2,472 | 4,675 | 19,446 | 4,253 | runs to its end |
+| checkerboard | fs_hot | 2,616 | 4,791 | 19,897 | 4,684 | runs to its end |
+| address | tt | 3,011 | 5,199 | 21,229 | 4,883 | runs to its end |
+| address | ss_cold | 2,937 | 5,113 | 20,170 | 4,604 | runs to its end |
+| address | ff_hot | 2,972 | 5,164 | 22,031 | 5,286 | runs to its end |
+| address | sf_cold | 1,616 | 3,238 | 12,542 | 2,954 | stops at 9.661 us |
+| address | fs_hot | 2,779 | 4,972 | 20,545 | 4,857 | runs to its end |
+| access | tt | 470 | 938 | 4,041 | 716 | runs to its end |
+| access | ss_cold | 469 | 928 | 3,939 | 682 | runs to its end |
+| access | ff_hot | 465 | 927 | 4,072 | 718 | runs to its end |
+| access | sf_cold | 461 | 912 | 3,945 | 687 | runs to its end |
+| access | fs_hot | 450 | 896 | 3,902 | 672 | runs to its end |
+| power | tt | 388 | 764 | 2,947 | 668 | stops at 8.322 us |
+| retention | tt | 252 | 491 | 2,297 | 465 | runs to its end |
+| retention | ss_cold | 251 | 490 | 2,257 | 451 | runs to its end |
+| retention | ff_hot | 251 | 490 | 2,311 | 470 | runs to its end |
+| retention | sf_cold | 248 | 486 | 2,263 | 451 | runs to its end |
+| retention | fs_hot | 236 | 459 | 2,217 | 434 | runs to its end |
+| ret_write | tt | 520 | 1,033 | 3,817 | 872 | runs to its end |
+| ret_write | ss_cold | 501 | 993 | 3,665 | 822 | runs to its end |
+| ret_write | ff_hot | 534 | 1,058 | 3,932 | 920 | runs to its end |
+| ret_write | sf_cold | 491 | 974 | 3,683 | 835 | runs to its end |
+| ret_write | fs_hot | 481 | 950 | 3,622 | 812 | runs to its end |
+
+Each mismatch bench, as `scripts/cpu_meter.py` sampled its ngspice runs (every 0.1 s, so that up to
+0.1 s of a run's end may be missed; the SNM arithmetic that follows each halfselect and hold_snm sample,
+about 0.2 s, runs from the project's root and is not in it). Together 5,339 CPU s.
+
+| Bench | Corner | Samples | CPU s | CPU s a sample |
+|---|---|---|---|---|
+| halfselect | ff_hot | 100 | 196 | 2.0 |
+| halfselect | fs_hot | 100 | 176 | 1.8 |
+| halfselect | sf_cold | 100 | 214 | 2.1 |
+| halfselect | ss_cold | 100 | 270 | 2.7 |
+| halfselect | tt | 100 | 211 | 2.1 |
+| hold_snm | ff_hot (1.08 V, 85 C) | 100 | 117 | 1.2 |
+| hold_snm | fs_hot (1.08 V, 85 C) | 100 | 124 | 1.2 |
+| hold_snm | sf_cold (1.08 V, 85 C) | 100 | 131 | 1.3 |
+| hold_snm | ss_cold (1.08 V, 85 C) | 100 | 151 | 1.5 |
+| hold_snm | tt (1.08 V, 85 C) | 100 | 120 | 1.2 |
+| read_path | ff_hot | 30 | 127 | 4.2 |
+| read_path | ss_cold | 30 | 139 | 4.6 |
+| read_path | tt | 30 | 130 | 4.3 |
+| write_time | ff_hot | 100 | 620 | 6.2 |
+| write_time | fs_hot | 100 | 660 | 6.6 |
+| write_time | sf_cold | 100 | 654 | 6.5 |
+| write_time | ss_cold | 100 | 650 | 6.5 |
+| write_time | tt | 100 | 649 | 6.5 |
 
 ## Running it
 
@@ -351,7 +382,9 @@ hold_snm samples keep every draw. The halfselect rows are at the old 1 ns write-
 cut to 0.2 ns (`doc/failures.rst`, Write trip read high at a 1 ns step). The cheaper `write_time` and `read_path` decks
 then hold their 15 idle rows' word lines with the drivers' own NMOS (on the row-select input) in place
 of 1 kOhm: on the same 20 samples at tt the write slack is 3.095 / 0.106 ns and the read slack
-2.590 / 0.075 ns.
+2.590 / 0.075 ns. Both then took a 0.5 ns step limit outside their capped windows, after one sample of
+each stopped on the installed ngspice at 1 ns (`doc/failures.rst`, A write_time and a read_path sample
+stopped on the installed ngspice).
 
 The decks hold the cost down without measuring less: saves of only the measured nodes; a 250 ns supply
 ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz sine cap inside windows
@@ -376,7 +409,7 @@ whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`,
 `--clock-hz`, `--tolerances`, `--integration` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
 that a cut of the step control is checked against.
 
-The runs that stop on the installed ngspice (the same points in the CI runs of c4610a6 and 28287ac), with what ngspice-restore (a diagnostic build that
+The runs that stop on the installed ngspice (the same points in the CI runs of c4610a6, 28287ac and 1d9994d), with what ngspice-restore (a diagnostic build that
 restarts a retried step from the last accepted solution; its figures are never sign-off figures) and the
 stand-in gave on the same deck (schematic, one thread):
 
