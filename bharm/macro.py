@@ -69,11 +69,8 @@ def run_ngspice(folder, name, text, minutes):
     return log
 
 
-def trim_code(folder, header, netlist, load):
-    """Sweep the 8 codes on the generator in retention at 27 C and 1.20 V and keep the nearest to 300 mV."""
-    control = []
-    for code in trim.CODES:
-        control += trim.operating_point("sweep", code, trim.TRIM_TEMP, trim.TRIM_VDD, 0)
+def sweep_run(folder, header, netlist, load, control):
+    """The generator deck at the trim's supply with these control lines, run as trim.sp: its points."""
     text = trim.deck(header, netlist, load, trim.TRIM_VDD)
     start = text.index(".control\n") + len(".control\n")
     stop = text.index('echo "sweep done"')
@@ -82,10 +79,22 @@ def trim_code(folder, header, netlist, load):
     check_log(log)
     if "sweep done" not in log:
         raise MacroError("trim sweep stopped early")
-    points = trim.parse_points(log)
+    return trim.parse_points(log)
+
+
+def sweep_pick(points):
+    """trim's pick from the sweep points of a run."""
     sweep = [(code, points[("sweep", code, trim.TRIM_TEMP, trim.TRIM_VDD, 0)][0])
              for code in trim.CODES if ("sweep", code, trim.TRIM_TEMP, trim.TRIM_VDD, 0) in points]
     return trim.pick_code(sweep)
+
+
+def trim_code(folder, header, netlist, load):
+    """Sweep the 8 codes on the generator in retention at 27 C and 1.20 V and keep the nearest to 300 mV."""
+    control = []
+    for code in trim.CODES:
+        control += trim.operating_point("sweep", code, trim.TRIM_TEMP, trim.TRIM_VDD, 0)
+    return sweep_pick(sweep_run(folder, header, netlist, load, control))
 
 
 # lowest bias that trim allows at a corner: the low end of the quantisation (half of an 8.5% step)
@@ -124,18 +133,8 @@ def trim_and_bias(folder, header, netlist, load):
     for code in trim.CODES:
         control += [f"if $best eq {code}",
                     *trim.operating_point("corner", code, temp, vdd, 1, trim.periphery_vdd(vdd)), "end"]
-    text = trim.deck(header, netlist, load, trim.TRIM_VDD)
-    start = text.index(".control\n") + len(".control\n")
-    stop = text.index('echo "sweep done"')
-    text = text[:start] + "\n".join(control) + "\n" + text[stop:]
-    log = run_ngspice(folder, "trim.sp", text, minutes=10)
-    check_log(log)
-    if "sweep done" not in log:
-        raise MacroError("trim sweep stopped early")
-    points = trim.parse_points(log)
-    sweep = [(code, points[("sweep", code, trim.TRIM_TEMP, trim.TRIM_VDD, 0)][0])
-             for code in trim.CODES if ("sweep", code, trim.TRIM_TEMP, trim.TRIM_VDD, 0) in points]
-    trimmed = trim.pick_code(sweep)
+    points = sweep_run(folder, header, netlist, load, control)
+    trimmed = sweep_pick(points)
     key = ("corner", trimmed.code, temp, vdd, 1)
     taken = [point for point in points if point[0] == "corner"]
     if taken != [key]:
