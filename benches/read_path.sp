@@ -130,7 +130,7 @@ xwirerst rst 0 cparasitic c=52f
 * step cap (numerics only, not connected to the macro). The read slack moves with the step: with a
 * 0.25 ns limit over the whole run it came out 0.27 ns high (doc/failures.rst). A 2 GHz sine on a dummy
 * node holds the step near 0.05 ns from 1 ns before CLK rise until the read window has closed, which it
-* reads through controlled sources that draw no current; the step limit is 1 ns elsewhere
+* reads through controlled sources that draw no current; the step limit is 0.5 ns elsewhere
 vcapon capon 0 pwl(0 0 7n 0 8n 1 11n 1 12n 0)
 bcapwin capraw 0 v = max(v(capon), v(rwin) / v(vddp))
 rcapwin capraw capwin 1k

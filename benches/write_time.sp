@@ -148,7 +148,7 @@ xwirerblrow rblrow 0 cparasitic c=13f
 * step cap (numerics only, not connected to the macro). The write slack moves with the step: with a
 * 0.25 ns limit over the whole run it came out 0.15 ns high (doc/failures.rst). A 2 GHz sine on a dummy
 * node holds the step near 0.05 ns from 1 ns before CLK rise until the write-driver pulse has ended, which
-* it reads through controlled sources that draw no current; the step limit is 1 ns elsewhere
+* it reads through controlled sources that draw no current; the step limit is 0.5 ns elsewhere
 vcapon capon 0 pwl(0 0 7n 0 8n 1)
 bcapwin capraw 0 v = v(capon) * ((time < 12n) ? 1 : v(wpulse) / v(vddp))
 rcapwin capraw capwin 1k
