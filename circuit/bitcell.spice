@@ -13,4 +13,8 @@ XWAX q wwl qb vss sg13_lv_nmos w=0.2u l=3.0u ng=1 as=0.068p ad=0.068p ps=1.08u p
 * read stack
 XRAX2 read qb vgnd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 57 uA read current with XRAX1 at tt
 XRAX1 rbl rwl read vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as XRAX2, small RBL junction
+
+* storage-node wiring: at least the capacitance-only extraction of the drawn cell
+xwireq q vss cparasitic c=5.1f $ extracted 5.05 fF
+xwireqb qb vss cparasitic c=5f $ extracted 4.90 fF
 .ends bitcell

@@ -43,4 +43,13 @@ XMDO offset offset vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps
 
 * RBL precharge while rwin is low
 XMPRB rbl rwin vddm vddm sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ restores about 20 fF of RBL in under 1 ns
+* inner wiring: at least the capacitance-only extraction of the drawn column's driver
+xwirenbl nbl vss cparasitic c=14f $ extracted 13.3 fF
+xwirenblb nblb vss cparasitic c=12f $ extracted 11.6 fF
+xwiredipbl dipbl vss cparasitic c=11f $ extracted 10.6 fF
+xwiredipblb dipblb vss cparasitic c=8f $ extracted 7.5 fF
+xwireoffset offset vss cparasitic c=9f $ extracted 8.1 fF
+xwiredinb dinb vss cparasitic c=8f $ extracted 7.1 fF
+xwiresinkl sinkl vss cparasitic c=4f $ extracted 3.6 fF
+xwiresinkr sinkr vss cparasitic c=5f $ extracted 4.4 fF
 .ends precharge_write

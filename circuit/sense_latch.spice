@@ -21,4 +21,9 @@ XMNL2 latchb latch vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 as=0.051p ad=0.051p 
 * output buffer into the readout mux
 XMPO sout latchb vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the mux gates and wire, about 5 fF
 XMNO sout latchb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2:1 with XMPO
+
+* inner wiring: at least the capacitance-only extraction of the drawn column's latch
+xwirelatchb latchb vss cparasitic c=11f $ extracted 10.4 fF
+xwirelatch latch vss cparasitic c=7f $ extracted 6.5 fF
+xwirerwinb rwinb vss cparasitic c=7f $ extracted 6.9 fF
 .ends sense_latch

@@ -18,4 +18,9 @@ XMNH2 gbias gn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 * switches
 XMNS vgnd gn vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 19 mV drop at a 57 uA read
 XMNB vgnd gbias vbias vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1 kOhm, 48 fF line settles well inside t_vg
+
+* inner wiring: at least the capacitance-only extraction of the drawn column's switch
+xwiregn gn vss cparasitic c=10f $ extracted 9.7 fF
+xwiregbias gbias vss cparasitic c=11f $ extracted 10.4 fF
+xwirebselb bselb vss cparasitic c=8f $ extracted 7.1 fF
 .ends vgnd_switch
