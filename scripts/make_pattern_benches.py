@@ -240,12 +240,12 @@ CAP_CLOCK_HZ = 400e6
 # same cap over the whole CLK high phase had taken 2,949 s at review, and the review found 800 MHz about
 # 14% dearer than 400 MHz): from 1 ns before each access cycle's CLK rise to T_CAP_ON after it, and from 2 ns before to
 # 30 ns after each RET edge. The window is a PWL source that rises and falls in CAP_EDGE, so that the
-# sine never starts or stops as a step on the dummy node. T_CAP_ON covers the write pulse's end (11.0 ns
-# after CLK rise at fs_hot, rowdec bench) and the bit-line dip after it. Outside the windows nothing is
+# sine never starts or stops as a step on the dummy node. T_CAP_ON covers the write pulse's end (14.5 ns
+# after CLK rise at ss_cold, rowdec bench) and the bit-line dip after it. Outside the windows nothing is
 # capped: the rest of the CLK high phase, the CLK low phase, and the clock cycles of the address run's
 # retention, where only the clock tree moves.
 CAP_WINDOW_HZ = 400e6
-T_CAP_ON = 13e-9
+T_CAP_ON = 16e-9
 CAP_EDGE = 1e-9
 # The step limit of every whole-macro run. Outside the windows and the CLK-high cap the edges hold the
 # step down by truncation error; the 8 us power-up, where only VBIAS charges, and the retentions with the

@@ -83,12 +83,12 @@ def test_pattern_windows_cover_every_access_cycle_and_ret_edge():
         accesses = [rise for rise in rising_edges(clock) if level_at(ret, rise) == 0.0]
         assert accesses, name
         for rise in accesses:
-            # full from 1 ns before CLK rise to past the write pulse's end and its bit-line dip (11.0 ns
-            # and 0.35 ns after it at fs_hot)
-            for offset in (-1e-9, 0, 6e-9, 11.4e-9):
+            # full from 1 ns before CLK rise to past the write pulse's end and its bit-line dip (14.5 ns
+            # and 0.35 ns after it at ss_cold)
+            for offset in (-1e-9, 0, 6e-9, 14.9e-9):
                 assert level_at(window, rise + offset) > 0.999, (name, rise, offset)
             # closed in the quiet rest of the high phase, and at CLK fall
-            assert level_at(window, rise + 14.5e-9) == 0.0, (name, rise)
+            assert level_at(window, rise + 17.5e-9) == 0.0, (name, rise)
             assert level_at(window, rise + benches.PERIOD / 2) == 0.0, (name, rise)
 
 
