@@ -210,8 +210,10 @@ xwirerblrow rblrow 0 cparasitic c=13f
 * step cap (numerics only, not connected to the macro). A 2 GHz sine on a dummy node holds the step near
 * 0.05 ns from 1 ns before the write's CLK rise until the write-driver pulse has ended, and from 1 ns
 * before the read's CLK rise until the read window has closed; it reads wpulse and rwin through
-* controlled sources that draw no current. The step limit is 0.5 ns elsewhere (write_time.sp)
-vcapon capon 0 pwl(0 0 47n 0 48n 1 52n 1 53n 0 87n 0 88n 1 92n 1 93n 0)
+* controlled sources that draw no current. The step limit is 0.5 ns elsewhere (write_time.sp). The
+* idle cycle's CLK rise is capped too: without it ss_cold sample 4 stopped with 'Timestep too small'
+* at 7.3 ns on the installed ngspice, where ngspice-restore ran the same deck to its end
+vcapon capon 0 pwl(0 0 6n 0 7n 1 12n 1 13n 0 47n 0 48n 1 52n 1 53n 0 87n 0 88n 1 92n 1 93n 0)
 bcapwin capraw 0 v = max(v(capon), max(v(wpulse), v(rwin)) / v(vddp))
 rcapwin capraw capwin 1k
 ccapwin capwin 0 0.3p

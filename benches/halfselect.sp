@@ -57,7 +57,7 @@ xswblb vgndcol1 biashigh selon vddm 0 vgnd_switch
 xcolblb blcol1 blbcol1 rblcol1 zero zero vgndcol1 vddm 0 bitcell
 
 * write trip: WWL high, VGND at the low bias, one bit line ramped down slowly
-vsweep sweep 0 pwl(0 {vdd} 2n {vdd} 102n 0.3)
+vsweep sweep 0 pwl(0 {vdd} 2n {vdd} 1602n 0.3)
 xswwr vgndwr biaslow selon vddm 0 vgnd_switch
 xwrone vddm sweep rblwr1 wwlon zero vgndwr vddm 0 bitcell
 xwrzero sweep vddm rblwr0 wwlon zero vgndwr vddm 0 bitcell
@@ -179,7 +179,9 @@ alter vperiph dc=$vpcorner
 alter vhigh dc = $biashigh
 alter vlow dc = $biaslow
 
-* Write trips: a 9 mV/ns ramp from the old state, slow against the cell.
+* Write trips: a ramp from VDDM to 0.3 V in 1.6 us, from the old state. The
+* cell lags a faster ramp: at ss_cold its trip reads 897 mV over 0.1 us and
+* 1040, 1052 and 1061 mV over 1.6, 3.2 and 6.4 us, so this one reads low.
 * A DC sweep can start from the metastable point, so it is not used here.
 * The run stops once both cells sit past their crossings, high node above
 * 75% of VDDM and low node below 40% (WAX holds a flipped cell near 85% and
@@ -187,9 +189,9 @@ alter vlow dc = $biaslow
 let qhigh = 0.75 * $vcorner
 let qlow = 0.4 * $vcorner
 stop when v(xwrone.q) gt $&qhigh when v(xwrone.qb) lt $&qlow when v(xwrzero.qb) gt $&qhigh when v(xwrzero.q) lt $&qlow
-* 0.2 ns step cap: with 1 ns the trip read up to 11.5 mV high at ff_hot, and
-* 0.2 ns agrees with 0.05 ns within 0.3 mV
-tran 0.2n 102n
+* 3.2 ns step cap, 1.6 mV of ramp: 0.8 ns agrees within 1.3 mV at ff_hot; a
+* step of 9 mV read the trip up to 11.5 mV high
+tran 3.2n 1602n
 delete all
 meas tran tripone find v(sweep) when v(xwrone.q)=v(xwrone.qb) cross=1
 meas tran tripzero find v(sweep) when v(xwrzero.q)=v(xwrzero.qb) cross=1

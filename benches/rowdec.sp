@@ -10,7 +10,7 @@ Vds vdds 0 {vddp_v}
 * inputs through 1 kOhm, 150 ps edges; CLK rises at 10 + 40k ns, high 20 ns
 Vclk clks 0 pulse(0 {vddp_v} 9.925n 150p 150p 19.85n 40n)
 Rclk clks clk 1k
-Vret rets 0 pwl(0 {vddp_v} 19.925n {vddp_v} 20.075n 0 212.725n 0 212.875n {vddp_v})
+Vret rets 0 pwl(0 {vddp_v} 19.925n {vddp_v} 20.075n 0 214.925n 0 215.075n {vddp_v})
 Rret rets ret 1k
 * address 0, 20, 11, 20, 31, 1 changing at 30, 70, 110, 150, 190 ns
 Va0 a0s 0 pwl(0 0 69.925n 0 70.075n {vddp_v} 109.925n {vddp_v} 110.075n 0 149.925n 0 150.075n {vddp_v})
@@ -168,7 +168,7 @@ meas tran t_wsel trig v(clk) val=$&vh rise=4 targ v(wsel0) val=$&vh rise=1
 meas tran bsel_glitch max v(bsel0) from=165n to=180n
 * first cycle after RET: the write at 50 ns must be blocked
 meas tran blocked_max max v(wwl10) from=40n to=85n
-* RET during the write of row 0 at 210 ns
+* RET 5 ns into the write of row 0 at 210 ns, inside WWL at every corner (t_vg up to 3.2 ns)
 meas tran t_wlret trig v(ret) val=$&vh rise=1 targ v(wwl0) val=$&vh fall=1
 meas tran t_retd trig v(ret) val=$&vh rise=1 targ v(retd) val=$&vh rise=1
 meas tran t_retdf trig v(ret) val=$&vh fall=1 targ v(retd) val=$&vh fall=1

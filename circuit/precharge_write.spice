@@ -30,20 +30,19 @@ XMPPL bl dipbl vddm vddm sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps
 XMPPR blb dipblb vddm vddm sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ mirror of XMPPL
 
 * Dip floor: a divider from VDDM onto a diode-connected NMOS, switched in on the
-* dipped side only. The floor is 0.54 VDDM + 0.46 Vgs, about 0.88 V at 1.08 V and
+* dipped side only. The floor is 0.56 VDDM + 0.44 Vgs, about 0.89 V at 1.08 V and
 * 1.01 V at 1.32 V. The diode lifts the floor at cold, slow NMOS corners, where the
 * column half-select is tightest, and lowers it at 1.32 V, where the write is.
 XRTL vddm bl vss rhigh w=0.5u l=4.2u $ top, 12 kOhm
 XRTR vddm blb vss rhigh w=0.5u l=4.2u $ top, 12 kOhm
 XMSL sinkl nbl bl vddm sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, PMOS for headroom, Ron 10% of the bottom
 XMSR sinkr nblb blb vddm sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, as XMSL
-XRBL sinkl offset vss rhigh w=0.5u l=4.6u $ bottom, 14 kOhm, slope 0.54
-XRBR sinkr offset vss rhigh w=0.5u l=4.6u $ bottom, 14 kOhm
+XRBL sinkl offset vss rhigh w=0.5u l=5.3u $ bottom, 16 kOhm, slope 0.56
+XRBR sinkr offset vss rhigh w=0.5u l=5.3u $ bottom, 16 kOhm
 XMDO offset offset vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ offset diode, about 0.6 V at 18 uA, shared
 
 * RBL precharge while rwin is low
 XMPRB rbl rwin vddm vddm sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ restores about 20 fF of RBL in under 1 ns
-
 * inner wiring: at least the capacitance-only extraction of the drawn column's driver
 xwirenbl nbl vss cparasitic c=14f $ extracted 13.3 fF
 xwirenblb nblb vss cparasitic c=12f $ extracted 11.6 fF

@@ -63,8 +63,8 @@ Xt5 n6 n6b vddp vss rowdec_inv wn=0.3u wp=0.6u $ edge restore
 Xt6 n6b cker vddp vss rowdec_inv wn=0.3u wp=0.6u $ tap cker, read window end
 Xt7r cker ckerb vddp vss rowdec_inv wn=0.5u wp=1u $ read window end, 1 nand4
 * The write pulse runs on past the read window end, from its own tap so that the read
-* window's nodes carry no extra load: the written cell crosses 4.2 ns after WWL rise at
-* ss_cold (write_time bench). Two stages only, because the long stages slow when hot.
+* window's nodes carry no extra load: the written cell crosses about 8.8 ns after WWL rise at
+* ss_cold (write_time bench, WWL held on). Two long stages only, because they slow when hot.
 Xtw n6b wtap vddp vss rowdec_inv wn=0.15u wp=0.3u $ tap of the write extension, minimum gate on n6b
 Xd9 wtap n9 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_wp, about 2 ns into the next long gate
 Xd10 n9 n10 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_wp, 1.5 ns into the restore
@@ -72,10 +72,10 @@ Xt9 n10 n10b vddp vss rowdec_inv wn=0.3u wp=0.6u $ edge restore
 * rhigh RC on the rising edge only: rhigh's resistance rises at cold and at its slow corner, where
 * the written cell is slowest, so the pulse grows there and stays short when hot. The NMOS resets the
 * node at once when the chain resets at CLK fall.
-XMwrp wrc n10b vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, 1 kOhm against 80 kOhm
+XMwrp wrc n10b vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, small against 40 kOhm
 XRwr wrc wrd vss rhigh w=0.5u l=14.7u $ 40 kOhm, 29 squares at 1360 ohm/sq
 XMwrn wrd n10b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset, 0.2 ns
-XCwr wrd vss cap_cmim w=6u l=6u $ 54 fF: 0.69 RC = 3.0 ns at tt
+XCwr wrd vss cap_cmim w=6u l=6u $ 54 fF: WWL 2.6 ns longer at tt, 4.8 ns at ss_cold (write_time)
 Xt11 wrd wrdb vddp vss rowdec_inv wn=0.3u wp=0.6u $ edge restore
 Xt10 wrdb cke vddp vss rowdec_inv wn=0.3u wp=0.6u $ tap cke, chain only
 Xt7 cke ckeb vddp vss rowdec_inv wn=0.5u wp=1u $ write window end, 1 nand4

@@ -5,7 +5,9 @@ The sign-off corners pair slow devices with the cold end and fast devices with t
 shortest bench was also run once, outside CI, at the crossings of the specification's ranges that those
 corners leave out. The corners are defined in ``crossings/crossings.toml``, and every run is
 ``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`` on the schematic, nominal devices,
-on 2026-12-24 with this commit's blocks.
+on 2026-12-24 with this commit's blocks. The hs_nm and row SNM figures below are butterfly figures taken
+with a forced storage node, whose current moves the cell's VGND during the sweep, so they are not the
+margins at the bias (README, Results).
 
 .. list-table:: Crossing corners
    :header-rows: 1

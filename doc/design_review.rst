@@ -438,3 +438,63 @@ in ``signoff/pending`` until then.
        tools and Python packages; the README's timing section gives the select drivers' delays from the
        CI run of 28287ac.
      - The README's main-job command on a fresh clone with an empty HOME
+
+Review of the write pulse against the cell's wiring
+---------------------------------------------------
+
+The drawn cell's storage-node wiring (5.05 and 4.90 fF on Q and QB) slowed the write past the write pulse
+at ss_cold and sf_cold. The proposed change (the wiring in every leaf subcircuit, an rhigh RC stage that
+lengthens the write pulse, and a dip floor 10 to 16 mV lower) was given with the specification to a fresh
+reviewer whose only job was to break it. It ran ``rowdec``, ``write_time`` and ``halfselect`` on the
+schematic at the sign-off corners and at ss_hot_low and ss_cold_bcs, with 20 mismatch samples where
+margins were thin, against the same seeds before the change, and estimated the power from
+``write_time``'s supply charge; no whole-macro run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C0
+     - The drawn column wrote too late at ss_cold and sf_cold: its cells carry 5 fF of storage-node wiring
+       that the schematic cell lacked, and no bench wrote a drawn cell with the macro's own timing.
+     - serious
+     - Wiring in every leaf subcircuit; an rhigh RC stage lengthens the write pulse.
+     - ``column_write``, ``write_time``
+   * - C1
+     - With the wiring, the ``halfselect`` write trip on its 0.1 us ramp lagged the cell: at ss_cold over
+       20 samples the write margin was 9.07 mV mean, 10.29 mV sigma, mean less 4 sigma -32.1 mV (82.72 and
+       7.19 mV without the wiring).
+     - serious
+     - The ramp takes 1.6 us at a 3.2 ns step, where the trip moves by under 20 mV for each halving of the
+       rate (``doc/failures.rst``). At ss_cold, 20 samples: 139.96 mV mean, 7.48 mV sigma.
+     - ``halfselect`` write margin rows and goals at every corner
+   * - C2
+     - The lower dip floor took 10 mV from the column half-select at sf_cold: mean less 4 sigma 62.4 mV
+       (72.7 before), and 40.7 mV with the high side raised by the 30 mV retention-exit overshoot on VBIAS
+       that stays open under the ripple budget (20 samples).
+     - serious
+     - The floor stays at 16 kOhm; the RC stage alone carries the write. sf_cold, 20 samples: 104.39 mV
+       mean, 7.92 mV sigma.
+     - ``halfselect`` rows at sf_cold; ``signoff/pending`` ripple_budget
+   * - C3
+     - The sf_cold write margin's mean less 4 sigma fell to 5.2 mV (20 samples).
+     - minor
+     - The slower ramp of C1: 107.75 mV mean, 8.40 mV sigma at sf_cold.
+     - ``halfselect`` write margin goal at sf_cold
+   * - C4
+     - Comments in the change gave 0.69 RC as 3.0 ns (it is 1.49 ns) and 80 kOhm beside a 40 kOhm resistor,
+       and the power estimate of +14 uW at tt left out the leaf wiring: about +21 uW, about 145 uW in all.
+     - minor
+     - The comments give the measured lengthening; the README gives the power run.
+     - ``circuit/row_decoder.spice``
+   * - C5
+     - At ss_hot_low the ``rowdec`` bench's RET came 2.8 ns after CLK rise, before WWL0 rose (t_vg 3.21 ns),
+       so the RET-during-write case was never exercised there and its measure found nothing.
+     - minor
+     - RET rises 5 ns after the write's CLK rise, inside WWL at every corner.
+     - ``rowdec`` at every corner

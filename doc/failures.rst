@@ -38,6 +38,50 @@ Longer offset diode lowered the floor
    Enlarging the floor's offset diode to 2/0.26 for matching lowered the floor by 45 mV, because Vt falls at
    longer L in this process. It stays at 1.0/0.13.
 
+The drawn cell's storage-node wiring slowed the write past the pulse
+   The drawn cell's Q and QB carry 5.05 and 4.90 fF of wiring, which the schematic cell did not, and the
+   drawn column wrote too late at ss_cold and sf_cold. The dip on BLB has to pull the 16 high
+   storage nodes down through their pull-ups, with a time constant of about 2.5 ns, and the cell then
+   flips slowly through its weak WAX. Our benches missed it because every whole-macro pattern run, as well
+   as ``write_time`` and ``halfselect``, used the schematic cell, and ``column_rw`` drove the drawn column
+   with the row decoder's tt timing at every corner. On commit b347a6a (``signoff sim``, nominal devices
+   unless said), with the wiring in the schematic cell, ``write_time`` at ss_cold wrote its '0' 2.28 ns after WWL fell and never wrote its '1';
+   with WWL held on, both crossed 11.6 ns after CLK rise, against 9.4 ns for WWL fall. ``column_write``
+   (the extracted column with the sequencer's and the row decoder's timing) gave -1.34 ns at ss_cold and
+   -0.56 ns at sf_cold, and mismatch sample 5 at ss_cold read its '1' back as 0.
+
+   Attempts, ``write_time`` at ss_cold, nominal devices, WWL fall less the later crossing:
+
+   .. csv-table::
+      :header: "Change", "Slack", "Against it"
+
+      "VGND bias switch 2.0 um in place of 1.0 um", "'1' never crosses", "the faster VGND rise made it later"
+      "dip divider 6 and 8 kOhm in place of 12 and 16 kOhm", "-1.45 ns", "twice the dip current, about +20 uW at tt"
+      "WAX 0.2/1.0 um", "+0.60 ns", "the grounded word's cells came within 41 mV of flipping"
+      "WAX 0.3/3.0 um", "+0.29 ns", "row half-select butterfly 21.8 mV at ss_cold (``halfselect``)"
+      "WAX 0.2/2.0 um, write-pulse stages 3.6 um long", "+1.45 ns", "row half-select butterfly 44.1 mV at ss_cold (``halfselect``)"
+      "write-pulse stages 4.2 um long, bottom divider 14 kOhm", "+2.11 ns", "write-driver pulse ends 16.3 ns after CLK rise at fs_hot"
+      "rhigh RC stage, 80 kOhm on 54 fF, bottom divider 14 kOhm", "+6.65 ns", "a 15.0 ns WWL pulse at ss_cold, more than the write needs"
+      "rhigh RC stage, 40 kOhm on 54 fF, bottom divider 14 kOhm", "+3.00 ns", "column half-select mean less 4 sigma at sf_cold 62.4 mV (was 72.7), 40.7 mV with a 30 mV retention-exit overshoot on VBIAS (20 samples)"
+      "RC stage only, 60 or 80 kOhm, long stages 1.3 or 0.5 um", "+2.34, +3.35 ns", "bcs resistors at sf_cold and ff_hot: 1.15 and 1.00 ns there"
+      "rhigh RC stage, 40 kOhm on 54 fF", "+2.60 ns", "adopted"
+
+   Fix: the schematic cell and every leaf block carry their extracted wiring. The write-pulse chain has an
+   RC stage on its rising edge, 40 kOhm of rhigh onto 54 fF of cap_cmim with an NMOS that resets it at
+   CLK fall, so the pulse grows most where rhigh is high, at cold and at its slow corner. A lower dip
+   floor was tried and dropped, since it took 10 mV from the column half-select at sf_cold.
+   ``column_write`` holds the drawn column to the write at every corner and over mismatch at ss_cold and
+   sf_cold.
+
+The write trip's ramp was no longer slow against the cell
+   ``halfselect`` read the write trip on a ramp from VDDM to 0.3 V in 0.1 us. With the storage-node wiring
+   the cell lags it: at ss_cold (nominal devices) the trip read 897 mV, 1.4 mV above the dip floor, and 994,
+   1021, 1040, 1052 and 1061 mV over 0.4, 0.8, 1.6, 3.2 and 6.4 us, so the figure held a dynamic part
+   that grew as the cell slowed. Over 20 samples at ss_cold the write margin's mean less 4 sigma fell to
+   -32 mV. Fix: the ramp takes 1.6 us, at a 3.2 ns step (1.6 mV of ramp, as before; a 0.8 ns step agrees
+   within 1.3 mV at ff_hot), so the trip reads low by what the slower ramps add, about 20 mV at ss_cold.
+   The write itself is held by ``write_time`` and ``column_write`` at every corner.
+
 Bias generator
 --------------
 

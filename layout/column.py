@@ -42,7 +42,7 @@ SIZES = {
     "precharge_write.XMPPL": (0.6, 0.13), "precharge_write.XMPPR": (0.6, 0.13),
     "precharge_write.XRTL": (0.5, 4.2), "precharge_write.XRTR": (0.5, 4.2),
     "precharge_write.XMSL": (1.0, 0.13), "precharge_write.XMSR": (1.0, 0.13),
-    "precharge_write.XRBL": (0.5, 4.6), "precharge_write.XRBR": (0.5, 4.6),
+    "precharge_write.XRBL": (0.5, 5.3), "precharge_write.XRBR": (0.5, 5.3),
     "precharge_write.XMDO": (1.0, 0.13), "precharge_write.XMPRB": (0.5, 0.13),
     # sense_latch
     "sense_latch.XMPW": (0.3, 0.13), "sense_latch.XMNW": (0.15, 0.13),

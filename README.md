@@ -54,7 +54,7 @@ lines and sense latches run on VDDP and the cells and write drivers on VDDM, so 
 pins eats into the write and the row half-select margins. Every block run holds with the pins up to 0.09 V
 apart in either direction at ss_cold, ff_hot and sf_cold (schematic, nominal devices, `signoff sim` on
 `crossings/crossings.toml`); at 0.10 V with VDDP high the row half-select margin at ss_cold falls to
-35.3 mV, under its 50 mV limit. Mismatch was not run with the pins apart: at 0.06 V that margin is 138 mV,
+35.3 mV, under its 50 mV limit (a butterfly figure, with the caveat under Results). Mismatch was not run with the pins apart: at 0.06 V that margin is 138 mV,
 which leaves room for it. A larger split lies outside the operating conditions (`doc/crossings.rst`,
 Largest split).
 
@@ -85,7 +85,7 @@ Results.
 ## The drawn column
 
 One full column (16 cells, VGND switch, precharge and write driver, sense latch) is drawn by
-``layout/column.py`` with gdstk. It is 14.2 um by 92.1 um. The cross-coupled pairs are mirrored side by
+``layout/column.py`` with gdstk. It is 14.2 um by 92.2 um. The cross-coupled pairs are mirrored side by
 side, every read stack has the same orientation, and the sense input sits against its keeper. It passes the
 kit's KLayout DRC, matches in netgen, and its capacitance-only extraction runs ``column_rw`` at every corner
 (``signoff/column.toml``). The extracted VGND line carries 90 fF of wiring, and the schematic now carries
@@ -99,6 +99,15 @@ names the schematic column `column_schematic` for the other 15 places, and `sign
 `column` its layout, so signoff supplies the extracted netlist for that one place. The other whole-macro
 runs keep 16 schematic columns.
 
+The ``column_write`` bench writes the drawn column as the macro does. Two extracted columns (bits 7 and 6
+of word 0) are timed by the sequencer with its select drivers and by the row decoder's own timing part
+and row 15, with the column bias at the lowest level around the trimmed VBIAS, as in ``write_time``. After
+an idle cycle that follows RET, a write of address 30 puts a '1' and a '0' into row 15 over 16 cells of
+each column that hold the complement, so every high node hangs on the bit line that the write dips, and a
+read of the same address must return both. Its rows hold the errors at every corner and over 20
+mismatch samples at ss_cold and sf_cold, and the time from the later Q/QB crossing to WWL fall at every
+corner.
+
 ![Column layout](doc/column_layout.png)
 
 Every estimated wire load of the schematic is at least the figure that signoff's capacitance-only
@@ -106,9 +115,8 @@ extraction of the drawn column gives (`signoff run signoff/column.toml --only pe
 net). The column's own nets take the column's figure; a row or control line takes its figure inside one
 14.2 um column times the columns that it crosses (`circuit/column.spice`, `scripts/make_array.py`, and the
 same loads in the block benches `rowdec`, `read_path`, `write_time` and `loop`). Device capacitance comes
-from the models in both. The nets inside the leaf blocks (a cell's Q and QB carry 4.9 to 5.1 fF of wiring
-in the drawn column, a write driver's inner nodes up to 13 fF) have no estimate in the schematic; the
-extracted column carries them in the access run and in `column_rw`.
+from the models in both. Every net inside a leaf block whose extracted wiring exceeds 3 fF carries at
+least that figure in the leaf's own subcircuit (second table), which the LVS netlist leaves out.
 
 | Net | Extracted, one column | Crossed | Estimate before | Estimate now |
 |---|---|---|---|---|
@@ -128,6 +136,16 @@ extracted column carries them in the access run and in `column_rw`.
 | d0 to d7, each | 12.5 fF | 2 | none | 26 fF |
 
 The "+ 5 fF" is the run from the sequencer or the bias generator to the array, in `circuit/bharm.spice`.
+
+| Leaf | Net | Extracted | Estimate |
+|---|---|---|---|
+| bitcell | Q, QB | 5.05 fF, 4.91 fF | 5.1 fF, 5.0 fF |
+| precharge_write | nbl, nblb | 13.3 fF, 11.6 fF | 14 fF, 12 fF |
+| precharge_write | dipbl, dipblb | 10.6 fF, 7.5 fF | 11 fF, 8 fF |
+| precharge_write | offset, dinb | 8.1 fF, 7.1 fF | 9 fF, 8 fF |
+| precharge_write | sinkl, sinkr | 3.5 fF, 4.3 fF | 4 fF, 5 fF |
+| vgnd_switch | gn, gbias, bselb | 9.7 fF, 10.4 fF, 7.1 fF | 10 fF, 11 fF, 8 fF |
+| sense_latch | latchb, latch, rwinb | 10.4 fF, 6.5 fF, 6.9 fF | 11 fF, 7 fF, 7 fF |
 
 ## Results
 
@@ -219,7 +237,12 @@ figure. The march is under Running it (The march).
 | CLK rise to the later of wsel and bsel, within the 1.2 ns with which the write_time bench drives its selects | at most 1.2 | 0.98077 | ns | ss_cold | 0.44082 | 0.98077 | met on the schematic |
 | DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 
-The goals (mean less 4 sigma, from the same run's report): half-select margin 73.2 mV at sf_cold to
+The hold SNM and half-select figures come from butterfly curves taken by forcing a storage node through
+1 mOhm. The forced node's current flows through the other inverter's pull-down into the cell's VGND, which
+sits behind its column switch, so VGND and with it the trip point of the inverter under test move during
+the sweep. These figures are therefore not the margins at the stated bias, and the hold SNM reads high.
+
+The goals (mean less 4 sigma, from the same run's report, with the same caveat on the half-select margin): half-select margin 73.2 mV at sf_cold to
 198.9 mV at ff_hot (at least 50); write margin 0.07 mV at ff_hot, 24.2 mV at sf_cold and 41.1 to 84.6 mV
 elsewhere (above zero), the ff_hot figure met by a hair since the write trip is taken at a 0.2 ns step
 (`doc/failures.rst`, Write trip read high at a 1 ns step); write time 1.33 ns at ss_cold to 3.84 ns at
