@@ -3,11 +3,13 @@ Crossings
 
 The sign-off corners pair slow devices with the cold end and fast devices with the hot end. Each block's
 shortest bench was also run once, outside CI, at the crossings of the specification's ranges that those
-corners leave out. The corners are defined in ``crossings/crossings.toml``, and every run is
-``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`` on the schematic, nominal devices,
-on 2026-12-24 with this commit's blocks. The hs_nm and row SNM figures below are butterfly figures taken
-with a forced storage node, whose current moves the cell's VGND during the sweep, so they are not the
-margins at the bias (README, Results).
+corners leave out. The corners are defined in ``crossings/crossings.toml``, and every run is ``signoff sim
+crossings/crossings.toml BENCH --corner NAME --samples 0`` on the schematic, nominal devices. The rows of
+rowdec, halfselect and write_time come from runs made on 2026-12-27 on commit 51248ce, with ``-j 1 --out
+/tmp/xruns/BENCH.NAME`` added so that no two runs share a folder (neither option changes a figure). The
+other rows come from runs made on 2026-12-24 on commit 4f61441. The hs_nm and row SNM figures below are
+butterfly figures taken with a forced storage node, whose current moves the cell's VGND during the sweep, so
+they are not the margins at the bias (README, Results).
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -49,15 +51,15 @@ ss at -40 C and 1.08 V is the sign-off corner ss_cold and is not repeated here.
      - ss_cold_bcs
      - ff_hot_wcs
    * - rowdec, t_wp / t_rp, ns
-     - 9.60 / 5.55
-     - 7.65 / 4.36
-     - 6.87 / 4.04
-     - 6.34 / 3.60
+     - 12.89 / 5.45
+     - 9.28 / 4.34
+     - 9.47 / 3.96
+     - 9.10 / 3.58
    * - rowdec, CLK rise to pulse end / CLK fall to chain reset, ns (17)
-     - 12.8 / 14.0
-     - 10.0 / 11.0
-     - 9.5 / 10.4
-     - 8.2 / 8.9
+     - 16.67 / 14.83
+     - 11.91 / 11.44
+     - 12.52 / 11.16
+     - 11.22 / 9.27
    * - readout_bench, hold_ok (1)
      - 1 (see below)
      - 1
@@ -79,15 +81,15 @@ ss at -40 C and 1.08 V is the sign-off corner ss_cold and is not repeated here.
      - 17.4 / 9.2
      - 5.1 / 5.6
    * - halfselect, hs_nm / write margin / row SNM, mV (50 / 0)
-     - 187 / 72 / 333
-     - 180 / 66 / 276
-     - 157 / 62 / 328
-     - 218 / 85 / 330
-   * - write_time, slack, ns (0); errors
-     - 5.39; 0
-     - 4.52; 0
-     - 2.92; 0
-     - 3.16; 0
+     - 187 / 116 / 333
+     - 180 / 97 / 276
+     - 157 / 125 / 328
+     - 218 / 108 / 330
+   * - write_time, slack, ns (0); errors (0)
+     - 5.04; 0
+     - 3.82; 0
+     - 2.04; 0
+     - 3.23; 0
    * - read_path, slack, ns (0); errors
      - 4.57; 0
      - 3.86; 0
@@ -98,6 +100,18 @@ Every block works at every one of these four crossings. One run failed first: ``
 ss_hot_low stopped with 'Timestep too small' at exactly its stop time (40 ns, node ``vdd#branch``), so it
 gave no figure. Its run now ends at 41 ns, 1 ns past its last measure, and gives hold_ok = 1 with a 0.25 ns
 register delay.
+
+Against the runs of 4f61441, the rowdec, halfselect and write_time figures move with the blocks of 51248ce.
+The write pulse (t_wp) is 1.6 to 3.3 ns longer; the row decoder's write-pulse chain now has an rhigh RC
+stage. The write-driver pulse ends 16.67 ns after CLK rise at ss_hot_low, 0.33 ns inside its limit of 17 ns.
+The halfselect bench now reads the write trip on a ramp over 1.6 us in place of 0.1 us, which the cell with
+its storage-node wiring can follow, and the write margin reads 23 to 63 mV higher; hs_nm and the row SNM are
+within 1 mV of the earlier runs. The write slack is 0.35 to 0.88 ns smaller at ss_hot_low, ff_hot_low and
+ss_cold_bcs and 0.07 ns larger at ff_hot_wcs, with a WWL pulse of 9.1 to 12.9 ns in these runs.
+
+``column_write``, the drawn column's write bench, was not run at these corners. ``crossings/crossings.toml``
+has neither the bench nor the drawn column's ``[[cell]]`` entry, and ``signoff sim`` stops with "there is no
+bench column_write". Its rows run at the sign-off corners of ``signoff/cell.toml``.
 
 The rowdec bench writes in separate cycles, so two back-to-back writes at ss_hot_low were not run as a block
 bench; the whole-macro checkerboard writes 32 words back to back at the sign-off corners only.
@@ -214,7 +228,7 @@ Results
 ~~~~~~~
 
 Every run is ``signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0``, made on 2026-12-25
-with this commit's blocks, on the schematic with nominal devices. The write_time runs add ``-j 1 --out
+on commit 0e72c7a, on the schematic with nominal devices. The write_time runs add ``-j 1 --out
 build/signoff/wt2.NAME`` so that no two runs share a folder; neither option changes a figure. The figures
 come from the runs' own output or logs (``run.log``, ``command.log``, ``macro.log``). Limits are in
 brackets. The rowdec and readout_bench limits come from ``signoff/periphery.toml``; the loop, vgnd_trim and
@@ -470,23 +484,26 @@ ss_cold (ss, -40 C, wcs), ff_hot (ff, 85 C, bcs) or sf_cold (sf, -40 C, bcs). Th
 ``crossings/crossings.toml``. The split240 corners have the same settings as the ``NAME_vddp_low`` and
 ``NAME_vddp_high`` corners above.
 
-Every run is on the schematic with nominal devices, made on 2026-12-25 in a clone of commit be10fab
-("Block benches carry the array's extracted wire loads"), with the command in the table. Each run also
-had ``--out build/signoff/h.BENCH.NAME`` so that no two runs share a folder; that option changes no
-figure. ``benches/``, ``bharm/`` and ``circuit/`` are the same at 59ee09f, so the figures stand for it.
-write_time and halfselect use the ripple allowance of be10fab (10 mV, ``RIPPLE_V`` in ``bharm/macro.py``
-for write_time). If that allowance changes, these two benches need running again. The figures come from
-each run's output line, from ``run.log`` for rowdec, and from ``macro.log`` for the two write_time runs
-that end with an error. The limits are those of the rows in ``signoff/bharm.limits.toml``,
-``signoff/cell.toml`` and ``signoff/periphery.toml``, in brackets. They are judged on one nominal run,
-not on the rows' statistic over mismatch samples.
+Every run is on the schematic with nominal devices, with the command in the table. The 0.09 V rows of
+rowdec, halfselect and write_time come from runs made on 2026-12-27 on commit 51248ce, each with ``--out
+/tmp/xruns/BENCH.NAME`` added. Every other row comes from a run made on 2026-12-25 in a clone of commit
+be10fab ("Block benches carry the array's extracted wire loads"), each with ``--out
+build/signoff/h.BENCH.NAME`` added; ``benches/``, ``bharm/`` and ``circuit/`` are the same at 59ee09f, so
+those figures stand for it. The ``--out`` option only keeps two runs out of one folder and changes no
+figure. The write_time runs of be10fab take 10 mV of ripple below the low bias (``RIPPLE_V`` in
+``bharm/macro.py``), those of 51248ce take 40 mV. The halfselect runs of be10fab read the write trip on a
+ramp over 0.1 us, those of 51248ce on a ramp over 1.6 us. The figures come from each run's output line, from
+``run.log`` for rowdec, and from ``macro.log`` for the two write_time runs that end with an error. The
+limits are those of the rows in ``signoff/bharm.limits.toml``, ``signoff/cell.toml`` and
+``signoff/periphery.toml``, in brackets. They are judged on one nominal run, not on the rows' statistic over
+mismatch samples.
 
 The order of the search: halfselect and write_time, in both directions at the three corners, at
 0.24, 0.12 and 0.06 V, then 0.09, 0.03 and 0.10 V, and at 0.18 V with VDDP low only. Then rowdec,
 readout_bench, read_path, loop and vgnd_trim at 0.09 V. hold_snm was not run: it is on VDDM alone, with
 the word lines at VSS, and does not take vddp_v.
 
-.. csv-table:: Supply splits at ss_cold, ff_hot and sf_cold (schematic, nominal devices, commit be10fab)
+.. csv-table:: Supply splits at ss_cold, ff_hot and sf_cold (schematic, nominal devices; commit 51248ce for the 0.09 V rows of rowdec, halfselect and write_time, be10fab for the others)
    :header: "Split", "Direction", "Corner", "Bench", "Figure (schematic; limit in brackets)", "Result", "Command"
    :widths: 6, 14, 7, 9, 26, 12, 26
 
@@ -532,44 +549,44 @@ the word lines at VSS, and does not take vddp_v.
    "0.10 V", "VDDP high: VDDP 1.18 V, VDDM 1.08 V", "ff_hot", "write_time", "slack 4.12 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split100_vddp_high -j 1 --samples 0``"
    "0.10 V", "VDDP high: VDDP 1.18 V, VDDM 1.08 V", "sf_cold", "halfselect", "hs_nm 114.11 mV (50); write margin 128.5 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split100_vddp_high -j 1 --samples 0``"
    "0.10 V", "VDDP high: VDDP 1.18 V, VDDM 1.08 V", "sf_cold", "write_time", "slack 2.69 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split100_vddp_high -j 1 --samples 0``"
-   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "halfselect", "hs_nm 136.93 mV (50); write margin 100.9 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
-   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "write_time", "slack 2.01 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
-   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "rowdec", "pulse end 7.88 / chain reset 8.39 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "halfselect", "hs_nm 136.93 mV (50); write margin 137.9 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "write_time", "slack 3.19 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "rowdec", "pulse end 11.96 / chain reset 8.97 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "read_path", "slack 2.20 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "loop", "phase margin retention 82.2 / active 61.5 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ss_cold", "vgnd_trim", "error 8.7 mV (25); cover 9.2 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner ss_cold_split90_vddp_low -j 1 --samples 0``"
-   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "halfselect", "hs_nm 239.58 mV (50); write margin 25.1 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
-   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "write_time", "slack 2.73 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
-   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "rowdec", "pulse end 8.92 / chain reset 9.57 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "halfselect", "hs_nm 239.58 mV (50); write margin 51.8 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "write_time", "slack 1.63 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "rowdec", "pulse end 10.52 / chain reset 9.91 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "read_path", "slack 3.01 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "loop", "phase margin retention 56.8 / active 64.9 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "ff_hot", "vgnd_trim", "error 18.0 mV (25); cover 9.8 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner ff_hot_split90_vddp_low -j 1 --samples 0``"
-   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "halfselect", "hs_nm 125.97 mV (50); write margin 60.0 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
-   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "write_time", "slack 2.08 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
-   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "rowdec", "pulse end 7.18 / chain reset 7.70 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "halfselect", "hs_nm 125.97 mV (50); write margin 89.5 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "write_time", "slack 2.07 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
+   "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "rowdec", "pulse end 9.43 / chain reset 8.10 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "read_path", "slack 2.20 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "loop", "phase margin retention 81.7 / active 61.5 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
    "0.09 V", "VDDP low: VDDP 1.23 V, VDDM 1.32 V", "sf_cold", "vgnd_trim", "error 18.3 mV (25); cover 9.3 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner sf_cold_split90_vddp_low -j 1 --samples 0``"
-   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "halfselect", "hs_nm 58.68 mV (50); write margin 147.1 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
-   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "write_time", "slack 2.33 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
-   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "rowdec", "pulse end 8.52 / chain reset 9.08 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "halfselect", "hs_nm 58.68 mV (50); write margin 175.0 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "write_time", "slack 4.00 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "rowdec", "pulse end 12.80 / chain reset 9.75 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "read_path", "slack 2.03 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "loop", "phase margin retention 79.1 / active 59.1 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ss_cold", "vgnd_trim", "error 9.6 mV (25); cover 9.2 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner ss_cold_split90_vddp_high -j 1 --samples 0``"
-   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "halfselect", "hs_nm 180.31 mV (50); write margin 96.4 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
-   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "write_time", "slack 4.21 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
-   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "rowdec", "pulse end 9.37 / chain reset 10.09 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "halfselect", "hs_nm 180.31 mV (50); write margin 127.3 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "write_time", "slack 4.11 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "rowdec", "pulse end 11.01 / chain reset 10.45 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "read_path", "slack 3.51 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "loop", "phase margin retention 59.8 / active 66.3 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "ff_hot", "vgnd_trim", "error 17.3 mV (25); cover 9.8 mV (0)", "holds", "``signoff sim crossings/crossings.toml vgnd_trim --corner ff_hot_split90_vddp_high -j 1 --samples 0``"
-   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "halfselect", "hs_nm 114.11 mV (50); write margin 122.3 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
-   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "write_time", "slack 2.69 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
-   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "rowdec", "pulse end 7.68 / chain reset 8.22 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "halfselect", "hs_nm 114.11 mV (50); write margin 165.5 mV (0)", "holds", "``signoff sim crossings/crossings.toml halfselect --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "write_time", "slack 3.20 ns (0); write errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml write_time --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
+   "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "rowdec", "pulse end 10.01 / chain reset 8.68 ns (17)", "holds", "``signoff sim crossings/crossings.toml rowdec --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "readout_bench", "hold_ok 1 (1)", "holds", "``signoff sim crossings/crossings.toml readout_bench --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "read_path", "slack 2.29 ns (0); errors 0 (0)", "holds", "``signoff sim crossings/crossings.toml read_path --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
    "0.09 V", "VDDP high: VDDP 1.17 V, VDDM 1.08 V", "sf_cold", "loop", "phase margin retention 81.7 / active 62.2 deg (45)", "holds", "``signoff sim crossings/crossings.toml loop --corner sf_cold_split90_vddp_high -j 1 --samples 0``"
@@ -602,19 +619,21 @@ the word lines at VSS, and does not take vddp_v.
 Every block run holds at a split of 0.09 V, in both directions at all three corners. At 0.10 V it does not.
 
 - Limiting figure: with VDDP high, the row half-select at ss_cold. hs_nm (the row SNM) is 58.68 mV on the
-  schematic in ``ss_cold_split90_vddp_high``, against the 50 mV of hs_mean_ss_cold. It is 35.28 mV in
-  ``ss_cold_split100_vddp_high``, 18.98 mV in ``ss_cold_split120_vddp_high`` and 0.37 mV in
-  ``ss_cold_split240_vddp_high`` (schematic). sf_cold and ff_hot keep more than 100 mV up to 0.12 V.
-- With VDDP low, the write holds to 0.12 V. The smallest static write margin is 14.8 mV on the schematic in
-  ``ff_hot_split120_vddp_low``. At 0.18 V the write margin is -6.1 mV in ``ff_hot_split180_vddp_low``
-  and -0.2 mV in ``sf_cold_split180_vddp_low`` (schematic), although the write_time runs there still
-  cross, with 0.85 ns of slack or more.
-- At 0.09 V the other benches keep their limits with room (schematic, the ``split90`` runs). The smallest
-  write margin is 25.1 mV (``ff_hot_split90_vddp_low``) and the smallest write slack 2.01 ns
-  (``ss_cold_split90_vddp_low``). The smallest read slack is 2.03 ns (``ss_cold_split90_vddp_high``). The
-  latest write-pulse end and chain reset are 9.37 and 10.09 ns, against 17 (``ff_hot_split90_vddp_high``).
-  The smallest phase margin is 56.8 degrees (retention, ``ff_hot_split90_vddp_low``), and the largest trim
-  error 18.3 mV (``sf_cold_split90_vddp_low``). hold_ok is 1 in all six readout runs.
+  schematic in ``ss_cold_split90_vddp_high``, against the 50 mV of hs_mean_ss_cold, the same on 51248ce as
+  on be10fab. On be10fab it is 35.28 mV in ``ss_cold_split100_vddp_high``, 18.98 mV in
+  ``ss_cold_split120_vddp_high`` and 0.37 mV in ``ss_cold_split240_vddp_high`` (schematic). sf_cold and
+  ff_hot keep more than 100 mV up to 0.12 V.
+- With VDDP low, the write holds to 0.12 V on be10fab, with the write trip read on the ramp over 0.1 us. The
+  smallest static write margin is 14.8 mV on the schematic in ``ff_hot_split120_vddp_low``. At 0.18 V the
+  write margin is -6.1 mV in ``ff_hot_split180_vddp_low`` and -0.2 mV in ``sf_cold_split180_vddp_low``
+  (schematic), although the write_time runs there still cross, with 0.85 ns of slack or more.
+- At 0.09 V the other benches keep their limits with room (schematic, the ``split90`` runs). On 51248ce the
+  smallest write margin is 51.8 mV and the smallest write slack 1.63 ns, both in
+  ``ff_hot_split90_vddp_low``. The latest write-pulse end is 12.80 ns (``ss_cold_split90_vddp_high``) and
+  the latest chain reset 10.45 ns (``ff_hot_split90_vddp_high``), against 17. On be10fab the smallest read
+  slack is 2.03 ns (``ss_cold_split90_vddp_high``). The smallest phase margin is 56.8 degrees (retention,
+  ``ff_hot_split90_vddp_low``), and the largest trim error 18.3 mV (``sf_cold_split90_vddp_low``). hold_ok
+  is 1 in all six readout runs.
 - At 0.24 V the halfselect figures are the same as in the ``NAME_vddp_low`` and ``NAME_vddp_high`` runs
   above. The write_time figures move with the extracted wire loads of be10fab, and one result changes:
   the write slack in ``ss_cold_split240_vddp_low`` is -0.20 ns on the schematic, where the run before
@@ -627,9 +646,13 @@ would need about 85 mV of nominal hs_nm, and the 0.09 V split gives 58.68 mV. Th
 138.48 mV (``ss_cold_split60_vddp_high``, schematic). The sigma of the row SNM with the supplies apart was
 not measured, so the 0.09 V figure holds for nominal devices only.
 
-After the write_time bench's ripple allowance went from 10 to 40 mV (commit 1aa4512, the VBIAS dip of a
-write with the extracted loads), write_time was run again at the six ``split90`` corners (``signoff sim
-crossings/crossings.toml write_time --corner NAME_split90_vddp_DIR -j 1 --samples 0``, schematic): every
-write crossed, with 2.09 ns of slack at the least (``ss_cold_split90_vddp_low``; 2.14 ns at
-``sf_cold_split90_vddp_low``, 2.43 ns at ``ff_hot_split90_vddp_low``, 2.53 to 4.15 ns with VDDP high),
-and the row held (0 errors) in all six.
+The 0.09 V rows of rowdec, halfselect and write_time were run again on 2026-12-27 on commit 51248ce, whose
+cell and leaf blocks carry their extracted wiring, whose row decoder lengthens the write pulse with an rhigh
+RC stage, and whose halfselect bench reads the write trip on the slower ramp. Every one of the 18 runs holds
+its limits and none stopped. Against be10fab the write-pulse end comes 1.60 to 4.28 ns later and the chain
+reset 0.34 to 0.67 ns later, the write margin reads 27 to 43 mV higher, and hs_nm is the same. The write
+slack changes by -1.10 ns at the least (``ff_hot_split90_vddp_low``, from 2.73 to 1.63 ns) and by +1.67 ns
+at the most (``ss_cold_split90_vddp_high``, from 2.33 to 4.00 ns). Every write crossed with 0 errors, and
+the other word of the written row held (row_hold_errors = 0) in all six write_time runs, with its storage
+nodes at least 758 mV apart (``ss_cold_split90_vddp_high``). A rerun of write_time at these corners on
+commit 1aa4512, which took the ripple allowance from 10 to 40 mV, is replaced by these runs.

@@ -239,7 +239,7 @@ are the findings, with what the design does about each.
        the same decks to their ends with 0 errors.
      - blocking
      - The pattern runs take the 250 ns ramp with its step cap, a sine step cap in PWL windows over the first
-       13 ns of each access cycle and over each RET edge, and a 50 ns step limit outside them
+       16 ns of each access cycle (13 ns until the write pulse grew) and over each RET edge, and a 50 ns step limit outside them
        (``doc/failures.rst``, Time step too small, attempts 6 and 7). A run that still stops keeps its rows
        in ``signoff/pending`` with a 'tool:' reason and a stand-in run (``make standin``).
      - ``checkerboard``, ``address`` at every corner and ``march`` at tt. In the CI run of c4610a6 ten of
@@ -474,7 +474,8 @@ margins were thin, against the same seeds before the change, and estimated the p
        rate (``doc/failures.rst``). At ss_cold, 20 samples: 139.96 mV mean, 7.48 mV sigma.
      - ``halfselect`` write margin rows and goals at every corner
    * - C2
-     - The lower dip floor took 10 mV from the column half-select at sf_cold: mean less 4 sigma 62.4 mV
+     - The lower dip floor took 10 mV from the column half-select (butterfly figures, with the caveat under
+       the README's Results) at sf_cold: mean less 4 sigma 62.4 mV
        (72.7 before), and 40.7 mV with the high side raised by the 30 mV retention-exit overshoot on VBIAS
        that stays open under the ripple budget (20 samples).
      - serious

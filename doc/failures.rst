@@ -219,8 +219,8 @@ Time step too small, and bistables landing in their other state (cause in the si
    Fix. The decks cap the step where the circuit switches, with sines on a dummy node that the macro does
    not see: 200 MHz through the 250 ns supply ramp in every run; in the short runs (access, power,
    retention, RET during a write) 400 MHz scaled by CLK; in the pattern runs a 400 MHz sine inside PWL
-   windows with 1 ns ramps, over the first 13 ns of each access cycle and from 2 ns before to 30 ns after
-   each RET edge, with a 50 ns step limit outside them. Every run keeps Gear and ngspice's tolerances. A
+   windows with 1 ns ramps, over the first 16 ns of each access cycle (13 ns before the write pulse grew)
+   and from 2 ns before to 30 ns after each RET edge, with a 50 ns step limit outside them. Every run keeps Gear and ngspice's tolerances. A
    run that still stops is run again with ngspice-restore to tell a simulator stop from a circuit fault;
    its rows stay in ``signoff/pending`` with a reason that starts with 'tool:', and a run of the same deck
    with the windows at 800 MHz (``make standin``) stands in for it outside CI. A stopped run is never a

@@ -72,10 +72,12 @@ of the eight DOUT bits, over a '0' and a '1' read of the slowest word.
 
 In a write the addressed word's 8 columns move to VBIAS when bsel rises after CLK rise, and WWL rises t_vg
 (2.1 ns at tt, 2.8 ns at ss_cold) after CLK rise. The write pulse t_wp runs on past the read window's end
-through two more long-channel stages, to 6.2 ns at tt, 6.6 ns at ss_cold and 8.0 ns at fs_hot, and the
-bit-line dip outlasts it by about 0.35 ns. The written columns return to VSS at CLK fall. These figures
-are from the ``rowdec`` bench with the extracted wire loads (schematic, ``signoff sim`` outside CI, commit
-be10fab). Each select (wsel, bsel) is driven by an sg13g2_buf_8, and CLK rise to the later of the two is
+through two more long-channel stages and an RC stage of rhigh onto cap_cmim, to 8.8 ns at tt, 11.4 ns at
+ss_cold and 11.0 ns at fs_hot. rhigh's resistance rises at cold and at its slow corner, so the pulse is
+longest where the cell, with its storage-node wiring, writes slowest. The bit-line dip outlasts WWL by
+0.35 to 0.49 ns, and the write-driver pulse ends 11.2 ns (tt) to 14.5 ns (ss_cold) after CLK rise. The
+written columns return to VSS at CLK fall. These figures are from the ``rowdec`` bench with the extracted
+wire loads (schematic, ``signoff sim`` outside CI, commit 51248ce). Each select (wsel, bsel) is driven by an sg13g2_buf_8, and CLK rise to the later of the two is
 0.44 to 0.98 ns over the five corners, the latest at ss_cold (``rowdec``, schematic, CI run of 28287ac),
 ahead of WWL. The
 ``write_time`` bench measures how long before WWL falls the written cell has crossed, with the column bias
@@ -411,7 +413,7 @@ stopped on the installed ngspice).
 
 The decks hold the cost down without measuring less: saves of only the measured nodes; a 250 ns supply
 ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz sine cap inside windows
-over the first 13 ns of each access cycle (the decode, the write pulse with its dip, the sense and the DOUT
+over the first 16 ns of each access cycle (the decode, the write pulse with its dip, the sense and the DOUT
 change) and over each RET edge, with a 50 ns step limit elsewhere, so that the 8 us power-up takes about
 180 time points; 4 clock cycles, in place of 24, in the address run's retention with the clock
 running, where only the clock tree moves. The short runs cap the step with a 400 MHz sine while CLK is
