@@ -490,9 +490,11 @@ margins were thin, against the same seeds before the change, and estimated the p
    * - C4
      - Comments in the change gave 0.69 RC as 3.0 ns (it is 1.49 ns) and 80 kOhm beside a 40 kOhm resistor,
        and the power estimate of +14 uW at tt left out the leaf wiring: about +21 uW, about 145 uW in all.
-     - minor
-     - The comments give the measured lengthening; the README gives the power run.
-     - ``circuit/row_decoder.spice``
+     - serious
+     - The comments give the measured lengthening. The stand-in of the tt power run gives 153.79 uW, over
+       the 150 uW limit: not fixed, the row stands in ``signoff/pending`` (``doc/failures.rst``, Active
+       power over its limit with the longer write pulse).
+     - ``circuit/row_decoder.spice``; ``make standin BENCH=power``
    * - C5
      - At ss_hot_low the ``rowdec`` bench's RET came 2.8 ns after CLK rise, before WWL0 rose (t_vg 3.21 ns),
        so the RET-during-write case was never exercised there and its measure found nothing.

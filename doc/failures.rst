@@ -448,7 +448,8 @@ Write trip read high at a 1 ns step
    samples a corner (``signoff sim``, schematic, same seeds), 0.2 and 0.05 ns agree within 0.3 mV, while
    1 ns reads the trip high: the write margin moves by -0.5 mV at tt and +0.1 mV at ss_cold, but at ff_hot
    its mean falls from 53.1 to 45.5 mV, by up to 11.5 mV in one sample. The margin at 1 ns was optimistic
-   exactly where it is thinnest. Fix: the write-trip transient takes a 0.2 ns step cap.
+   exactly where it is thinnest. Fix: the write-trip transient moves the ramp by under 2 mV a step (0.2 ns
+   on the ramp of that time, 3.2 ns on the present 1.6 us ramp).
 
 A write_time and a read_path sample stopped on the installed ngspice
    In the clean-clone CI run of b42b919, sample 21 of ``write_time`` at ss_cold stopped with 'Timestep too
@@ -492,3 +493,26 @@ solve from the diverged iterate, and the PSP models have no voltage limiting, so
 more rarely, lands a cell or a latch in its other state without stopping. A cure that CI can carry needs a
 restart from the last accepted point in the simulator, or limiting in the model; both lie outside this
 design.
+
+Active power over its limit with the longer write pulse
+   The stand-in of the tt power run (``make standin BENCH=power CORNER=tt STANDIN_FLAGS="--clock-hz
+   800e6"``, commit 51248ce, installed ngspice) ends with 0 errors and 153.79 uW, over the 150 uW limit:
+   VDDM 69.9 uW and VDDP 83.9 uW. The same stand-in gave 124.43 uW before the storage-node wiring and the
+   RC stage. The write pulse at tt grew from 6.2 to 8.8 ns, and the dip divider draws about 20 uA in each
+   of the 8 written columns while wpulse is high; the leaf wiring adds its own switching.
+   The pulse cannot simply be shortened at tt: the cell needs the pulse's length at ss_cold, sf_cold and
+   ff_hot, and each delay element tried is about as long at tt as at the corner that needs it most.
+
+   .. csv-table::
+      :header: "Write-pulse delay", "WWL pulse at tt", "Slack at sf_cold / ff_hot (write_time)"
+
+      "long stages 2.6 um, rhigh RC 40 kOhm (in the design)", "8.84 ns", "2.10 / 2.50 ns"
+      "long stages 1.3 um, rhigh RC 60 kOhm", "7.87 ns", "1.15 / 1.00 ns"
+      "long stages 0.5 um, rhigh RC 80 kOhm", "8.22 ns", "1.40 / 0.91 ns"
+
+   rhigh is 0.86 times its tt value at sf_cold (bcs, cold) and 0.64 times at ff_hot (bcs, hot), and the
+   long-channel stages are faster at cold, while the cell needs about 1.5 times tt's pulse at sf_cold and
+   1.1 times at ff_hot. A delay element slow at low supply and slow NMOS alone would not serve ff_hot
+   either. What is left is the energy of the dip itself: a lower-current divider with a short pull-down
+   at the start of the dip, or a cell whose storage nodes carry less wiring. The row stays in
+   ``signoff/pending`` with this figure.
