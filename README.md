@@ -151,6 +151,25 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
+The storage-node wiring in the schematic cell, the leaf wiring and the longer write pulse (commits b347a6a
+to 51248ce) move the write, power and margin rows. Their figures from runs of 51248ce come first; the
+whole table after them is still the CI run of 1d9994d, before that change.
+
+| Figure | Run | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| column_write slack, ns (at least 0), extracted column | nominal devices | 4.06 | 2.80 | 2.43 | 1.46 | 5.45 |
+| column_write errors (at most 0), extracted column | nominal; 5 samples at ss_cold, 10 at sf_cold | 0 | 0 | 0 | 0 | 0 |
+| write_time slack, ns (at least 0) | nominal devices | | 2.60 | 2.50 | 2.10 | |
+| write_time slack, mean / sigma, ns | 20 samples | | | | 1.95 / 0.31 | |
+| Write margin, mean / sigma, mV (at least 0) | halfselect, 20 samples | | 139.96 / 7.48 | 75.94 / 9.21 | 107.75 / 8.40 | |
+| Half-select margin, mean / sigma, mV (at least 50) | halfselect, 20 samples | | 127.32 / 11.06 | 232.34 / 8.79 | 104.39 / 7.92 | |
+| CLK rise to write-driver pulse end / chain reset, ns (at most 17) | rowdec, nominal | 11.22 / 9.90 | 14.53 / 11.27 | | | 14.24 / 13.17 |
+| Average power, uW (at most 150) | power stand-in, CLK-high cap at 800 MHz | 153.79, missed | | | | |
+
+All are ``signoff sim`` runs on the schematic, except the column_write rows, whose two columns are the
+extracted drawn column. The power figure is not a sign-off figure: the tt power run itself stops on the
+installed ngspice, and the stand-in runs the same deck with a tighter step cap (Whole-macro runs, below).
+
 Every figure below is the CI run of commit 1d9994d on 2026-12-26 (`.ci/run` on a clean clone, 8 cores,
 5,243 s of `make check`, 87.4 minutes, under the 95 minutes that it should take; SIGNOFF OPEN for bharm and for column;
 123 pytest tests passed), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
