@@ -491,8 +491,8 @@ margins were thin, against the same seeds before the change, and estimated the p
      - Comments in the change gave 0.69 RC as 3.0 ns (it is 1.49 ns) and 80 kOhm beside a 40 kOhm resistor,
        and the power estimate of +14 uW at tt left out the leaf wiring: about +21 uW, about 145 uW in all.
      - serious
-     - The comments give the measured lengthening. The stand-in of the tt power run gives 153.79 uW, over
-       the 150 uW limit: not fixed, the row stands in ``signoff/pending`` (``doc/failures.rst``, Active
+     - The comments give the measured lengthening. The tt power run gives 153.44 uW (clean-clone CI run
+       of 51248ce), over the 150 uW limit: not fixed, the row stands in ``signoff/pending`` (``doc/failures.rst``, Active
        power over its limit with the longer write pulse).
      - ``circuit/row_decoder.spice``; ``make standin BENCH=power``
    * - C5

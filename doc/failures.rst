@@ -495,10 +495,10 @@ restart from the last accepted point in the simulator, or limiting in the model;
 design.
 
 Active power over its limit with the longer write pulse
-   The stand-in of the tt power run (``make standin BENCH=power CORNER=tt STANDIN_FLAGS="--clock-hz
-   800e6"``, commit 51248ce, installed ngspice) ends with 0 errors and 153.79 uW, over the 150 uW limit:
-   VDDM 69.9 uW and VDDP 83.9 uW. The same stand-in gave 124.43 uW before the storage-node wiring and the
-   RC stage. The write pulse at tt grew from 6.2 to 8.8 ns, and the dip divider draws about 20 uA in each
+   The tt power run of the clean-clone CI run of 51248ce ends with 0 errors and 153.44 uW, over the 150 uW
+   limit. Its stand-in (``make standin BENCH=power CORNER=tt STANDIN_FLAGS="--clock-hz 800e6"``, the same
+   commit, installed ngspice) gives 153.79 uW, VDDM 69.9 uW and VDDP 83.9 uW, where it gave 124.43 uW
+   before the storage-node wiring and the RC stage. The write pulse at tt grew from 6.2 to 8.8 ns, and the dip divider draws about 20 uA in each
    of the 8 written columns while wpulse is high; the leaf wiring adds its own switching.
    The pulse cannot simply be shortened at tt: the cell needs the pulse's length at ss_cold, sf_cold and
    ff_hot, and each delay element tried is about as long at tt as at the corner that needs it most.

@@ -151,64 +151,50 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
-The storage-node wiring in the schematic cell, the leaf wiring and the longer write pulse (commits b347a6a
-to 51248ce) move the write, power and margin rows. Their figures from runs of 51248ce come first; the
-whole table after them is still the CI run of 1d9994d, before that change.
-
-| Figure | Run | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| column_write slack, ns (at least 0), extracted column | nominal devices | 4.06 | 2.80 | 2.43 | 1.46 | 5.45 |
-| column_write errors (at most 0), extracted column | nominal; 5 samples at ss_cold, 10 at sf_cold | 0 | 0 | 0 | 0 | 0 |
-| write_time slack, ns (at least 0) | nominal devices | | 2.60 | 2.50 | 2.10 | |
-| write_time slack, mean / sigma, ns | 20 samples | | | | 1.95 / 0.31 | |
-| Write margin, mean / sigma, mV (at least 0) | halfselect, 20 samples | | 139.96 / 7.48 | 75.94 / 9.21 | 107.75 / 8.40 | |
-| Half-select margin, mean / sigma, mV (at least 50) | halfselect, 20 samples | | 127.32 / 11.06 | 232.34 / 8.79 | 104.39 / 7.92 | |
-| CLK rise to write-driver pulse end / chain reset, ns (at most 17) | rowdec, nominal | 11.22 / 9.90 | 14.53 / 11.27 | | | 14.24 / 13.17 |
-| Average power, uW (at most 150) | power stand-in, CLK-high cap at 800 MHz | 153.79, missed | | | | |
-
-All are ``signoff sim`` runs on the schematic, except the column_write rows, whose two columns are the
-extracted drawn column. The power figure is not a sign-off figure: the tt power run itself stops on the
-installed ngspice, and the stand-in runs the same deck with a tighter step cap (Whole-macro runs, below).
-
-Every figure below is the CI run of commit 1d9994d on 2026-12-26 (`.ci/run` on a clean clone, 8 cores,
-5,243 s of `make check`, 87.4 minutes, under the 95 minutes that it should take; SIGNOFF OPEN for bharm and for column;
-123 pytest tests passed), copied from its `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`.
-All figures come from the schematic (junction areas on every device, wire loads at least the extracted
-figures, as the kit's `cparasitic`), except the column rows, which come from the extracted drawn column,
-and the rows of the access run, whose array has the extracted column at column 14 among 15 schematic
-columns (signoff's table labels those 'on the schematic' too). No figure comes from a model. A row that
-is missed or not measured stands in `signoff/pending` with its reason; a run that stops is never a
-figure. The march is under Running it (The march).
+Every figure below is the clean-clone run of `.ci/run` on commit 51248ce on 2026-12-27 (CI=true, empty
+HOME, 8 cores, 2 h 40 min), copied from its `build/signoff/bharm/spec/table.md` and
+`build/signoff/column/spec/table.md`. Later commits change documents and `signoff/pending` only. On the
+machine of that run the ten checkerboard and address runs passed their 110-minute wall-clock limit and gave
+no figure (Whole-macro runs and the CI's time, below), so their rows read 'not measured' and signoff gave
+SIGNOFF FAIL for bharm and SIGNOFF OPEN for column. `make check` stopped there, so pytest did not run in
+it; on the same commit outside CI, 123 tests passed. The tt power run ran to its end and misses its
+limit: 153.44 uW against 150 uW (`doc/failures.rst`, Active power over its limit with the longer write
+pulse). All figures come from the schematic (junction areas on every device, wire loads at least the
+extracted figures, as the kit's `cparasitic`), except the column rows and the column_write rows, which come
+from the extracted drawn column, and the rows of the access run, whose array has the extracted column at
+column 14 among 15 schematic columns (signoff's table labels those 'on the schematic' too). No figure
+comes from a model. A row that is missed or not measured stands in `signoff/pending` with its reason; a
+run that stops is never a figure. The march is under Running it (The march).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Checkerboard over all 32 words at 25 MHz, every corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 |  | errors |  |  |  | not measured |
+| Checkerboard over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
 | Address-in-data over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
-| Clock to valid read data | at most 10 | 6.7432 | ns | fs_hot | 4.7951 | 6.7432 | met on the schematic |
-| Clock to valid read data, stretch | at most 6 | 6.7432 | ns | fs_hot | 4.7951 | 6.7432 | missed on the schematic (stretch) |
+| Clock to valid read data | at most 10 | 6.7406 | ns | fs_hot | 4.796 | 6.7406 | met on the schematic |
+| Clock to valid read data, stretch | at most 6 | 6.7406 | ns | fs_hot | 4.796 | 6.7406 | missed on the schematic (stretch) |
 | hs_mean_tt | at least 50 | 166.95 | mV | tt, mean of 100 samples | 166.95 | 166.95 | met on the schematic |
-| hs_sigma_tt | no limit | 9.2764 | mV | tt, sigma of 100 samples | 9.2764 | 9.2764 | measured on the schematic (stretch) |
+| hs_sigma_tt | no limit | 9.2763 | mV | tt, sigma of 100 samples | 9.2763 | 9.2763 | measured on the schematic (stretch) |
 | hs_mean_ss_cold | at least 50 | 128.24 | mV | ss_cold, mean of 100 samples | 128.24 | 128.24 | met on the schematic |
-| hs_sigma_ss_cold | no limit | 8.6799 | mV | ss_cold, sigma of 100 samples | 8.6799 | 8.6799 | measured on the schematic (stretch) |
+| hs_sigma_ss_cold | no limit | 8.6802 | mV | ss_cold, sigma of 100 samples | 8.6802 | 8.6802 | measured on the schematic (stretch) |
 | hs_mean_ff_hot | at least 50 | 233.14 | mV | ff_hot, mean of 100 samples | 233.14 | 233.14 | met on the schematic |
-| hs_sigma_ff_hot | no limit | 8.5613 | mV | ff_hot, sigma of 100 samples | 8.5613 | 8.5613 | measured on the schematic (stretch) |
+| hs_sigma_ff_hot | no limit | 8.5598 | mV | ff_hot, sigma of 100 samples | 8.5598 | 8.5598 | measured on the schematic (stretch) |
 | hs_mean_sf_cold | at least 50 | 105.55 | mV | sf_cold, mean of 100 samples | 105.55 | 105.55 | met on the schematic |
-| hs_sigma_sf_cold | no limit | 8.0816 | mV | sf_cold, sigma of 100 samples | 8.0816 | 8.0816 | measured on the schematic (stretch) |
+| hs_sigma_sf_cold | no limit | 8.082 | mV | sf_cold, sigma of 100 samples | 8.082 | 8.082 | measured on the schematic (stretch) |
 | hs_mean_fs_hot | at least 50 | 165.14 | mV | fs_hot, mean of 100 samples | 165.14 | 165.14 | met on the schematic |
-| hs_sigma_fs_hot | no limit | 6.8594 | mV | fs_hot, sigma of 100 samples | 6.8594 | 6.8594 | measured on the schematic (stretch) |
+| hs_sigma_fs_hot | no limit | 6.8585 | mV | fs_hot, sigma of 100 samples | 6.8585 | 6.8585 | measured on the schematic (stretch) |
 | Retention hold SNM, mean minus 3 sigma, 1.08 V, 85 C, VGND trimmed | at least 80 | 318.15 | mV | sf_cold temp=85 vdd=1.08, 3sigma of 100 samples | 318.15 | 402.24 | met on the schematic |
 | Retention current, array and bias generator with the reference | at most 3 | 1.4578 | uA | ff_hot | 1.4578 | 1.4578 | met on the schematic |
-| Array retention current against the grounded array | at most 40 | 18.215 | % | ff_hot | 18.215 | 18.215 | met on the schematic (stretch) |
+| Array retention current against the grounded array | at most 40 | 18.214 | % | ff_hot | 18.214 | 18.214 | met on the schematic (stretch) |
 | VGND error from 300 mV after one trim at 27 C | at most 25 | 18.312 | mV | sf_cold temp=27 vdd=1.32 | 5.49 | 18.312 | met on the schematic |
 | Trim range beyond 300 mV on its nearer side, with the rhigh spread | at least 0 | 7.466 | mV | fs_hot temp=27 vdd=1.08 | 7.466 | 67.169 | met on the schematic |
 | VGND spread before trim, at the middle code | no limit | -2.612 | mV | tt temp=27 vdd=1.2 | -76.754 | 73.679 | measured on the schematic (stretch) |
 | VGND drift from -40 to 85 C at the trimmed code | no limit | 82.74 | mV | tt temp=27 vdd=1.2 | 77.863 | 87.718 | measured on the schematic (stretch) |
-| Average power, alternating reads and writes at 25 MHz | at most 150 |  | uW |  |  |  | not measured |
+| Average power, alternating reads and writes at 25 MHz | at most 150 | 153.44 | uW | tt | 153.44 | 153.44 | missed on the schematic |
 | VGND regulator phase margin, retention bias | at least 45 | 57.623 | deg | ff_hot | 57.623 | 83.551 | met on the schematic |
 | VGND regulator phase margin, active bias | at least 45 | 59.826 | deg | ss_cold | 59.826 | 65.582 | met on the schematic |
-| VGND settling within 5 mV after retention entry | at most 10 | 3.9383 | us | fs_hot | 0.61619 | 3.9383 | met on the schematic (stretch) |
-| VGND settling within 5 mV after a write | at most 20 |  | ns |  |  |  | not measured (stretch) |
+| VGND settling within 5 mV after retention entry | at most 10 | 5.6435 | us | fs_hot | 0.65117 | 5.6435 | met on the schematic (stretch) |
+| VGND settling within 5 mV after a write | at most 20 | 30.781 | ns | tt | 30.781 | 30.781 | missed on the schematic (stretch) |
 | Model access time against transistors | at most 15 |  | % |  |  |  | not measured |
 | March test on the model | at most 0 |  | errors |  |  |  | not measured |
 | Inverse checkerboard on the model | at most 0 |  | errors |  |  |  | not measured |
@@ -220,40 +206,43 @@ figure. The march is under Running it (The march).
 | flow_hold | at least 0 |  | ns |  |  |  | not measured |
 | The other word of a row holds when RET cuts a write at WWL rise, mid-pulse and WWL fall | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | DOUT holds a read 1 through 2 us of clock stopped high and RET | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Every cell powers up in the complement of the checkerboard data written into it | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
+| Every cell powers up in the complement of the checkerboard data written into it | at most 0 |  | cells |  |  |  | not measured |
 | Every cell powers up in the complement of the address-in-data word written into it | at most 0 |  | cells |  |  |  | not measured |
 | Every read of the access run returns the word written, so that its access time counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Every read of the power run returns the word written, so that its power figure counts | at most 0 |  | errors |  |  |  | not measured |
+| Every read of the power run returns the word written, so that its power figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | The word read in the retention run returns what was written, so that its current figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 119.89 | mV | tt, mean of 100 samples | 119.89 | 119.89 | met on the schematic |
-| write_margin_sigma_tt | no limit | 9.4211 | mV | tt, sigma of 100 samples | 9.4211 | 9.4211 | measured on the schematic (stretch) |
-| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 79.326 | mV | ss_cold, mean of 100 samples | 79.326 | 79.326 | met on the schematic |
-| write_margin_sigma_ss_cold | no limit | 9.5506 | mV | ss_cold, sigma of 100 samples | 9.5506 | 9.5506 | measured on the schematic (stretch) |
-| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 42.936 | mV | ff_hot, mean of 100 samples | 42.936 | 42.936 | met on the schematic |
-| write_margin_sigma_ff_hot | no limit | 10.718 | mV | ff_hot, sigma of 100 samples | 10.718 | 10.718 | measured on the schematic (stretch) |
-| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 57.341 | mV | sf_cold, mean of 100 samples | 57.341 | 57.341 | met on the schematic |
-| write_margin_sigma_sf_cold | no limit | 8.2827 | mV | sf_cold, sigma of 100 samples | 8.2827 | 8.2827 | measured on the schematic (stretch) |
-| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 121.29 | mV | fs_hot, mean of 100 samples | 121.29 | 121.29 | met on the schematic |
-| write_margin_sigma_fs_hot | no limit | 9.181 | mV | fs_hot, sigma of 100 samples | 9.181 | 9.181 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 3.1371 | ns | tt, mean of 100 samples | 3.1371 | 3.1371 | met on the schematic |
-| write_time_sigma_tt | no limit | 0.12637 | ns | tt, sigma of 100 samples | 0.12637 | 0.12637 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.083 | ns | ss_cold, mean of 100 samples | 2.083 | 2.083 | met on the schematic |
-| write_time_sigma_ss_cold | no limit | 0.1881 | ns | ss_cold, sigma of 100 samples | 0.1881 | 0.1881 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.6132 | ns | ff_hot, mean of 100 samples | 2.6132 | 2.6132 | met on the schematic |
-| write_time_sigma_ff_hot | no limit | 0.25108 | ns | ff_hot, sigma of 100 samples | 0.25108 | 0.25108 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.1691 | ns | sf_cold, mean of 100 samples | 2.1691 | 2.1691 | met on the schematic |
-| write_time_sigma_sf_cold | no limit | 0.19444 | ns | sf_cold, sigma of 100 samples | 0.19444 | 0.19444 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 4.4371 | ns | fs_hot, mean of 100 samples | 4.4371 | 4.4371 | met on the schematic |
-| write_time_sigma_fs_hot | no limit | 0.14834 | ns | fs_hot, sigma of 100 samples | 0.14834 | 0.14834 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 156.31 | mV | tt, mean of 100 samples | 156.31 | 156.31 | met on the schematic |
+| write_margin_sigma_tt | no limit | 9.2525 | mV | tt, sigma of 100 samples | 9.2525 | 9.2525 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 137.5 | mV | ss_cold, mean of 100 samples | 137.5 | 137.5 | met on the schematic |
+| write_margin_sigma_ss_cold | no limit | 8.4351 | mV | ss_cold, sigma of 100 samples | 8.4351 | 8.4351 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 73.861 | mV | ff_hot, mean of 100 samples | 73.861 | 73.861 | met on the schematic |
+| write_margin_sigma_ff_hot | no limit | 10.931 | mV | ff_hot, sigma of 100 samples | 10.931 | 10.931 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 105.26 | mV | sf_cold, mean of 100 samples | 105.26 | 105.26 | met on the schematic |
+| write_margin_sigma_sf_cold | no limit | 7.9931 | mV | sf_cold, sigma of 100 samples | 7.9931 | 7.9931 | measured on the schematic (stretch) |
+| Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 160.17 | mV | fs_hot, mean of 100 samples | 160.17 | 160.17 | met on the schematic |
+| write_margin_sigma_fs_hot | no limit | 9.2793 | mV | fs_hot, sigma of 100 samples | 9.2793 | 9.2793 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 4.0258 | ns | tt, mean of 100 samples | 4.0258 | 4.0258 | met on the schematic |
+| write_time_sigma_tt | no limit | 0.18697 | ns | tt, sigma of 100 samples | 0.18697 | 0.18697 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.4357 | ns | ss_cold, mean of 100 samples | 2.4357 | 2.4357 | met on the schematic |
+| write_time_sigma_ss_cold | no limit | 0.48367 | ns | ss_cold, sigma of 100 samples | 0.48367 | 0.48367 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.3588 | ns | ff_hot, mean of 100 samples | 2.3588 | 2.3588 | met on the schematic |
+| write_time_sigma_ff_hot | no limit | 0.39324 | ns | ff_hot, sigma of 100 samples | 0.39324 | 0.39324 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 1.9708 | ns | sf_cold, mean of 100 samples | 1.9708 | 1.9708 | met on the schematic |
+| write_time_sigma_sf_cold | no limit | 0.34125 | ns | sf_cold, sigma of 100 samples | 0.34125 | 0.34125 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 5.271 | ns | fs_hot, mean of 100 samples | 5.271 | 5.271 | met on the schematic |
+| write_time_sigma_fs_hot | no limit | 0.22497 | ns | fs_hot, sigma of 100 samples | 0.22497 | 0.22497 | measured on the schematic (stretch) |
 | The written cell holds its new value and its neighbour its old one once VGND is back at VSS, every sample | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
-| Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.4523 | ns | tt sample 30 | 2.4523 | 2.7942 | met on the schematic |
+| Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.2895 | ns | tt sample 8 | 2.2895 | 2.6035 | met on the schematic |
 | A '0' and a '1' read of row 15 against 15 cells holding the other value, every one of 30 samples | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
-| Read window end less the '0' read's sense flip, every one of 30 samples at ss_cold and at ff_hot | at least 0 | 1.7708 | ns | ss_cold sample 27 | 1.7708 | 3.195 | met on the schematic |
+| Read window end less the '0' read's sense flip, every one of 30 samples at ss_cold and at ff_hot | at least 0 | 1.4386 | ns | ss_cold sample 8 | 1.4386 | 3.0632 | met on the schematic |
 | A '0' and a '1' read of row 15 against 15 cells holding the other value, every one of 30 samples at ss_cold and at ff_hot | at most 0 | 0 | errors | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| The drawn column writes a '1' and a '0' into row 15 over cells that hold the complement and reads both back, neighbours held | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| The same write and read of the drawn column, every one of 20 samples at ss_cold and at sf_cold | at most 0 | 0 | errors | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| WWL fall less the later Q/QB crossing of the two written cells of the drawn column, negative when a cell never crosses | at least 0 | 1.4566 | ns | sf_cold | 1.4566 | 5.4471 | met on the schematic |
 | VGND error from 300 mV after one trim at 27 C, every one of 30 mismatch samples | at most 25 | 20.67 | mV | tt temp=27 vdd=1.2 sample 6 | 4.572 | 20.67 | met on the schematic |
-| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 11.224 | ns | fs_hot | 8.3554 | 11.224 | met on the schematic |
-| CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 12.575 | ns | fs_hot | 8.915 | 12.575 | met on the schematic |
+| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 14.533 | ns | ss_cold | 9.905 | 14.533 | met on the schematic |
+| CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 13.165 | ns | fs_hot | 9.2201 | 13.165 | met on the schematic |
 | The sequencer's outputs through the select drivers, sampled in each cycle of the row-decoder run, are the values that its logic gives | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | CLK rise to the later of wsel and bsel, within the 1.2 ns with which the write_time bench drives its selects | at most 1.2 | 0.98077 | ns | ss_cold | 0.44082 | 0.98077 | met on the schematic |
 | DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
@@ -263,11 +252,10 @@ The hold SNM and half-select figures come from butterfly curves taken by forcing
 sits behind its column switch, so VGND and with it the trip point of the inverter under test move during
 the sweep. These figures are therefore not the margins at the stated bias, and the hold SNM reads high.
 
-The goals (mean less 4 sigma, from the same run's report, with the same caveat on the half-select margin): half-select margin 73.2 mV at sf_cold to
-198.9 mV at ff_hot (at least 50); write margin 0.07 mV at ff_hot, 24.2 mV at sf_cold and 41.1 to 84.6 mV
-elsewhere (above zero), the ff_hot figure met by a hair since the write trip is taken at a 0.2 ns step
-(`doc/failures.rst`, Write trip read high at a 1 ns step); write time 1.33 ns at ss_cold to 3.84 ns at
-fs_hot (above zero).
+The goals (mean less 4 sigma, from the same run's report, with the same caveat on the half-select margin):
+half-select margin 73.2 mV at sf_cold to 198.9 mV at ff_hot (at least 50); write margin 30.1 mV at ff_hot
+to 123.1 mV at fs_hot (above zero); write time 0.50 ns at ss_cold, 0.61 ns at sf_cold, 0.79 ns at ff_hot,
+3.28 ns at tt and 4.37 ns at fs_hot (above zero).
 
 The drawn column (`signoff/column.toml`):
 
@@ -279,71 +267,75 @@ The drawn column (`signoff/column.toml`):
 
 ### CPU of the CI run
 
-The CI run of 1d9994d took 5,243 s for `make check` and 40,317 CPU s in all (user and system of
-every process that it started, from `times` in `.ci/run`), against 41,944 core-seconds on the 8 cores.
-`scripts/cpu_meter.py` saw 39,738 CPU s in the run folders: 33,213 in the whole-macro runs,
-5,339 in the mismatch samples and 1,186 in the other benches (loop, row decoder, readout and its
-planted fault, trim, logic, the drawn column's runs); the rest is the build, signoff itself, the SNM
-arithmetic after each halfselect and hold_snm sample and pytest, which run outside the run folders.
+The run of 51248ce took 2 h 40 min; `make check` failed at signoff, so `.ci/run` printed neither its time
+nor `times`. `scripts/cpu_meter.py` saw 65,036 CPU s in the run folders: 44,386 in the whole-macro runs
+(28,722 of them in the ten pattern runs up to their time-out), 18,055 in the mismatch and column_write
+runs and 2,595 in the other benches (loop, row decoder, readout and its planted fault, trim, logic, the
+drawn column's runs).
 
 Each whole-macro run: the CPU time of its ngspice run (user and system, which `bharm/macro.py` writes
-into the run's `macro.log`), ngspice's total analysis time, which is wall time with up to 16 of the
-macro's runs and the column's sharing the 8 cores, its time points, rejected points and end. Together
-33,197 CPU s.
+into the run's `macro.log`, or for a run that passed its limit the CPU that `scripts/cpu_meter.py` saw),
+ngspice's total analysis time, which is wall time with up to 16 of the macro's runs and the column's
+sharing the 8 cores, its time points, rejected points and end.
 
 | Bench | Corner | CPU s | Wall s | Time points | Rejected | End |
 |---|---|---|---|---|---|---|
-| checkerboard | tt | 2,781 | 4,985 | 20,607 | 4,781 | runs to its end |
-| checkerboard | ss_cold | 2,736 | 4,951 | 19,628 | 4,413 | runs to its end |
-| checkerboard | ff_hot | 2,809 | 5,004 | 21,285 | 5,065 | runs to its end |
-| checkerboard | sf_cold | 2,472 | 4,675 | 19,446 | 4,253 | runs to its end |
-| checkerboard | fs_hot | 2,616 | 4,791 | 19,897 | 4,684 | runs to its end |
-| address | tt | 3,011 | 5,199 | 21,229 | 4,883 | runs to its end |
-| address | ss_cold | 2,937 | 5,113 | 20,170 | 4,604 | runs to its end |
-| address | ff_hot | 2,972 | 5,164 | 22,031 | 5,286 | runs to its end |
-| address | sf_cold | 1,616 | 3,238 | 12,542 | 2,954 | stops at 9.661 us |
-| address | fs_hot | 2,779 | 4,972 | 20,545 | 4,857 | runs to its end |
-| access | tt | 470 | 938 | 4,041 | 716 | runs to its end |
-| access | ss_cold | 469 | 928 | 3,939 | 682 | runs to its end |
-| access | ff_hot | 465 | 927 | 4,072 | 718 | runs to its end |
-| access | sf_cold | 461 | 912 | 3,945 | 687 | runs to its end |
-| access | fs_hot | 450 | 896 | 3,902 | 672 | runs to its end |
-| power | tt | 388 | 764 | 2,947 | 668 | stops at 8.322 us |
-| retention | tt | 252 | 491 | 2,297 | 465 | runs to its end |
-| retention | ss_cold | 251 | 490 | 2,257 | 451 | runs to its end |
-| retention | ff_hot | 251 | 490 | 2,311 | 470 | runs to its end |
-| retention | sf_cold | 248 | 486 | 2,263 | 451 | runs to its end |
-| retention | fs_hot | 236 | 459 | 2,217 | 434 | runs to its end |
-| ret_write | tt | 520 | 1,033 | 3,817 | 872 | runs to its end |
-| ret_write | ss_cold | 501 | 993 | 3,665 | 822 | runs to its end |
-| ret_write | ff_hot | 534 | 1,058 | 3,932 | 920 | runs to its end |
-| ret_write | sf_cold | 491 | 974 | 3,683 | 835 | runs to its end |
-| ret_write | fs_hot | 481 | 950 | 3,622 | 812 | runs to its end |
+| checkerboard | tt | 2,870 | 6,600 | | | passed its 110-minute limit, no figure |
+| checkerboard | ss_cold | 2,878 | 6,600 | | | passed its 110-minute limit, no figure |
+| checkerboard | ff_hot | 2,872 | 6,600 | | | passed its 110-minute limit, no figure |
+| checkerboard | sf_cold | 2,880 | 6,600 | | | passed its 110-minute limit, no figure |
+| checkerboard | fs_hot | 2,870 | 6,600 | | | passed its 110-minute limit, no figure |
+| address | tt | 2,878 | 6,600 | | | passed its 110-minute limit, no figure |
+| address | ss_cold | 2,867 | 6,600 | | | passed its 110-minute limit, no figure |
+| address | ff_hot | 2,871 | 6,600 | | | passed its 110-minute limit, no figure |
+| address | sf_cold | 2,868 | 6,600 | | | passed its 110-minute limit, no figure |
+| address | fs_hot | 2,868 | 6,600 | | | passed its 110-minute limit, no figure |
+| access | tt | 1,046 | 2,817 | 4,115 | 737 | runs to its end |
+| access | ss_cold | 1,014 | 2,760 | 4,021 | 717 | runs to its end |
+| access | ff_hot | 1,083 | 2,913 | 4,175 | 754 | runs to its end |
+| access | sf_cold | 1,045 | 2,820 | 4,031 | 724 | runs to its end |
+| access | fs_hot | 1,002 | 2,724 | 4,025 | 729 | runs to its end |
+| power | tt | 1,890 | 3,789 | 6,274 | 1,495 | runs to its end |
+| retention | tt | 622 | 1,225 | 2,342 | 470 | runs to its end |
+| retention | ss_cold | 637 | 1,241 | 2,316 | 471 | runs to its end |
+| retention | ff_hot | 641 | 1,260 | 2,379 | 488 | runs to its end |
+| retention | sf_cold | 603 | 1,194 | 2,318 | 472 | runs to its end |
+| retention | fs_hot | 594 | 1,158 | 2,284 | 453 | runs to its end |
+| ret_write | tt | 1,089 | 2,174 | 3,891 | 888 | runs to its end |
+| ret_write | ss_cold | 1,075 | 2,130 | 3,762 | 858 | runs to its end |
+| ret_write | ff_hot | 1,177 | 2,331 | 4,089 | 990 | runs to its end |
+| ret_write | sf_cold | 1,087 | 2,144 | 3,817 | 891 | runs to its end |
+| ret_write | fs_hot | 1,026 | 2,042 | 3,763 | 863 | runs to its end |
 
 Each mismatch bench, as `scripts/cpu_meter.py` sampled its ngspice runs (every 0.1 s, so that up to
 0.1 s of a run's end may be missed; the SNM arithmetic that follows each halfselect and hold_snm sample,
-about 0.2 s, runs from the project's root and is not in it). Together 5,339 CPU s.
+about 0.2 s, runs from the project's root and is not in it). Together 18,055 CPU s.
 
 | Bench | Corner | Samples | CPU s | CPU s a sample |
 |---|---|---|---|---|
-| halfselect | ff_hot | 100 | 196 | 2.0 |
-| halfselect | fs_hot | 100 | 176 | 1.8 |
-| halfselect | sf_cold | 100 | 214 | 2.1 |
-| halfselect | ss_cold | 100 | 270 | 2.7 |
-| halfselect | tt | 100 | 211 | 2.1 |
-| hold_snm | ff_hot (1.08 V, 85 C) | 100 | 117 | 1.2 |
-| hold_snm | fs_hot (1.08 V, 85 C) | 100 | 124 | 1.2 |
-| hold_snm | sf_cold (1.08 V, 85 C) | 100 | 131 | 1.3 |
-| hold_snm | ss_cold (1.08 V, 85 C) | 100 | 151 | 1.5 |
-| hold_snm | tt (1.08 V, 85 C) | 100 | 120 | 1.2 |
-| read_path | ff_hot | 30 | 127 | 4.2 |
-| read_path | ss_cold | 30 | 139 | 4.6 |
-| read_path | tt | 30 | 130 | 4.3 |
-| write_time | ff_hot | 100 | 620 | 6.2 |
-| write_time | fs_hot | 100 | 660 | 6.6 |
-| write_time | sf_cold | 100 | 654 | 6.5 |
-| write_time | ss_cold | 100 | 650 | 6.5 |
-| write_time | tt | 100 | 649 | 6.5 |
+| halfselect | ff_hot | 100 | 590 | 5.9 |
+| halfselect | fs_hot | 100 | 470 | 4.7 |
+| halfselect | sf_cold | 100 | 545 | 5.4 |
+| halfselect | ss_cold | 100 | 696 | 7.0 |
+| halfselect | tt | 100 | 503 | 5.0 |
+| hold_snm | ff_hot (1.08 V, 85 C) | 100 | 362 | 3.6 |
+| hold_snm | fs_hot (1.08 V, 85 C) | 100 | 320 | 3.2 |
+| hold_snm | sf_cold (1.08 V, 85 C) | 100 | 369 | 3.7 |
+| hold_snm | ss_cold (1.08 V, 85 C) | 100 | 419 | 4.2 |
+| hold_snm | tt (1.08 V, 85 C) | 100 | 327 | 3.3 |
+| read_path | ff_hot | 30 | 320 | 10.7 |
+| read_path | ss_cold | 30 | 357 | 11.9 |
+| read_path | tt | 30 | 347 | 11.6 |
+| write_time | ff_hot | 100 | 1,640 | 16.4 |
+| write_time | fs_hot | 100 | 1,777 | 17.8 |
+| write_time | sf_cold | 100 | 1,771 | 17.7 |
+| write_time | ss_cold | 100 | 1,805 | 18.0 |
+| write_time | tt | 100 | 1,494 | 14.9 |
+| column_write | ff_hot | nominal | 85 | 84.8 |
+| column_write | fs_hot | nominal | 87 | 87.2 |
+| column_write | sf_cold | 20 and nominal | 1,787 | 85.1 |
+| column_write | ss_cold | 20 and nominal | 1,893 | 90.1 |
+| column_write | tt | nominal | 91 | 91.2 |
 
 ## Running it
 
@@ -387,6 +379,14 @@ gave SIGNOFF PASS in 3,247 s, sharing the machine with other runs (schematic, in
 The run took 3,228 CPU s and 24,759 time points (5,688 rejected) and ran to its end.
 
 ### Whole-macro runs and the CI's time
+
+The clean-clone run of `.ci/run` on 51248ce (2026-12-27, CI=true, empty HOME) ran on a machine whose
+ngspice takes 2.1 to 2.7 times the CPU of the machine of the CI run of 1d9994d on the same decks: an
+access run about 1,050 CPU s for the same 4,000 time points (450 to 470 s there), a hold_snm sample 3.2
+to 4.2 s (1.2 to 1.5 s there), and the write_time deck of 229b6a7 at tt 11.7 s with nothing else running
+(6.5 s a sample there, trim included). Its ten checkerboard and address runs passed their 110-minute
+wall-clock limit at about 2,700 CPU s each and gave no figure, so that run is no sign-off of the pattern
+rows. The CI needs the speed of the machines of the earlier CI runs.
 
 signoff starts a configuration's runs in the order of its rows, the locked rows first, and `make signoff`
 runs the macro's 16 at a time on 8 cores, beside the drawn column's configuration. Its first ten runs are
@@ -453,9 +453,12 @@ whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`,
 `--clock-hz`, `--tolerances`, `--integration` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
 that a cut of the step control is checked against.
 
-The runs that stop on the installed ngspice (the same points in the CI runs of c4610a6, 28287ac and 1d9994d), with what ngspice-restore (a diagnostic build that
-restarts a retried step from the last accepted solution; its figures are never sign-off figures) and the
-stand-in gave on the same deck (schematic, one thread):
+The runs that stopped on the installed ngspice (the same points in the CI runs of c4610a6, 28287ac and
+1d9994d, before the storage-node wiring and the longer write pulse), with what ngspice-restore (a
+diagnostic build that restarts a retried step from the last accepted solution; its figures are never
+sign-off figures) and the stand-in gave on the same deck (schematic, one thread). On 51248ce the tt power
+run ran to its end on the installed ngspice (0 errors, 153.44 uW, VGND within 5 mV 30.8 ns after a write),
+and its stand-in gave 153.79 uW; the sf_cold address run passed its wall-clock limit before either point.
 
 | Run | Installed ngspice | ngspice-restore | Stand-in (`make standin`) |
 |---|---|---|---|
