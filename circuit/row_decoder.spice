@@ -70,8 +70,8 @@ Xd9 wtap n9 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_wp, about 2 ns int
 Xd10 n9 n10 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_wp, 1.5 ns into the restore
 Xt9 n10 n10b vddp vss rowdec_inv wn=0.3u wp=0.6u $ edge restore
 * rhigh RC on the rising edge only: rhigh's resistance rises at cold and at its slow corner, where
-* the written cell is slowest, so the pulse grows there and stays short when hot. The NMOS resets the
-* node at once when the chain resets at CLK fall.
+* the written cell is slowest, so the pulse grows most there. The NMOS resets the node at once when
+* the chain resets at CLK fall.
 XMwrp wrc n10b vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, small against 40 kOhm
 XRwr wrc wrd vss rhigh w=0.5u l=14.7u $ 40 kOhm, 29 squares at 1360 ohm/sq
 XMwrn wrd n10b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset, 0.2 ns
