@@ -153,7 +153,7 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 Every figure below is the clean-clone run of `.ci/run` on commit 51248ce on 2026-12-27 (CI=true, empty
 HOME, 8 cores, 2 h 40 min), copied from its `build/signoff/bharm/spec/table.md` and
-`build/signoff/column/spec/table.md`. Later commits change documents and `signoff/pending` only. On the
+`build/signoff/column/spec/table.md`. Later commits change documents, a comment and `signoff/pending` only. On the
 machine of that run the ten checkerboard and address runs passed their 110-minute wall-clock limit and gave
 no figure (Whole-macro runs and the CI's time, below), so their rows read 'not measured' and signoff gave
 SIGNOFF FAIL for bharm and SIGNOFF OPEN for column. `make check` stopped there, so pytest did not run in
