@@ -514,5 +514,8 @@ Active power over its limit with the longer write pulse
    long-channel stages are faster at cold, while the cell needs about 1.5 times tt's pulse at sf_cold and
    1.1 times at ff_hot. A delay element slow at low supply and slow NMOS alone would not serve ff_hot
    either. What is left is the energy of the dip itself: a lower-current divider with a short pull-down
-   at the start of the dip, or a cell whose storage nodes carry less wiring. The row stays in
+   at the start of the dip, or a cell whose storage nodes carry less wiring. The divider alone at twice
+   its resistance (24 and 32 kOhm, half the dip current) costs too much write time: ``write_time`` slack
+   1.09 ns at ss_cold, 1.17 at sf_cold, 2.20 at ff_hot and 3.32 at tt (2.60, 2.10, 2.50 and 4.30 ns with
+   12 and 16 kOhm; ``signoff sim`` on a copy of 51248ce, nominal devices). The row stays in
    ``signoff/pending`` with this figure.
