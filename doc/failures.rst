@@ -516,6 +516,6 @@ Active power over its limit with the longer write pulse
    either. What is left is the energy of the dip itself: a lower-current divider with a short pull-down
    at the start of the dip, or a cell whose storage nodes carry less wiring. The divider alone at twice
    its resistance (24 and 32 kOhm, half the dip current) costs too much write time: ``write_time`` slack
-   1.09 ns at ss_cold, 1.17 at sf_cold, 2.20 at ff_hot and 3.32 at tt (2.60, 2.10, 2.50 and 4.30 ns with
+   1.09 ns at ss_cold, 1.17 at sf_cold, 2.20 at ff_hot and 3.32 at tt (2.60, 2.10, 2.50 and 4.07 ns with
    12 and 16 kOhm; ``signoff sim`` on a copy of 51248ce, nominal devices). The row stays in
    ``signoff/pending`` with this figure.
