@@ -16,5 +16,5 @@ XRAX1 rbl rwl read vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * storage-node wiring: at least the capacitance-only extraction of the drawn cell
 xwireq q vss cparasitic c=5.1f $ extracted 5.05 fF
-xwireqb qb vss cparasitic c=5f $ extracted 4.90 fF
+xwireqb qb vss cparasitic c=5f $ extracted 4.91 fF
 .ends bitcell

@@ -145,7 +145,7 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 | precharge_write | nbl, nblb | 13.3 fF, 11.6 fF | 14 fF, 12 fF |
 | precharge_write | dipbl, dipblb | 10.6 fF, 7.5 fF | 11 fF, 8 fF |
 | precharge_write | offset, dinb | 8.1 fF, 7.1 fF | 9 fF, 8 fF |
-| precharge_write | sinkl, sinkr | 3.5 fF, 4.3 fF | 4 fF, 5 fF |
+| precharge_write | sinkl, sinkr | 3.6 fF, 4.4 fF | 4 fF, 5 fF |
 | vgnd_switch | gn, gbias, bselb | 9.7 fF, 10.4 fF, 7.1 fF | 10 fF, 11 fF, 8 fF |
 | sense_latch | latchb, latch, rwinb | 10.4 fF, 6.5 fF, 6.9 fF | 11 fF, 7 fF, 7 fF |
 
