@@ -369,6 +369,18 @@ Cost of the long runs
         - 6,593 s against 6,430 s (c4610a6). Not adopted.
       * - The transistor march out of CI, and cheaper mismatch decks
         - See the README's CPU table of the CI run.
+      * - KLU in place of Sparse 1.3 for the whole-macro transients (``option klu``; the trim's operating
+          points before each run keep Sparse, on which an early macro's operating point gave a singular
+          matrix with KLU). ``signoff sim`` at tt on a copy of a01a153 with the option, 13 to 14 runs on
+          the 8 cores, against the CI run of 51248ce (the same decks but for the option, 16 runs)
+        - The same figures to every printed digit and the same time points: retention 2,342 points and
+          8,748 iterations, 431 against 622 CPU s; RET during a write 3,891 points, 795 against 1,090 s;
+          access 4,115 points (15,158 against 15,120 iterations), 766 against 1,047 s. The tt checkerboard
+          to 8.2 us, plain ngspice, six runs at once: 1,877 points both, every time within 0.2 ps, 409
+          against 521 s. Kept, with KLU in the write_time and read_path decks (the same figures over 3
+          samples at tt, 15% and 7% less CPU) and in column_write (the same figures, nominal at ss_cold).
+          halfselect with KLU: the same figures but for one trip 0.1 mV off, 74.5 against 75.4 s over 10
+          samples at ss_cold; it stays on Sparse, as does hold_snm (no gain over 3 samples).
 
 write_time's figure moves with its step cap (settled; read_path's too)
    Probing the cost of the ``write_time`` samples, the tt deck of sample 1 gave a write slack of 3.264 ns

@@ -272,6 +272,14 @@ PATTERN_TOLERANCES = ""
 # checkerboard read one word wrong (8 bits) where Gear reads none (doc/failures.rst, Time step too small,
 # attempts 10 and 11). --integration sets other options for the pattern runs outside CI.
 PATTERN_INTEGRATION = "method=gear"
+# Linear solver: KLU in every whole-macro run. Each Newton iteration factors the macro's matrix (about
+# 14,000 equations); KLU does it in less time than ngspice's default Sparse 1.3 and, on these transients
+# from uic, gives the same step sequence: the tt checkerboard deck to 8.2 us took the same 1,877 points
+# with every time within 0.2 ps and v(clk) within 1e-13 V, in 21% less CPU (409 against 521 s, six runs
+# on the 8 cores). The trim before each run is a sweep of operating points of the generator
+# (bharm/macro.py) and keeps Sparse, on which an early macro's operating point gave a singular matrix
+# with KLU (doc/failures.rst, Cost of the long runs).
+SOLVER = "klu"
 
 
 def step_cap(ramp_end=T_RAMP_SHORT, clock=False, clock_until=None, windows=None):
@@ -367,6 +375,7 @@ def deck(title, seq, control, initial=None, step=None, extra_saves=(), drawn=Non
     # the step limit is large because the quiet phases are long, and the edges hold the step down by
     # truncation error; runs still stop with 'Timestep too small' in some active cycles (doc/failures.rst)
     text.append(f"option {PATTERN_INTEGRATION if windows else 'method=gear'}")
+    text.append(f"option {SOLVER}")
     if windows and PATTERN_TOLERANCES:
         text.append(f"option {PATTERN_TOLERANCES}")
     text.append(f"tran 1n {ns(seq.end())} 0 {step} uic")

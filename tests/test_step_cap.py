@@ -130,7 +130,7 @@ def test_pattern_tolerances(tmp_path):
     """Every whole-macro deck keeps ngspice's tolerances; --tolerances reaches the pattern decks only."""
     import subprocess
     import sys
-    options = lambda text: re.findall(r"^option (?!method).*$", text, re.M)
+    options = lambda text: re.findall(r"^option (?!method|klu$).*$", text, re.M)
     for deck in (benches.checkerboard(), benches.march(), benches.access(), benches.power(),
                  benches.retention(), benches.ret_write()):
         assert options(deck) == []
@@ -188,3 +188,14 @@ def test_integration_method(tmp_path):
     run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--integration", "xmu=0.4"],
                          capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def test_solver():
+    """Every whole-macro deck sets KLU once, ahead of its transient; the trim's operating points, which
+    bharm/macro.py runs before the deck, are not in it."""
+    for name in PATTERN + SHORT:
+        text = getattr(benches, name)()
+        lines = text.splitlines()
+        assert lines.count("option klu") == 1, name
+        assert lines.index("option klu") < next(i for i, line in enumerate(lines) if line.startswith("tran ")), name
+        assert "op" not in lines, name
