@@ -38,17 +38,17 @@ build/layout/column.gds: layout/column.py circuit/bitcell.spice circuit/vgnd_swi
 build/layout/column.spice: scripts/column_schematic.py circuit/column.spice circuit/bitcell.spice circuit/vgnd_switch.spice circuit/precharge_write.spice circuit/sense_latch.spice
 	$(PYTHON) scripts/column_schematic.py
 
-# The macro's and the drawn column's configurations side by side. The macro's runs go 12 at a time on 8
+# The macro's and the drawn column's configurations side by side. The macro's runs go 10 at a time on 8
 # cores: its first 10 runs are the long checkerboard and address runs (the locked rows come first), so
-# that all of them start at once, each with two thirds of a core, and the shorter runs fill in beside
-# them; at 16 at a time each had half a core, and on a machine whose ngspice takes twice the CPU of the
-# earlier CI runs' they passed their wall-clock limit. scripts/cpu_meter.py samples the CPU time of every
+# that all of them start at once, each with about four fifths of a core, and the shorter runs follow as
+# they end; at 16 at a time each had half a core, and on a machine whose ngspice takes twice the CPU of
+# the earlier CI runs' they passed their wall-clock limit. The 8 cores stay busy either way. scripts/cpu_meter.py samples the CPU time of every
 # run and prints it by bench and corner at the end (build/cpu.tsv).
 signoff: all
 	mkdir -p build/signoff
 	$(PYTHON) scripts/cpu_meter.py watch build/signoff build/cpu.tsv & meter=$$!; \
 	$(SIGNOFF) run signoff/column.toml > build/column.signoff.log 2>&1 & column=$$!; \
-	$(SIGNOFF) run -j 12 signoff/bharm.toml; bharm=$$?; \
+	$(SIGNOFF) run -j 10 signoff/bharm.toml; bharm=$$?; \
 	wait $$column; status=$$?; \
 	kill $$meter; wait $$meter; \
 	cat build/column.signoff.log; \

@@ -253,8 +253,6 @@ rgrid grid 0 1meg
 save clk wsel0 bsel0 wwl15 wpulse vddp soutone soutzero
 save xone.xcell15_q xone.xcell15_qb xzero.xcell15_q xzero.xcell15_qb
 save xone.xcell14_q xone.xcell14_qb xzero.xcell14_q xzero.xcell14_qb
-* KLU factors the matrix: the same figures to every printed digit as Sparse, nominal at ss_cold
-option klu
 tran 0.5n 108n uic
 let vp = v(vddp)[0]
 let half = vp / 2

@@ -160,9 +160,6 @@ rgrid grid 0 1meg
 .control
 * 0.5 ns step limit outside the capped window: at 1 ns sample 16 at ss_cold stopped with 'Timestep too
 * small' at 38.2 ns on the installed ngspice (doc/failures.rst)
-* KLU factors the matrix: the same figures to every printed digit as Sparse over 3 samples at tt,
-* in 7% less CPU
-option klu
 tran 0.5n 40n uic
 let half = v(vddp)[0] / 2
 meas tran windowend when v(rwin)=half fall=1

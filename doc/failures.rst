@@ -377,10 +377,12 @@ Cost of the long runs
           8,748 iterations, 431 against 622 CPU s; RET during a write 3,891 points, 795 against 1,090 s;
           access 4,115 points (15,158 against 15,120 iterations), 766 against 1,047 s. The tt checkerboard
           to 8.2 us, plain ngspice, six runs at once: 1,877 points both, every time within 0.2 ps, 409
-          against 521 s. Kept, with KLU in the write_time and read_path decks (the same figures over 3
-          samples at tt, 15% and 7% less CPU) and in column_write (the same figures, nominal at ss_cold).
-          halfselect with KLU: the same figures but for one trip 0.1 mV off, 74.5 against 75.4 s over 10
-          samples at ss_cold; it stays on Sparse, as does hold_snm (no gain over 3 samples).
+          against 521 s. Over a whole pattern run the rounding moves the stops (Time step too small, above;
+          the ten pattern runs with KLU are in the README, Whole-macro runs and the CI's time). Kept in the
+          pattern runs, whose Sparse decks had not been run to their ends on the present circuit; the short
+          runs keep Sparse, on which all of them ended in the CI run of 51248ce. write_time and read_path
+          gave the same figures over 3 samples at tt in 15% and 7% less CPU, halfselect and hold_snm
+          gained nothing; the mismatch decks keep Sparse, on which every sample ended in that run.
 
 write_time's figure moves with its step cap (settled; read_path's too)
    Probing the cost of the ``write_time`` samples, the tt deck of sample 1 gave a write slack of 3.264 ns

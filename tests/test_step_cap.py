@@ -130,7 +130,7 @@ def test_pattern_tolerances(tmp_path):
     """Every whole-macro deck keeps ngspice's tolerances; --tolerances reaches the pattern decks only."""
     import subprocess
     import sys
-    options = lambda text: re.findall(r"^option (?!method|klu$).*$", text, re.M)
+    options = lambda text: re.findall(r"^option (?!method).*$", text, re.M)
     for deck in (benches.checkerboard(), benches.march(), benches.access(), benches.power(),
                  benches.retention(), benches.ret_write()):
         assert options(deck) == []
@@ -171,18 +171,20 @@ def test_other_step_control_for_runs_outside_ci(tmp_path):
 
 
 def test_integration_method(tmp_path):
-    """Every whole-macro deck integrates with Gear; --integration reaches the pattern decks only, and a
-    setting that does not name the method is refused."""
+    """Every whole-macro deck integrates with Gear, the pattern decks with KLU; --integration reaches the
+    pattern decks only, and a setting that does not name the method is refused."""
     import subprocess
     import sys
     method = lambda text: re.findall(r"^option (method=.*)$", text, re.M)
-    for name in PATTERN + SHORT:
+    for name in PATTERN:
+        assert method(getattr(benches, name)()) == ["method=gear klu"], name
+    for name in SHORT:
         assert method(getattr(benches, name)()) == ["method=gear"], name
     run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--integration",
                           "method=trap xmu=0.4"], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    assert method((tmp_path / "march.sp").read_text()) == ["method=trap xmu=0.4"]
-    assert method((tmp_path / "checkerboard.sp").read_text()) == ["method=trap xmu=0.4"]
+    assert method((tmp_path / "march.sp").read_text()) == ["method=trap xmu=0.4 klu"]
+    assert method((tmp_path / "checkerboard.sp").read_text()) == ["method=trap xmu=0.4 klu"]
     assert (tmp_path / "power.sp").read_text() == benches.power()
     assert (tmp_path / "access.sp").read_text() == benches.access()
     run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--integration", "xmu=0.4"],
@@ -191,11 +193,12 @@ def test_integration_method(tmp_path):
 
 
 def test_solver():
-    """Every whole-macro deck sets KLU once, ahead of its transient; the trim's operating points, which
-    bharm/macro.py runs before the deck, are not in it."""
+    """The pattern decks factor with KLU, on their integration line ahead of the transient; the short runs
+    keep Sparse, and no whole-macro deck has an operating point of its own (the trim runs before it)."""
     for name in PATTERN + SHORT:
-        text = getattr(benches, name)()
-        lines = text.splitlines()
-        assert lines.count("option klu") == 1, name
-        assert lines.index("option klu") < next(i for i, line in enumerate(lines) if line.startswith("tran ")), name
+        lines = getattr(benches, name)().splitlines()
+        solver = [line for line in lines if re.search(r"\bklu\b", line) and line.startswith("option")]
+        assert solver == (["option method=gear klu"] if name in PATTERN else []), name
+        if solver:
+            assert lines.index(solver[0]) < next(i for i, line in enumerate(lines) if line.startswith("tran ")), name
         assert "op" not in lines, name

@@ -389,11 +389,11 @@ wall-clock limit at about 2,700 CPU s each and gave no figure, so that run is no
 rows. The CI needs the speed of the machines of the earlier CI runs.
 
 signoff starts a configuration's runs in the order of its rows, the locked rows first, and `make signoff`
-runs the macro's 12 at a time on 8 cores, beside the drawn column's configuration. Its first ten runs are
-the checkerboard and address runs at the five corners, so all of them start at once, each with about two
-thirds of a core (at 16 at a time, half a core: on the machine of the run of 51248ce that put them past
+runs the macro's 10 at a time on 8 cores, beside the drawn column's configuration. Its first ten runs are
+the checkerboard and address runs at the five corners, so all of them start at once, each with about four
+fifths of a core (at 16 at a time, half a core: on the machine of the run of 51248ce that put them past
 their 110-minute limit); the access, retention, power and RET-during-write runs and the mismatch samples
-fill in around them. Everything runs
+follow as they end, and the 8 cores stay busy. Everything runs
 at once, so the CI's wall time is its CPU over the 8 cores, and a deck's CPU moves by up to 17% from run
 to run. `scripts/cpu_meter.py` samples the CPU of every run of the CI from /proc every 0.1 s (a run's last
 0.1 s may be missed) and prints it by bench and corner at the end; the tables under Results come from it
@@ -432,11 +432,12 @@ of 1 kOhm: on the same 20 samples at tt the write slack is 3.095 / 0.106 ns and 
 each stopped on the installed ngspice at 1 ns (`doc/failures.rst`, A write_time and a read_path sample
 stopped on the installed ngspice).
 
-The decks hold the cost down without measuring less: KLU in place of ngspice's default Sparse 1.3 to
-factor the matrix in every whole-macro transient and in the write_time, read_path and column_write
-decks, which gives the same time points and the same figures to every printed digit in 27 to 31% less CPU
-in the whole-macro runs (the trim's operating points keep Sparse; `doc/failures.rst`, Cost of the long
-runs); saves of only the measured nodes; a 250 ns supply
+The decks hold the cost down without measuring less: in the pattern runs KLU in place of ngspice's
+default Sparse 1.3 to factor the matrix, which on the short runs at tt gave the same time points and the
+same figures to every printed digit in 27 to 31% less CPU (the short runs and the mismatch decks keep
+Sparse, on which all of them ended in the CI run of 51248ce, since the rounding moves where ngspice
+stops; the trim's operating points keep Sparse; `doc/failures.rst`, Cost of the long runs); saves of
+only the measured nodes; a 250 ns supply
 ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz sine cap inside windows
 over the first 16 ns of each access cycle (the decode, the write pulse with its dip, the sense and the DOUT
 change) and over each RET edge, with a 50 ns step limit elsewhere, so that the 8 us power-up takes about
