@@ -153,10 +153,15 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 Every figure below is the clean-clone run of `.ci/run` on commit 51248ce on 2026-12-27 (CI=true, empty
 HOME, 8 cores, 2 h 40 min), copied from its `build/signoff/bharm/spec/table.md` and
-`build/signoff/column/spec/table.md`. Later commits change documents, a comment and `signoff/pending` only. On the
+`build/signoff/column/spec/table.md`. Later commits change documents, a comment and `signoff/pending`,
+the pattern decks' linear solver (KLU) and `make signoff`'s runs at a time; every circuit, the short runs'
+decks and the mismatch decks are as in that run. On the
 machine of that run the ten checkerboard and address runs passed their 110-minute wall-clock limit and gave
 no figure (Whole-macro runs and the CI's time, below), so their rows read 'not measured' and signoff gave
-SIGNOFF FAIL for bharm and SIGNOFF OPEN for column. `make check` stopped there, so pytest did not run in
+SIGNOFF FAIL for bharm and SIGNOFF OPEN for column. The pattern decks of 7cc15e2, which factor with KLU,
+were then run with `signoff sim` on the same machine: at tt, ff_hot, sf_cold and fs_hot both end with 0
+errors and every cell in its power-up state, and both ss_cold runs stop on the installed ngspice (table
+under Whole-macro runs and the CI's time; `signoff/pending`). `make check` stopped there, so pytest did not run in
 it; on the same commit outside CI, 123 tests passed. The tt power run ran to its end and misses its
 limit: 153.44 uW against 150 uW (`doc/failures.rst`, Active power over its limit with the longer write
 pulse). All figures come from the schematic (junction areas on every device, wire loads at least the
@@ -388,6 +393,25 @@ to 4.2 s (1.2 to 1.5 s there), and the write_time deck of 229b6a7 at tt 11.7 s w
 wall-clock limit at about 2,700 CPU s each and gave no figure, so that run is no sign-off of the pattern
 rows. The CI needs the speed of the machines of the earlier CI runs.
 
+On the same machine, the ten pattern decks of 7cc15e2 (KLU, one thread each, run with `signoff sim` ten
+at a time on the 8 cores beside a few shorter runs, schematic): eight end with 0 errors and every cell in
+its power-up state, and the two ss_cold runs stop on the installed ngspice; their rows stand in
+`signoff/pending` with 'tool:' reasons. At four fifths of a core each, as `make signoff` gives them, the
+runs that end need about 90 to 102 of their 110 minutes here.
+
+| Bench | Corner | CPU s | Time points | Rejected | End |
+|---|---|---|---|---|---|
+| checkerboard | tt | 4,468 | 22,090 | 5,150 | ends, 0 errors, 0 cells wrong at power-up |
+| checkerboard | ss_cold | 1,318 | 5,901 | 1,386 | stops at 8.619 us |
+| checkerboard | ff_hot | 4,704 | 22,854 | 5,373 | ends, 0 errors, 0 cells wrong at power-up |
+| checkerboard | sf_cold | 4,342 | 21,112 | 4,750 | ends, 0 errors, 0 cells wrong at power-up |
+| checkerboard | fs_hot | 4,454 | 21,695 | 5,188 | ends, 0 errors, 0 cells wrong at power-up |
+| address | tt | 4,665 | 22,798 | 5,379 | ends, 0 errors, 0 cells wrong at power-up |
+| address | ss_cold | 2,877 | 13,199 | 3,145 | stops at 9.621 us |
+| address | ff_hot | 4,874 | 23,560 | 5,532 | ends, 0 errors, 0 cells wrong at power-up |
+| address | sf_cold | 4,610 | 21,804 | 4,927 | ends, 0 errors, 0 cells wrong at power-up |
+| address | fs_hot | 4,630 | 22,376 | 5,375 | ends, 0 errors, 0 cells wrong at power-up |
+
 signoff starts a configuration's runs in the order of its rows, the locked rows first, and `make signoff`
 runs the macro's 10 at a time on 8 cores, beside the drawn column's configuration. Its first ten runs are
 the checkerboard and address runs at the five corners, so all of them start at once, each with about four
@@ -460,8 +484,9 @@ whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`,
 `--clock-hz`, `--tolerances`, `--integration` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
 that a cut of the step control is checked against.
 
-The runs that stopped on the installed ngspice (the same points in the CI runs of c4610a6, 28287ac and
-1d9994d, before the storage-node wiring and the longer write pulse), with what ngspice-restore (a
+The two runs that stop with KLU are in the table above; ngspice-restore runs of their decks had not ended
+when this was written. The runs that stopped on the installed ngspice with Sparse (the same points in the
+CI runs of c4610a6, 28287ac and 1d9994d, before the storage-node wiring and the longer write pulse), with what ngspice-restore (a
 diagnostic build that restarts a retried step from the last accepted solution; its figures are never
 sign-off figures) and the stand-in gave on the same deck (schematic, one thread). On 51248ce the tt power
 run ran to its end on the installed ngspice (0 errors, 153.44 uW, VGND within 5 mV 30.8 ns after a write),
