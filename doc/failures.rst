@@ -271,6 +271,13 @@ Time step too small, and bistables landing in their other state (cause in the si
       * - 11
         - The trapezoidal rule damped with xmu=0.4
         - 5 of 12 stopped, and the fs_hot checkerboard read 8 wrong bits where Gear reads none. Not adopted.
+      * - 12
+        - KLU in the pattern runs, for cost, on the circuit with the storage-node wiring and the RC stage
+          (``signoff sim`` of the decks of 7cc15e2)
+        - 8 of 10 ended with 0 errors, the sf_cold address run among them; the ss_cold checkerboard stops at
+          8.619 us and the ss_cold address run at 9.621 us. The Sparse decks of this circuit were never
+          run to their ends (the CI run of 51248ce passed its wall-clock limit first). Kept, with both
+          ss_cold runs in ``signoff/pending``.
 
 Readout bench stopped on its last step
    The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and
