@@ -394,10 +394,12 @@ wall-clock limit at about 2,700 CPU s each and gave no figure, so that run is no
 rows. The CI needs the speed of the machines of the earlier CI runs.
 
 On the same machine, the ten pattern decks of 7cc15e2 (KLU, one thread each, run with `signoff sim` ten
-at a time on the 8 cores beside a few shorter runs, schematic): eight end with 0 errors and every cell in
-its power-up state, and the two ss_cold runs stop on the installed ngspice; their rows stand in
+at a time on the 8 cores beside up to four other runs, schematic): eight end with 0 errors and every cell
+in its power-up state, and the two ss_cold runs stop on the installed ngspice; their rows stand in
 `signoff/pending` with 'tool:' reasons. At four fifths of a core each, as `make signoff` gives them, the
-runs that end need about 90 to 102 of their 110 minutes here.
+runs that end need about 90 to 102 of their 110 minutes here. With these and the other runs' CPU in the
+run of 51248ce, the whole CI needs about 76,000 CPU s on this machine, about 160 minutes of the 8 cores
+(an estimate, not a run).
 
 | Bench | Corner | CPU s | Time points | Rejected | End |
 |---|---|---|---|---|---|
