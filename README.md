@@ -486,9 +486,9 @@ whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`,
 `--clock-hz`, `--tolerances`, `--integration` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
 that a cut of the step control is checked against.
 
-Of the two runs that stop with KLU, ngspice-restore ran the ss_cold checkerboard deck to its end with 0
-errors and every cell in its power-up state (21,214 points, 4,752 s; diagnostic only); its run of the
-ss_cold address deck had not ended when this was written. The runs that stopped on the installed ngspice with Sparse (the same points in the
+ngspice-restore ran both decks that stop with KLU to their ends with 0 errors and every cell in its
+power-up state (diagnostic only): the ss_cold checkerboard in 21,214 points (4,752 s), the ss_cold address
+run in 21,815 points (4,662 s). The runs that stopped on the installed ngspice with Sparse (the same points in the
 CI runs of c4610a6, 28287ac and 1d9994d, before the storage-node wiring and the longer write pulse), with what ngspice-restore (a
 diagnostic build that restarts a retried step from the last accepted solution; its figures are never
 sign-off figures) and the stand-in gave on the same deck (schematic, one thread). On 51248ce the tt power
