@@ -397,7 +397,9 @@ On the same machine, the ten pattern decks of 7cc15e2 (KLU, one thread each, run
 at a time on the 8 cores beside up to four other runs, schematic): eight end with 0 errors and every cell
 in its power-up state, and the two ss_cold runs stop on the installed ngspice; their rows stand in
 `signoff/pending` with 'tool:' reasons. At four fifths of a core each, as `make signoff` gives them, the
-runs that end need about 90 to 102 of their 110 minutes here. With these and the other runs' CPU in the
+runs that end need about 90 to 102 of their 110 minutes here. In the clean-clone CI run of 6a527c1 on this
+machine (CI=true, empty HOME, 10 at a time) the same ten runs ended or stopped at the same points, with
+the same figures, in 3,689 to 4,132 CPU s, the last of them 101 minutes after the start. With these and the other runs' CPU in the
 run of 51248ce, the whole CI needs about 76,000 CPU s on this machine, about 160 minutes of the 8 cores
 (an estimate, not a run).
 
