@@ -151,20 +151,16 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
-Every figure below is the clean-clone run of `.ci/run` on commit 51248ce on 2026-12-27 (CI=true, empty
-HOME, 8 cores, 2 h 40 min), copied from its `build/signoff/bharm/spec/table.md` and
-`build/signoff/column/spec/table.md`. Later commits change documents, a comment and `signoff/pending`,
-the pattern decks' linear solver (KLU) and `make signoff`'s runs at a time; every circuit, the short runs'
-decks and the mismatch decks are as in that run. On the
-machine of that run the ten checkerboard and address runs passed their 110-minute wall-clock limit and gave
-no figure (Whole-macro runs and the CI's time, below), so their rows read 'not measured' and signoff gave
-SIGNOFF FAIL for bharm and SIGNOFF OPEN for column. The pattern decks of 7cc15e2, which factor with KLU,
-were then run with `signoff sim` on the same machine: at tt, ff_hot, sf_cold and fs_hot both end with 0
-errors and every cell in its power-up state, and both ss_cold runs stop on the installed ngspice (table
-under Whole-macro runs and the CI's time; `signoff/pending`). `make check` stopped there, so pytest did not run in
-it; on the same commit outside CI, 123 tests passed. The tt power run ran to its end and misses its
-limit: 153.44 uW against 150 uW (`doc/failures.rst`, Active power over its limit with the longer write
-pulse). All figures come from the schematic (junction areas on every device, wire loads at least the
+Every figure below is the clean-clone run of `.ci/run` on commit 6a527c1 on 2026-12-27 (CI=true, empty
+HOME, 8 cores, 8,150 s: over the CI's 120-minute limit on this machine, whose ngspice takes about twice
+the CPU of the earlier CI runs'; Whole-macro runs and the CI's time, below), copied from its
+`build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`. Later commits change
+documents and the text of `signoff/pending` only. signoff gave SIGNOFF OPEN for bharm and for column, and
+124 pytest tests passed in it. The checkerboard and address runs end with 0 errors and every cell in its
+power-up state at tt, ff_hot, sf_cold and fs_hot; both ss_cold runs stop on the installed ngspice, so
+the every-corner rows read 'not measured' and stand in `signoff/pending` with 'tool:' reasons. The tt
+power run ran to its end and misses its limit: 153.44 uW against 150 uW (`doc/failures.rst`, Active
+power over its limit with the longer write pulse). All figures come from the schematic (junction areas on every device, wire loads at least the
 extracted figures, as the kit's `cparasitic`), except the column rows and the column_write rows, which come
 from the extracted drawn column, and the rows of the access run, whose array has the extracted column at
 column 14 among 15 schematic columns (signoff's table labels those 'on the schematic' too). No figure
@@ -173,7 +169,7 @@ run that stops is never a figure. The march is under Running it (The march).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 |  | errors |  |  |  | not measured |
+| Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Checkerboard over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
 | Address-in-data over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
 | Clock to valid read data | at most 10 | 6.7406 | ns | fs_hot | 4.796 | 6.7406 | met on the schematic |
@@ -272,75 +268,73 @@ The drawn column (`signoff/column.toml`):
 
 ### CPU of the CI run
 
-The run of 51248ce took 2 h 40 min; `make check` failed at signoff, so `.ci/run` printed neither its time
-nor `times`. `scripts/cpu_meter.py` saw 65,036 CPU s in the run folders: 44,386 in the whole-macro runs
-(28,722 of them in the ten pattern runs up to their time-out), 18,055 in the mismatch and column_write
-runs and 2,595 in the other benches (loop, row decoder, readout and its planted fault, trim, logic, the
-drawn column's runs).
+The run of 6a527c1 took 8,150 s for `make check` and 59,370 CPU s in all (user and system of every
+process that it started, from `times` in `.ci/run`): 45,645 CPU s in the whole-macro runs (about 34,900 of
+them in the ten pattern runs) and 11,116 in the mismatch and column_write runs, by `scripts/cpu_meter.py`.
 
 Each whole-macro run: the CPU time of its ngspice run (user and system, which `bharm/macro.py` writes
 into the run's `macro.log`, or for a run that passed its limit the CPU that `scripts/cpu_meter.py` saw),
-ngspice's total analysis time, which is wall time with up to 16 of the macro's runs and the column's
+ngspice's total analysis time, which is wall time with up to 10 of the macro's runs and the column's
 sharing the 8 cores, its time points, rejected points and end.
 
 | Bench | Corner | CPU s | Wall s | Time points | Rejected | End |
 |---|---|---|---|---|---|---|
-| checkerboard | tt | 2,870 | 6,600 | | | passed its 110-minute limit, no figure |
-| checkerboard | ss_cold | 2,878 | 6,600 | | | passed its 110-minute limit, no figure |
-| checkerboard | ff_hot | 2,872 | 6,600 | | | passed its 110-minute limit, no figure |
-| checkerboard | sf_cold | 2,880 | 6,600 | | | passed its 110-minute limit, no figure |
-| checkerboard | fs_hot | 2,870 | 6,600 | | | passed its 110-minute limit, no figure |
-| address | tt | 2,878 | 6,600 | | | passed its 110-minute limit, no figure |
-| address | ss_cold | 2,867 | 6,600 | | | passed its 110-minute limit, no figure |
-| address | ff_hot | 2,871 | 6,600 | | | passed its 110-minute limit, no figure |
-| address | sf_cold | 2,868 | 6,600 | | | passed its 110-minute limit, no figure |
-| address | fs_hot | 2,868 | 6,600 | | | passed its 110-minute limit, no figure |
-| access | tt | 1,046 | 2,817 | 4,115 | 737 | runs to its end |
-| access | ss_cold | 1,014 | 2,760 | 4,021 | 717 | runs to its end |
-| access | ff_hot | 1,083 | 2,913 | 4,175 | 754 | runs to its end |
-| access | sf_cold | 1,045 | 2,820 | 4,031 | 724 | runs to its end |
-| access | fs_hot | 1,002 | 2,724 | 4,025 | 729 | runs to its end |
-| power | tt | 1,890 | 3,789 | 6,274 | 1,495 | runs to its end |
-| retention | tt | 622 | 1,225 | 2,342 | 470 | runs to its end |
-| retention | ss_cold | 637 | 1,241 | 2,316 | 471 | runs to its end |
-| retention | ff_hot | 641 | 1,260 | 2,379 | 488 | runs to its end |
-| retention | sf_cold | 603 | 1,194 | 2,318 | 472 | runs to its end |
-| retention | fs_hot | 594 | 1,158 | 2,284 | 453 | runs to its end |
-| ret_write | tt | 1,089 | 2,174 | 3,891 | 888 | runs to its end |
-| ret_write | ss_cold | 1,075 | 2,130 | 3,762 | 858 | runs to its end |
-| ret_write | ff_hot | 1,177 | 2,331 | 4,089 | 990 | runs to its end |
-| ret_write | sf_cold | 1,087 | 2,144 | 3,817 | 891 | runs to its end |
-| ret_write | fs_hot | 1,026 | 2,042 | 3,763 | 863 | runs to its end |
+| checkerboard | tt | 3,813 | 5,273 | 22,090 | 5,150 | runs to its end |
+| checkerboard | ss_cold | 1,183 | 1,859 | 5,901 | 1,386 | stops at 8.619 us |
+| checkerboard | ff_hot | 3,979 | 5,460 | 22,854 | 5,373 | runs to its end |
+| checkerboard | sf_cold | 3,688 | 5,125 | 21,112 | 4,750 | runs to its end |
+| checkerboard | fs_hot | 3,789 | 5,256 | 21,695 | 5,188 | runs to its end |
+| address | tt | 3,977 | 5,471 | 22,798 | 5,379 | runs to its end |
+| address | ss_cold | 2,508 | 3,658 | 13,199 | 3,145 | stops at 9.621 us |
+| address | ff_hot | 4,131 | 5,647 | 23,560 | 5,532 | runs to its end |
+| address | sf_cold | 3,889 | 5,461 | 21,804 | 4,927 | runs to its end |
+| address | fs_hot | 3,936 | 5,414 | 22,376 | 5,375 | runs to its end |
+| access | tt | 923 | 1,261 | 4,115 | 737 | runs to its end |
+| access | ss_cold | 701 | 881 | 4,021 | 717 | runs to its end |
+| access | ff_hot | 729 | 895 | 4,175 | 754 | runs to its end |
+| access | sf_cold | 688 | 857 | 4,031 | 724 | runs to its end |
+| access | fs_hot | 631 | 746 | 4,025 | 729 | runs to its end |
+| power | tt | 1,226 | 1,516 | 6,274 | 1,495 | runs to its end |
+| retention | tt | 410 | 494 | 2,342 | 470 | runs to its end |
+| retention | ss_cold | 418 | 499 | 2,316 | 471 | runs to its end |
+| retention | ff_hot | 434 | 559 | 2,379 | 488 | runs to its end |
+| retention | sf_cold | 409 | 502 | 2,318 | 472 | runs to its end |
+| retention | fs_hot | 404 | 516 | 2,284 | 453 | runs to its end |
+| ret_write | tt | 771 | 931 | 3,891 | 888 | runs to its end |
+| ret_write | ss_cold | 750 | 927 | 3,762 | 858 | runs to its end |
+| ret_write | ff_hot | 786 | 946 | 4,089 | 990 | runs to its end |
+| ret_write | sf_cold | 751 | 909 | 3,817 | 891 | runs to its end |
+| ret_write | fs_hot | 710 | 864 | 3,763 | 863 | runs to its end |
 
 Each mismatch bench, as `scripts/cpu_meter.py` sampled its ngspice runs (every 0.1 s, so that up to
 0.1 s of a run's end may be missed; the SNM arithmetic that follows each halfselect and hold_snm sample,
-about 0.2 s, runs from the project's root and is not in it). Together 18,055 CPU s.
+about 0.2 s, runs from the project's root and is not in it). Together 11,116 CPU s.
 
-| Bench | Corner | Samples | CPU s | CPU s a sample |
+| Bench | Corner | Runs | CPU s | CPU s a run |
 |---|---|---|---|---|
-| halfselect | ff_hot | 100 | 590 | 5.9 |
-| halfselect | fs_hot | 100 | 470 | 4.7 |
-| halfselect | sf_cold | 100 | 545 | 5.4 |
-| halfselect | ss_cold | 100 | 696 | 7.0 |
-| halfselect | tt | 100 | 503 | 5.0 |
-| hold_snm | ff_hot (1.08 V, 85 C) | 100 | 362 | 3.6 |
-| hold_snm | fs_hot (1.08 V, 85 C) | 100 | 320 | 3.2 |
-| hold_snm | sf_cold (1.08 V, 85 C) | 100 | 369 | 3.7 |
-| hold_snm | ss_cold (1.08 V, 85 C) | 100 | 419 | 4.2 |
-| hold_snm | tt (1.08 V, 85 C) | 100 | 327 | 3.3 |
-| read_path | ff_hot | 30 | 320 | 10.7 |
-| read_path | ss_cold | 30 | 357 | 11.9 |
-| read_path | tt | 30 | 347 | 11.6 |
-| write_time | ff_hot | 100 | 1,640 | 16.4 |
-| write_time | fs_hot | 100 | 1,777 | 17.8 |
-| write_time | sf_cold | 100 | 1,771 | 17.7 |
-| write_time | ss_cold | 100 | 1,805 | 18.0 |
-| write_time | tt | 100 | 1,494 | 14.9 |
-| column_write | ff_hot | nominal | 85 | 84.8 |
-| column_write | fs_hot | nominal | 87 | 87.2 |
-| column_write | sf_cold | 20 and nominal | 1,787 | 85.1 |
-| column_write | ss_cold | 20 and nominal | 1,893 | 90.1 |
-| column_write | tt | nominal | 91 | 91.2 |
+| column_write | ff_hot | 1 | 56 | 55.9 |
+| column_write | fs_hot | 1 | 57 | 57.2 |
+| column_write | sf_cold | 21 | 1,179 | 56.1 |
+| column_write | ss_cold | 21 | 1,241 | 59.1 |
+| column_write | tt | 1 | 57 | 56.8 |
+| halfselect | ff_hot | 100 | 312 | 3.1 |
+| halfselect | fs_hot | 100 | 245 | 2.5 |
+| halfselect | sf_cold | 100 | 292 | 2.9 |
+| halfselect | ss_cold | 100 | 397 | 4.0 |
+| halfselect | tt | 100 | 297 | 3.0 |
+| hold_snm | ff_hot_temp_85_vdd_1.08 | 100 | 167 | 1.7 |
+| hold_snm | fs_hot_temp_85_vdd_1.08 | 100 | 180 | 1.8 |
+| hold_snm | sf_cold_temp_85_vdd_1.08 | 100 | 182 | 1.8 |
+| hold_snm | ss_cold_temp_85_vdd_1.08 | 100 | 201 | 2.0 |
+| hold_snm | tt_temp_85_vdd_1.08 | 100 | 165 | 1.7 |
+| read_path | ff_hot | 30 | 206 | 6.9 |
+| read_path | ss_cold | 30 | 222 | 7.4 |
+| read_path | tt | 30 | 213 | 7.1 |
+| write_time | ff_hot | 100 | 1,006 | 10.1 |
+| write_time | fs_hot | 100 | 1,113 | 11.1 |
+| write_time | sf_cold | 100 | 1,046 | 10.5 |
+| write_time | ss_cold | 100 | 1,167 | 11.7 |
+| write_time | tt | 100 | 1,115 | 11.1 |
 
 ## Running it
 
@@ -399,9 +393,8 @@ in its power-up state, and the two ss_cold runs stop on the installed ngspice; t
 `signoff/pending` with 'tool:' reasons. At four fifths of a core each, as `make signoff` gives them, the
 runs that end need about 90 to 102 of their 110 minutes here. In the clean-clone CI run of 6a527c1 on this
 machine (CI=true, empty HOME, 10 at a time) the same ten runs ended or stopped at the same points, with
-the same figures, in 3,689 to 4,132 CPU s, the last of them 101 minutes after the start. With these and the other runs' CPU in the
-run of 51248ce, the whole CI needs about 76,000 CPU s on this machine, about 160 minutes of the 8 cores
-(an estimate, not a run).
+the same figures, in 3,689 to 4,132 CPU s, the last of them 101 minutes after the start. The whole of that run took 59,370 CPU s and 8,150 s, over the CI's 120-minute limit: on this machine
+the CI needs about a third less CPU than it has, or a machine as fast as those of the earlier CI runs.
 
 | Bench | Corner | CPU s | Time points | Rejected | End |
 |---|---|---|---|---|---|
