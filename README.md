@@ -393,8 +393,9 @@ in its power-up state, and the two ss_cold runs stop on the installed ngspice; t
 `signoff/pending` with 'tool:' reasons. At four fifths of a core each, as `make signoff` gives them, the
 runs that end need about 90 to 102 of their 110 minutes here. In the clean-clone CI run of 6a527c1 on this
 machine (CI=true, empty HOME, 10 at a time) the same ten runs ended or stopped at the same points, with
-the same figures, in 3,689 to 4,132 CPU s, the last of them 101 minutes after the start. The whole of that run took 59,370 CPU s and 8,150 s, over the CI's 120-minute limit: on this machine
-the CI needs about a third less CPU than it has, or a machine as fast as those of the earlier CI runs.
+the same figures, in 3,689 to 4,132 CPU s, the last of them 101 minutes after the start. The whole of
+that run took 59,370 CPU s and 8,150 s, over the CI's 120-minute limit: to fit in 100 minutes on this
+machine the CI would need about a fifth less CPU, or a machine as fast as those of the earlier CI runs.
 
 | Bench | Corner | CPU s | Time points | Rejected | End |
 |---|---|---|---|---|---|
