@@ -42,8 +42,9 @@ build/layout/column.spice: scripts/column_schematic.py circuit/column.spice circ
 # cores: its first 10 runs are the long checkerboard and address runs (the locked rows come first), so
 # that all of them start at once, each with about four fifths of a core, and the shorter runs follow as
 # they end; at 16 at a time each had half a core, and on a machine whose ngspice takes twice the CPU of
-# the earlier CI runs' they passed their wall-clock limit. The 8 cores stay busy either way. scripts/cpu_meter.py samples the CPU time of every
-# run and prints it by bench and corner at the end (build/cpu.tsv).
+# the earlier CI runs' they passed their wall-clock limit. The 8 cores stay busy either way.
+# scripts/cpu_meter.py samples the CPU time of every run and prints it by bench and corner at the end
+# (build/cpu.tsv).
 signoff: all
 	mkdir -p build/signoff
 	$(PYTHON) scripts/cpu_meter.py watch build/signoff build/cpu.tsv & meter=$$!; \
