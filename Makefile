@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup march all tables sequencer rowdec array benches layout signoff test check clean standin
+.PHONY: setup march all tables sequencer rowdec array benches layout signoff test check clean standin plot
 
 all: setup tables sequencer rowdec array benches layout
 
@@ -79,6 +79,11 @@ standin: all
 	cp -r build/sequencer build/layout build/standin/build/
 	cd build/standin && $(PYTHON) scripts/make_pattern_benches.py --out benches $(STANDIN_FLAGS) \
 	  && $(SIGNOFF) sim signoff/bharm.toml $(BENCH) --corner $(CORNER) -j 1
+
+# Outside CI: the README's layout figure, doc/column_layout.png, with a Python that has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_column.py
 
 clean:
 	rm -rf build

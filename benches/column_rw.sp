@@ -2,7 +2,8 @@ column_rw: the extracted column writes 0 and 1 into cell 15, the farthest from t
 * Cells 0 to 14 start at 1 (.ic), as cell 15 does. Cycle k starts with CLK rise at t0 + k tck.
 * k=0 write 0 into cell 15; k=1 read cell 15 (0); k=2 read cell 0 (1);
 * k=3..17 write 0 into cells 0 to 14; k=18 write 1 into cell 15; k=19 read cell 15 (1); k=20 read cell 0 (0).
-* Control timing after CLK rise, from the rowdec bench on circuit/row_decoder.spice at tt: rst (CLK
+* Control timing after CLK rise, from an earlier rowdec run at tt, before the row decoder's RC stage (WWL
+* 6.30 ns; it is now 8.8 ns, so the write here is the harder one): rst (CLK
 * inverted) low for the CLK high phase; read: RWL and rwin from t_rd on for t_rdw; write: wsel and bsel
 * for the CLK high phase from t_sel, WWL from t_wl for t_wlw, wpulse from t_wpu to t_wpf, din at t_din.
 .param tck=40n t0=10n tedge=150p

@@ -253,6 +253,8 @@ rgrid grid 0 1meg
 save clk wsel0 bsel0 wwl15 wpulse vddp soutone soutzero
 save xone.xcell15_q xone.xcell15_qb xzero.xcell15_q xzero.xcell15_qb
 save xone.xcell14_q xone.xcell14_qb xzero.xcell14_q xzero.xcell14_qb
+* KLU: the figures of Sparse to rounding, in less CPU (doc/failures.rst, Cost of the long runs)
+option klu
 tran 0.5n 108n uic
 let vp = v(vddp)[0]
 let half = vp / 2

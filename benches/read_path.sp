@@ -160,6 +160,8 @@ rgrid grid 0 1meg
 .control
 * 0.5 ns step limit outside the capped window: at 1 ns sample 16 at ss_cold stopped with 'Timestep too
 * small' at 38.2 ns on the installed ngspice (doc/failures.rst)
+* KLU: the figures of Sparse to rounding, in less CPU (doc/failures.rst, Cost of the long runs)
+option klu
 tran 0.5n 40n uic
 let half = v(vddp)[0] / 2
 meas tran windowend when v(rwin)=half fall=1

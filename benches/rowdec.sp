@@ -47,7 +47,7 @@ Xdut clk a1 a2 a3 a4 rd wr ret
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwin wpulse retd vddp 0 row_decoder
 
-* word-line gate loads: 16 RAX1 (0.3u x 0.13u) or WAX (0.2u x 2.45u) gates each
+* word-line gate loads: 16 RAX1 (0.3u x 0.13u) or WAX (0.2u x 3.0u) gates each
 XLr0 0 rwl0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
 XLr1 0 rwl1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
 XLr2 0 rwl2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
@@ -64,22 +64,22 @@ XLr12 0 rwl12 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
 XLr13 0 rwl13 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
 XLr14 0 rwl14 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
 XLr15 0 rwl15 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-XLw0 0 wwl0 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw1 0 wwl1 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw2 0 wwl2 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw3 0 wwl3 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw4 0 wwl4 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw5 0 wwl5 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw6 0 wwl6 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw7 0 wwl7 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw8 0 wwl8 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw9 0 wwl9 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw10 0 wwl10 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw11 0 wwl11 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw12 0 wwl12 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw13 0 wwl13 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw14 0 wwl14 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
-XLw15 0 wwl15 0 0 sg13_lv_nmos w=0.2u l=2.45u m=16
+XLw0 0 wwl0 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw1 0 wwl1 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw2 0 wwl2 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw3 0 wwl3 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw4 0 wwl4 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw5 0 wwl5 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw6 0 wwl6 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw7 0 wwl7 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw8 0 wwl8 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw9 0 wwl9 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw10 0 wwl10 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw11 0 wwl11 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw12 0 wwl12 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw13 0 wwl13 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw14 0 wwl14 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
+XLw15 0 wwl15 0 0 sg13_lv_nmos w=0.2u l=3.0u m=16
 * wire loads across the 16 columns, as circuit/array.spice carries them (scripts/make_array.py:
 * the drawn column's extracted figure inside one column times the columns crossed)
 XWr0 rwl0 0 cparasitic c=87f
@@ -160,12 +160,16 @@ meas tran t_wl10 when v(wwl10)=$&vlo fall=1
 meas tran t_wpf when v(wpulse)=$&vh fall=1
 * the write pulse ends well inside the CLK high phase, and the chain is reset well before the next rise
 meas tran t_pend trig v(clk) val=$&vh rise=4 targ v(wpulse) val=$&vh fall=1
-meas tran t_ckereset trig v(clk) val=$&vh fall=4 targ v(xdut.cke) val=$&vh fall=4
+* the write extension runs in write cycles only, so cke's first fall after the fourth CLK fall
+meas tran t_clkf4 when v(clk)=$&vh fall=4
+meas tran t_ckereset trig v(clk) val=$&vh fall=4 targ v(xdut.cke) val=$&vh fall=1 td=$&t_clkf4
 meas tran t_bsel trig v(clk) val=$&vh rise=4 targ v(bsel0) val=$&vh rise=1
 meas tran t_bself trig v(clk) val=$&vh fall=4 targ v(bsel0) val=$&vh fall=2
 meas tran t_wsel trig v(clk) val=$&vh rise=4 targ v(wsel0) val=$&vh rise=1
 * bsel0 must stay low at the CLK rise of the next read (170 ns)
 meas tran bsel_glitch max v(bsel0) from=165n to=180n
+* the read at 90 ns: the write extension stays idle, its end tap low throughout
+meas tran ext_read_max max v(xdut.cke) from=90n to=130n
 * first cycle after RET: the write at 50 ns must be blocked
 meas tran blocked_max max v(wwl10) from=40n to=85n
 * RET 5 ns into the write of row 0 at 210 ns, inside WWL at every corner (t_vg up to 3.2 ns)
@@ -485,6 +489,7 @@ echo "select_delay_ns = $&seldn"
 echo "t_bsel_fall_ns = $&tbfn"
 echo "bsel_glitch_v = $&bsel_glitch"
 echo "blocked_v = $&blocked_max"
+echo "read_extension_v = $&ext_read_max"
 echo "t_wl_ret_ns = $&twlrn"
 echo "t_reti_ns = $&tretin"
 echo "retd_ns = $&tretdn"

@@ -187,6 +187,8 @@ rgrid grid 0 1meg
 * the write from the initial states, then VGND back at VSS for the rest of the cycle
 * 0.5 ns step limit outside the capped window: at 1 ns sample 21 at ss_cold stopped with 'Timestep too
 * small' at 20.6 ns on the installed ngspice (doc/failures.rst)
+* KLU: the figures of Sparse to rounding, in less CPU (doc/failures.rst, Cost of the long runs)
+option klu
 tran 0.5n 48n uic
 let half = v(vddp)[0] / 2
 meas tran wwlrise when v(wwl15)=half rise=1

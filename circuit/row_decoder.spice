@@ -62,10 +62,15 @@ Xd6 n5 n6 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_rp less t_vg, 1.5 ns
 Xt5 n6 n6b vddp vss rowdec_inv wn=0.3u wp=0.6u $ edge restore
 Xt6 n6b cker vddp vss rowdec_inv wn=0.3u wp=0.6u $ tap cker, read window end
 Xt7r cker ckerb vddp vss rowdec_inv wn=0.5u wp=1u $ read window end, 1 nand4
-* The write pulse runs on past the read window end, from its own tap so that the read
-* window's nodes carry no extra load: the written cell crosses about 8.8 ns after WWL rise at
-* ss_cold (write_time bench, WWL held on). Two long stages only, because they slow when hot.
-Xtw n6b wtap vddp vss rowdec_inv wn=0.15u wp=0.3u $ tap of the write extension, minimum gate on n6b
+* The write pulse runs on past the read window end, from its own tap, so that the read window's
+* nodes carry one small gate more (the NOR2's 0.6 um PMOS on n6b, 5 ps at ss_hot_low): the written
+* cell crosses about 8.8 ns after WWL rise at ss_cold (write_time bench, WWL held on). Two long
+* stages only, because they slow when hot. The extension runs in write cycles only: in reads and in
+* retention wtap stays low, so its long stages and the RC stage's cap are not charged (0.15 pC less
+* a read cycle at tt, the timing part alone). wr settles a flop delay after CLK rise, long before
+* n6b falls, and holds until the next CLK rise.
+Xwri wr wrb vddp vss rowdec_inv wn=0.15u wp=0.3u $ minimum, one NOR2 input
+Xtw n6b wrb wtap vddp vss rowdec_nor2 wn=0.15u wp=0.6u $ tap of the write extension, minimum NMOS on n6b, PMOS 2x for the series pair
 Xd9 wtap n9 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_wp, about 2 ns into the next long gate
 Xd10 n9 n10 vddp vss rowdec_inv wn=0.15u wp=0.3u len=2.6u $ t_wp, 1.5 ns into the restore
 Xt9 n10 n10b vddp vss rowdec_inv wn=0.3u wp=0.6u $ edge restore

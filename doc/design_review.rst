@@ -52,7 +52,8 @@ First review
      - serious
      - RET drops every word line at once. The columns follow ``retd``, RET delayed by more than the WWL fall
        at ss_cold.
-     - ``ret_write`` raises RET at WWL rise, mid-pulse and at WWL fall, then reads the other word of the row
+     - ``ret_write`` raises RET 1.76, 4.91 and 8.06 ns after a write's CLK rise, then reads the other word
+       of the row (ss_cold, sf_cold, ff_hot); ``rowdec`` (``ret_wordline_first``) at every corner
    * - R6
      - The first writes after power-up see an empty reservoir, charged by the 50 nA trickle alone.
      - serious
@@ -136,7 +137,7 @@ These were found by running the first circuit (schematic, ``signoff sim``, fixed
      - The write pulse is lengthened to about 9.9 ns at tt and 10.6 ns at ss_cold by three more
        long-channel stages, and the read window ends on its own, earlier tap. Cell and dip floor are
        unchanged.
-     - ``write_time`` (``write_slack_ns``, mean - 4 sigma of 100 samples at every corner, and
+     - ``write_time`` (``write_slack_ns``, mean - 4 sigma of 30 samples at every corner, and
        ``write_errors``), ``march`` at tt
    * - W2
      - The ss_cold access run printed 3.05 ns while reading 16 wrong bits, because ``access_ns`` timed
@@ -501,3 +502,120 @@ margins were thin, against the same seeds before the change, and estimated the p
      - minor
      - RET rises 5 ns after the write's CLK rise, inside WWL at every corner.
      - ``rowdec`` at every corner
+   * - C6
+     - 1.5x dip divider: half-select with 30 mV VBIAS overshoot, sf_cold, 37.5 mV (was 50.9); pulse end
+       17.19 ns at ss_hot_low.
+     - serious
+     - Divider left out; gating kept, rowdec checks its idle tap in reads.
+     - ``halfselect``, ``rowdec``
+
+Review of the CI's cost
+-----------------------
+
+The clean-clone CI run of 4d1a059 took 9,539 s, past CI's 120-minute limit. The first cut (KLU in every
+whole-macro deck and in the mismatch decks, ``write_time`` at 30 samples a corner) was given with the
+specification to a fresh reviewer whose only job was to break it. It read that CI run's logs and the
+validation runs, and ran two ``read_path`` samples with KLU; no whole-macro run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - With the first cut CI still needs 61,700 to 64,600 CPU s, 8,000 to 8,400 s on this machine. The
+       locked rows alone need about 51,700 CPU s, so 6,000 s is out of reach here.
+     - blocking
+     - The RET-during-write run is made at ss_cold and sf_cold, the corners with the least time from
+       WWL's fall to retd (``rowdec``), and at ff_hot (K8), and ``ret_wordline_first`` holds WWL under
+       0.1 V as retd rises at every corner. CI still does not fit 100 minutes on this machine.
+     - the CI run's time and CPU in the README
+   * - K2
+     - KLU moved the sf_cold access figure from 5.422 to 5.440 ns (3,929 time points against 3,922), so
+       "the same figures" held at tt only.
+     - minor
+     - Taken as the step sequence's rounding, as in the pattern runs. The other 15 short runs gave the
+       same figures and points, and the mismatch decks the same figures but for a few last digits
+       (``doc/failures.rst``, Cost of the long runs).
+     - every run at every corner, with KLU
+   * - K3
+     - The validation left out ``read_path``, whose deck the cut also changes.
+     - serious
+     - ``read_path`` ran its 30 samples at each of its three corners with KLU.
+     - ``read_path``
+   * - K4
+     - ``rowdec`` has no ``uic``; with KLU its operating point printed 'singular matrix' at tt, ss_cold
+       and ff_hot before gmin stepping found it, and nothing in the run's checks reads that warning.
+     - serious
+     - ``rowdec`` keeps Sparse.
+     - ``rowdec``
+   * - K5
+     - ``write_time_errors`` listed no corners, so it was judged at tt alone, and the write and row-hold
+       errors of the other four corners gated nothing.
+     - serious
+     - The row lists the five corners (no more runs).
+     - ``write_time`` at every corner
+   * - K6
+     - The drawn column's write slack at sf_cold over ``column_write``'s 20 samples: mean 1.157 ns,
+       sigma 0.352 ns, mean less 4 sigma -0.25 ns, where the schematic ``write_time`` gives +0.83 ns.
+       No row held it.
+     - serious
+     - Mean and sigma rows and a mean less 4 sigma goal at ss_cold and sf_cold on the same samples. The
+       sf_cold goal is missed and stands in ``signoff/pending``.
+     - ``column_write`` at ss_cold and sf_cold
+   * - K7
+     - Texts left behind: a README section cited from ``signoff/cell.toml`` that did not exist, the
+       short runs and mismatch decks said to keep Sparse, and 100 write-time samples in W1.
+     - minor
+     - Mended with the change.
+     - this file, ``doc/failures.rst``, the README
+
+The cut of the RET-during-write run to two corners, with ``ret_wordline_first``, went to a second fresh
+reviewer with the same task. It ran ``rowdec`` variants from the decks of that CI run: RET 1.8 ns after
+CLK rise at ff_hot, the cell's WAX length on the word-line loads, and row 5 written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K8
+     - ``ret_write`` raises RET at fixed times from an early tt timing (1.76, 4.91 and 8.06 ns after CLK
+       rise). WWL now rises 1.68 to 2.80 ns and falls 9.51 to 14.21 ns after CLK rise, so at ss_cold
+       RET blocks WWL before it rises, the last case is a second mid-pulse one at every corner, and ff_hot
+       is the only corner where RET meets a rising WWL. At ff_hot with RET 1.8 ns after CLK rise WWL
+       peaked at 0.98 V and the other word held.
+     - serious
+     - ff_hot stays in the run, and the row gives the times, not the edges. RET at each corner's own WWL
+       rise and fall needs the offsets from ``rowdec`` at that corner, which one generated deck can't
+       carry; not done yet.
+     - ``ret_write`` at ss_cold, sf_cold and ff_hot
+   * - K9
+     - RET resets the other word's two toggle flops 45 to 68 ps apart when both hold 1, and the
+       sequencer's wsel XOR glitches by 0.33 to 0.45 V while WWL is still high. The OR gate and the select
+       drivers hold bsel0q under 1.3 mV and wsel0 under 0.27 mV. ``ret_write`` never writes the other
+       word, so it can't see this.
+     - minor
+     - None yet: the glitch stops at the gates; a row on wsel and bsel between RET and retd comes with
+       the next change to ``rowdec``.
+     - ``rowdec`` prints the selects in every cycle (``sequencer_outputs``)
+   * - K10
+     - ``rowdec`` loaded each WWL with WAX gates 2.45 um long; the cell's WAX is 3.0 um. With 3.0 um the
+       sf_cold margin from WWL's fall to retd drops from 1.368 to 1.319 ns.
+     - minor
+     - The bench's loads are 3.0 um. The sizing comments in ``circuit/row_decoder.spice`` still say
+       2.45 um; the file is left as it is, since every change to its text is checked by a whole CI run.
+     - ``rowdec``
+   * - K11
+     - ``ret_wordline_first`` samples WWL as retd crosses half the supply, so it carries no time margin.
+     - minor
+     - ``rowdec`` prints the margin (``retd_margin_ns``), 1.32 to 2.01 ns; no limit is set on it yet.
+     - ``rowdec``

@@ -341,7 +341,10 @@ Cost of the long runs
    ``hold_snm`` were made cheaper without fewer samples or less measured (README, Whole-macro runs and
    the CI's time). The short runs take a 50 ns step limit through the power-up and the retentions with the
    clock stopped, the RET-during-write run presets the other word of each row from power-up, and every
-   whole-macro run saves only what it measures. The pattern runs keep their recipe.
+   whole-macro run saves only what it measures. The pattern runs keep their recipe. Every whole-macro run
+   and the ``write_time``, ``column_write`` and ``read_path`` decks factor with KLU, ``write_time`` takes
+   30 samples a corner, and the RET-during-write run is made at three corners (CI over its time limit on a
+   slower machine, below).
 
    .. list-table:: Attempts on the cost (schematic, one thread; CPU of the tt checkerboard deck cut at
       8.6 to 8.7 us unless said)
@@ -376,6 +379,9 @@ Cost of the long runs
         - 6,593 s against 6,430 s (c4610a6). Not adopted.
       * - The transistor march out of CI, and cheaper mismatch decks
         - See the README's CPU table of the CI run.
+      * - Transparent huge pages for ngspice's heap (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``; tt
+          checkerboard deck of d9ac6f4 cut at 8.12 us, schematic, plain ngspice, two runs side by side)
+        - The same 1,682 points and 5,337 iterations, 290 against 275 CPU s. Not adopted.
       * - KLU in place of Sparse 1.3 for the whole-macro transients (``option klu``; the trim's operating
           points before each run keep Sparse, on which an early macro's operating point gave a singular
           matrix with KLU). ``signoff sim`` at tt on a copy of a01a153 with the option, 13 to 14 runs on
@@ -390,6 +396,53 @@ Cost of the long runs
           runs keep Sparse, on which all of them ended in the CI run of 51248ce. write_time and read_path
           gave the same figures over 3 samples at tt in 15% and 7% less CPU, halfselect and hold_snm
           gained nothing; the mismatch decks keep Sparse, on which every sample ended in that run.
+      * - KLU in the short runs at every corner, and in the write_time, column_write and read_path decks
+          (``signoff sim`` of a copy of 2f584fd, 12 to 14 runs on the 8 cores, against the clean-clone
+          CI run of 4d1a059)
+        - Every run ended. Access, power, retention and RET during a write: the same figures to every
+          printed digit and the same time points but at sf_cold, where the access run took 3,929 points
+          against 3,922 and gave 5.440 ns against 5.422 ns, and the retention runs' array ratio moved in
+          its fifth digit; 21 to 40% less CPU (access 605 to 680 against 789 to 861 s, retention 363 to
+          387 against 601 to 634 s, RET during a write 626, 675 and 651 against 1,005, 1,024 and 1,075 s at ss_cold, sf_cold and ff_hot, power 1,147
+          against 1,793 s). write_time (30 samples at each corner), read_path (30 at each of its three
+          corners) and column_write (its 20 samples at ss_cold and sf_cold, and the nominal runs): every
+          run ended, and the figures of 1 of the 150 write_time samples, 3 of the 90 read_path samples
+          and 1 of the 40 column_write samples moved in their last digits (at most 0.24 ps and
+          0.007 mV); column_write took 17 to 20% less CPU. Kept. ``rowdec`` keeps Sparse: with KLU its
+          operating point printed 'singular matrix' at tt, ss_cold and ff_hot before gmin stepping found
+          it.
+
+CI over its time limit on a slower machine
+   The clean-clone CI run of 4d1a059 took 9,539 s and 73,348 CPU s, past CI's 120-minute limit. Cause:
+   on this machine the locked rows' runs alone take about 52,000 CPU s (the ten pattern runs 39,151), and
+   the project's own runs had grown to about 20,000: ``write_time`` at 100 samples at five corners 8,173,
+   RET during a write at five corners 5,111, ``column_write`` 3,718, ``rowdec`` 1,413, ``read_path``
+   1,003. Fix: the work that measured nothing goes. KLU in every whole-macro run and in the
+   ``write_time``, ``column_write`` and ``read_path`` decks (the table above). ``write_time`` takes 30
+   samples a corner: in that run samples 1 to 30 gave a mean less 4 sigma within 0.09 ns of all 100 at
+   every corner (tt 3.361 against 3.428 ns, ss_cold 0.716 against 0.785, ff_hot 1.094 against 1.170,
+   sf_cold 0.826 against 0.877, fs_hot 4.456 against 4.544), and no sample of the other 70 came within
+   1.2 ns of WWL fall. The RET-during-write run is made at ss_cold and sf_cold, where ``rowdec`` finds
+   the least time from WWL's fall to retd's rise (1.42 and 1.32 ns; 1.49 to 2.01 ns at the other
+   corners, with the WAX loads of ``doc/design_review.rst``, K10), and at ff_hot, the one corner where its first RET meets a rising WWL
+   (``doc/design_review.rst``, K8); the new ``rowdec`` row ``ret_wordline_first`` holds WWL under 0.1 V
+   as retd rises at every corner. The locked rows still need about 50,000 CPU s here with KLU, over 100 minutes of the 8
+   cores, so on this machine CI cannot come under 100 minutes whatever the project's own rows cost
+   (README, Whole-macro runs and the CI's time). The clean-clone CI run of d9ac6f4 took 7,922 s and
+   60,457 CPU s, still over 120 minutes here; every run in it ended or stopped as in the run of
+   4d1a059. Its runs' folder times show a tail: the pattern runs ended 3,709 to 5,460 s after the build,
+   and the row decoder's five runs, last in the order of rows, started at 7,402 s and were the only runs
+   left until 7,890 s. The row decoder's rows now come before the mismatch samples. Where a pattern run's
+   points lie (tt checkerboard deck of d9ac6f4 cut at 8.2 us, schematic, plain ngspice): 515 in the 250 ns supply
+   ramp, 177 in the rest of the 8 us power-up, 207 in the RET exit and its idle cycle, and 184 to 260 in
+   each of the first four writes, so the power-up is about 3% of a pattern run and the cycles are the rest.
+
+Word-line loads of the rowdec bench shorter than the cell's WAX
+   ``benches/rowdec.sp`` loaded each WWL with 16 WAX gates 2.45 um long, a length from an early cell; the
+   cell's WAX is 3.0 um. Cause: the bench's loads are typed in by hand and were not updated with the
+   cell. Fix: the loads are 3.0 um; the sf_cold time from WWL's fall to retd's rise went from 1.368 to
+   1.319 ns and every ``rowdec`` row still holds at every corner (``signoff sim``, schematic, and the
+   clean-clone CI run of d9ac6f4). The sizing comments in ``circuit/row_decoder.spice`` still give 2.45 um.
 
 write_time's figure moves with its step cap (settled; read_path's too)
    Probing the cost of the ``write_time`` samples, the tt deck of sample 1 gave a write slack of 3.264 ns
@@ -516,13 +569,13 @@ restart from the last accepted point in the simulator, or limiting in the model;
 design.
 
 Active power over its limit with the longer write pulse
-   The tt power run of the clean-clone CI run of 51248ce ends with 0 errors and 153.44 uW, over the 150 uW
-   limit. Its stand-in (``make standin BENCH=power CORNER=tt STANDIN_FLAGS="--clock-hz 800e6"``, the same
-   commit, installed ngspice) gives 153.79 uW, VDDM 69.9 uW and VDDP 83.9 uW, where it gave 124.43 uW
-   before the storage-node wiring and the RC stage. The write pulse at tt grew from 6.2 to 8.8 ns, and the dip divider draws about 20 uA in each
-   of the 8 written columns while wpulse is high; the leaf wiring adds its own switching.
-   The pulse cannot simply be shortened at tt: the cell needs the pulse's length at ss_cold, sf_cold and
-   ff_hot, and each delay element tried is about as long at tt as at the corner that needs it most.
+   The tt power run of the clean-clone CI runs of 51248ce and 6a527c1 ended with 0 errors and 153.44 uW,
+   over the 150 uW limit (124.43 uW from the stand-in before the storage-node wiring and the RC stage).
+   Cause: the RC stage lengthened WWL and wpulse at tt by 2.6 ns, and for as long as they are high the
+   dip dividers of the 8 written columns (about 18 uA each at tt) and the WAX crowbar of the row's 16
+   cells draw from VDDM; the RC stage's cap and the extension's long stages were also charged in every
+   read cycle. The pulse cannot simply be shortened at tt: the cell needs its length at ss_cold, sf_cold
+   and ff_hot, and each delay element tried is about as long at tt as at the corner that needs it most.
 
    .. csv-table::
       :header: "Write-pulse delay", "WWL pulse at tt", "Slack at sf_cold / ff_hot (write_time)"
@@ -531,12 +584,31 @@ Active power over its limit with the longer write pulse
       "long stages 1.3 um, rhigh RC 60 kOhm", "7.87 ns", "1.15 / 1.00 ns"
       "long stages 0.5 um, rhigh RC 80 kOhm", "8.22 ns", "1.40 / 0.91 ns"
 
-   rhigh is 0.86 times its tt value at sf_cold (bcs, cold) and 0.64 times at ff_hot (bcs, hot), and the
-   long-channel stages are faster at cold, while the cell needs about 1.5 times tt's pulse at sf_cold and
-   1.1 times at ff_hot. A delay element slow at low supply and slow NMOS alone would not serve ff_hot
-   either. What is left is the energy of the dip itself: a lower-current divider with a short pull-down
-   at the start of the dip, or a cell whose storage nodes carry less wiring. The divider alone at twice
-   its resistance (24 and 32 kOhm, half the dip current) costs too much write time: ``write_time`` slack
-   1.09 ns at ss_cold, 1.17 at sf_cold, 2.20 at ff_hot and 3.32 at tt (2.60, 2.10, 2.50 and 4.07 ns with
-   12 and 16 kOhm; ``signoff sim`` on a copy of 51248ce, nominal devices). The row stays in
-   ``signoff/pending`` with this figure.
+   The write extension now runs in write cycles only; the row stays unmet at 151.30 uW, its best figure.
+   Each attempt on the power, from ``signoff sim`` (schematic, fixed seeds): the tt power run, and
+   ``write_time`` slack over 20 mismatch samples, mean / mean less 4 sigma, in ns. Devices added or taken
+   away change every later mismatch draw: the first and third rows each have a device list of their own,
+   and the divider rows draw as the second.
+
+   .. csv-table::
+      :header: "Change", "Power at tt", "ss_cold", "sf_cold", "ff_hot", "Outcome"
+
+      "none (the design of 6a527c1)", "153.44 uW", "2.38 / 0.54", "1.95 / 0.73", "2.46 / 1.19", ""
+      "write extension idle in reads (NOR2 tap with the inverse of wr)", "151.30 uW", "2.43 / 0.79", "1.97 / 0.86", "2.23 / 1.10", "kept"
+      "and a ratioed stage in place of the two long stages: two 0.2/3.0 NMOS against a 0.3/0.6 PMOS keeper on a 1.0/1.4 NMOS cap", "149.01 uW", "2.24 / 0.26", "1.62 / 0.01", "2.12 / 0.12", "left out: the stage's own mismatch takes the write margin (sigma 0.40 and 0.50 ns at sf_cold and ff_hot)"
+      "and the dip divider at 2x (24 and 32 kOhm), RC 56 kOhm", "144.99 uW", "2.26 / 0.26", "1.76 / 0.54", "2.48 / 1.84", "left out: column half-select at sf_cold 80.5 mV mean, 7.7 sigma, mean less 4 sigma 49.6 mV against 50"
+      "and the dip divider at 1.5x (18 and 24 kOhm), RC 48 kOhm", "147.12 uW", "2.34 / 0.53", "1.89 / 0.73", "2.47 / 1.71", "left out: half-select at sf_cold with the 30 mV retention-exit overshoot on VBIAS 37.5 mV mean less 4 sigma (50.9 before); write-pulse end 17.19 ns at ss_hot_low (16.67 before)"
+      "and the same with the offset diode at 0.67 um, long stage Xd10 2.2 um, RC 48 to 56 kOhm", "not run", "1.77 to 2.52 (nominal)", "1.24 to 1.63 (nominal)", "1.82 to 2.07 (nominal)", "left out: 0.4 to 0.9 ns below the 1.5x divider's nominal 2.03 and 2.68 at sf_cold and ff_hot"
+      "and the dip divider at 1.2x, RC 40 or 44 kOhm", "not run", "", "", "", "left out: ``column_rw`` 1 error at ss_cold"
+
+   The ratioed stage lengthens the pulse at sf_cold and ff_hot against tt, as the cell does, but it is a
+   fight of two small devices, and its mismatch adds to the pulse's own spread. The divider's dip current
+   is most of the write's charge, so a longer divider saves more than the longer pulse costs. But the
+   offset diode then carries less current and the floor falls by 13 to 23 mV (operating point of
+   ``precharge_write``), which takes the column half-select margin; a narrower diode keeps the floor and
+   the half-select (70.2 mV mean less 4 sigma at sf_cold, 20 samples) but gives back the write time, which
+   the RC stage can restore only at the cold corners, and the long stages, which could restore it at
+   ff_hot, already bring the pulse end to its limit at ss_hot_low. The 1.2x and 1.5x dividers also wrote
+   '0's wrong in ``column_rw`` at ss_cold, whose WWL of 6.30 ns is shorter than the macro's. Left to try: a
+   dip that holds its floor with less current than a divider (a clamp), or a write that needs less of the
+   pulse at sf_cold and ff_hot.

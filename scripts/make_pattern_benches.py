@@ -272,16 +272,15 @@ PATTERN_TOLERANCES = ""
 # checkerboard read one word wrong (8 bits) where Gear reads none (doc/failures.rst, Time step too small,
 # attempts 10 and 11). --integration sets other options for the pattern runs outside CI.
 PATTERN_INTEGRATION = "method=gear"
-# Linear solver of the pattern runs: KLU. Each Newton iteration factors the macro's matrix (about 14,000
-# equations), and KLU does it in less time than ngspice's default Sparse 1.3, with the same step sequence
-# to rounding: the tt checkerboard deck to 8.2 us took the same 1,877 points with every time within
-# 0.2 ps, in 21% less CPU, and the tt access, retention and RET-during-write decks gave the same figures
-# and time points in 27 to 31% less. Over a whole pattern run the rounding still moves where ngspice 45
-# stops (doc/failures.rst, Time step too small), so the short runs keep Sparse, on which every one of them
-# ended in the CI run of 51248ce. The trim's operating points before each run keep Sparse too, on which
-# an early macro's operating point gave a singular matrix with KLU (doc/failures.rst, Cost of the long
-# runs).
-PATTERN_SOLVER = "klu"
+# Linear solver of every whole-macro run: KLU. Each Newton iteration factors the macro's matrix (about
+# 14,000 equations), and KLU does it in less time than ngspice's default Sparse 1.3, with the same step
+# sequence to rounding: the tt checkerboard deck to 8.2 us took the same 1,877 points with every time
+# within 0.2 ps, in 21% less CPU. The short runs (access, power, retention, RET during a write) kept
+# Sparse until each of them had ended with KLU at every corner that it runs at (doc/failures.rst, Cost of
+# the long runs). Over a whole run the rounding can still move where ngspice 45 stops (Time step too
+# small, same file). The trim's operating points before each run keep Sparse, on which an early macro's
+# operating point gave a singular matrix with KLU.
+MACRO_SOLVER = "klu"
 
 
 def step_cap(ramp_end=T_RAMP_SHORT, clock=False, clock_until=None, windows=None):
@@ -376,7 +375,7 @@ def deck(title, seq, control, initial=None, step=None, extra_saves=(), drawn=Non
     text.append("save " + " ".join(saved))
     # the step limit is large because the quiet phases are long, and the edges hold the step down by
     # truncation error; runs still stop with 'Timestep too small' in some active cycles (doc/failures.rst)
-    text.append(f"option {PATTERN_INTEGRATION + ' ' + PATTERN_SOLVER if windows else 'method=gear'}")
+    text.append(f"option {PATTERN_INTEGRATION if windows else 'method=gear'} {MACRO_SOLVER}")
     if windows and PATTERN_TOLERANCES:
         text.append(f"option {PATTERN_TOLERANCES}")
     text.append(f"tran 1n {ns(seq.end())} 0 {step} uic")

@@ -30,9 +30,11 @@ def test_timing_part_keeps_the_chain_and_the_shared_wires_only():
     names = [words[0] for words in timing]
     assert names[:2] == ["Xck1", "Xck2"]
     assert names[-5:] == list(parts.SHARED_WIRES)
-    # no row gate, word-line driver or predecoder: the chain has inverters and nand4 gates only
+    # no row gate (nand2), word-line driver (nor3) or predecoder (nor2): the chain has inverters and
+    # nand4 gates, and one nor2, the tap that holds the write extension idle in reads
     gates = {word for words in timing for word in words if word.startswith("rowdec_")}
-    assert gates == {"rowdec_inv", "rowdec_nand4"}
+    assert gates == {"rowdec_inv", "rowdec_nand4", "rowdec_nor2"}
+    assert [words[0] for words in timing if "rowdec_nor2" in words] == ["Xtw"]
     decoder = body(DECODER, "row_decoder")
     assert all(words in decoder for words in timing)
 

@@ -171,15 +171,11 @@ def test_other_step_control_for_runs_outside_ci(tmp_path):
 
 
 def test_integration_method(tmp_path):
-    """Every whole-macro deck integrates with Gear, the pattern decks with KLU; --integration reaches the
-    pattern decks only, and a setting that does not name the method is refused."""
+    """--integration reaches the pattern decks only (every deck's default line is test_solver's), and a
+    setting that does not name the method is refused."""
     import subprocess
     import sys
     method = lambda text: re.findall(r"^option (method=.*)$", text, re.M)
-    for name in PATTERN:
-        assert method(getattr(benches, name)()) == ["method=gear klu"], name
-    for name in SHORT:
-        assert method(getattr(benches, name)()) == ["method=gear"], name
     run = subprocess.run([sys.executable, benches.__file__, "--out", str(tmp_path), "--integration",
                           "method=trap xmu=0.4"], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
@@ -193,12 +189,11 @@ def test_integration_method(tmp_path):
 
 
 def test_solver():
-    """The pattern decks factor with KLU, on their integration line ahead of the transient; the short runs
-    keep Sparse, and no whole-macro deck has an operating point of its own (the trim runs before it)."""
+    """Every whole-macro deck factors with KLU, on its integration line ahead of the transient, and none
+    has an operating point of its own (the trim runs before it, on Sparse)."""
     for name in PATTERN + SHORT:
         lines = getattr(benches, name)().splitlines()
         solver = [line for line in lines if re.search(r"\bklu\b", line) and line.startswith("option")]
-        assert solver == (["option method=gear klu"] if name in PATTERN else []), name
-        if solver:
-            assert lines.index(solver[0]) < next(i for i, line in enumerate(lines) if line.startswith("tran ")), name
+        assert solver == ["option method=gear klu"], name
+        assert lines.index(solver[0]) < next(i for i, line in enumerate(lines) if line.startswith("tran ")), name
         assert "op" not in lines, name

@@ -74,10 +74,13 @@ In a write the addressed word's 8 columns move to VBIAS when bsel rises after CL
 (2.1 ns at tt, 2.8 ns at ss_cold) after CLK rise. The write pulse t_wp runs on past the read window's end
 through two more long-channel stages and an RC stage of rhigh onto cap_cmim, to 8.8 ns at tt, 11.4 ns at
 ss_cold and 11.0 ns at fs_hot. rhigh's resistance rises at cold and at its slow corner, so the pulse is
-longest where the cell, with its storage-node wiring, writes slowest. The bit-line dip outlasts WWL by
+longest where the cell, with its storage-node wiring, writes slowest. The extension runs in write cycles
+only: its tap is a NOR2 of the chain and the inverse of wr, so in reads and in retention its long stages
+and the RC stage's cap are not charged. The bit-line dip outlasts WWL by
 0.35 to 0.49 ns, and the write-driver pulse ends 11.2 ns (tt) to 14.5 ns (ss_cold) after CLK rise. The
 written columns return to VSS at CLK fall. These figures are from the ``rowdec`` bench with the extracted
-wire loads (schematic, ``signoff sim`` outside CI, commit 51248ce). Each select (wsel, bsel) is driven by an sg13g2_buf_8, and CLK rise to the later of the two is
+wire loads (schematic, ``signoff sim`` outside CI, commit 51248ce; with the extension idle in reads
+they move by at most 0.02 ns, commit 79dc608). Each select (wsel, bsel) is driven by an sg13g2_buf_8, and CLK rise to the later of the two is
 0.44 to 0.98 ns over the five corners, the latest at ss_cold (``rowdec``, schematic, CI run of 28287ac),
 ahead of WWL. The
 ``write_time`` bench measures how long before WWL falls the written cell has crossed, with the column bias
@@ -111,6 +114,8 @@ mismatch samples at ss_cold and sf_cold, and the time from the later Q/QB crossi
 corner.
 
 ![Column layout](doc/column_layout.png)
+
+The figure is drawn from the GDS by `make plot` (`scripts/plot_column.py`, KLayout with the kit's layer colours).
 
 Every estimated wire load of the schematic is at least the figure that signoff's capacitance-only
 extraction of the drawn column gives (`signoff run signoff/column.toml --only pex`, netlist read net by
@@ -151,29 +156,30 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
-Every figure below is the clean-clone run of `.ci/run` on commit 6a527c1 on 2026-12-27 (CI=true, empty
-HOME, 8 cores, 8,150 s: over the CI's 120-minute limit on this machine, whose ngspice takes about twice
+Every figure below is the clean-clone run of `.ci/run` on commit d9ac6f4 on 2026-12-28 (CI=true, empty
+HOME, 8 cores, 7,922 s: over the CI's 120-minute limit on this machine, whose ngspice takes about twice
 the CPU of the earlier CI runs'; Whole-macro runs and the CI's time, below), copied from its
 `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`. Later commits change
-documents and the text of `signoff/pending` only. signoff gave SIGNOFF OPEN for bharm and for column, and
-124 pytest tests passed in it. The checkerboard and address runs end with 0 errors and every cell in its
-power-up state at tt, ff_hot, sf_cold and fs_hot; both ss_cold runs stop on the installed ngspice, so
-the every-corner rows read 'not measured' and stand in `signoff/pending` with 'tool:' reasons. The tt
-power run ran to its end and misses its limit: 153.44 uW against 150 uW (`doc/failures.rst`, Active
-power over its limit with the longer write pulse). All figures come from the schematic (junction areas on every device, wire loads at least the
-extracted figures, as the kit's `cparasitic`), except the column rows and the column_write rows, which come
-from the extracted drawn column, and the rows of the access run, whose array has the extracted column at
-column 14 among 15 schematic columns (signoff's table labels those 'on the schematic' too). No figure
-comes from a model. A row that is missed or not measured stands in `signoff/pending` with its reason; a
+documents only. signoff gave SIGNOFF OPEN for bharm and for column, and 124 pytest tests passed in it.
+The checkerboard runs end with 0 errors and every cell in its power-up state at all five corners, and the
+address runs at tt, ss_cold, ff_hot and fs_hot; the sf_cold address run stops on the installed ngspice at
+10.024 us, so the every-corner address rows read 'not measured' and stand in `signoff/pending` with
+'tool:' reasons. The tt power run ran to its end and misses its limit: 151.30 uW against 150 uW
+(`doc/failures.rst`, Active power over its limit with the longer write pulse). All figures come from the
+schematic (junction areas on every device, wire loads at least the extracted figures, as the kit's
+`cparasitic`), except the column rows and the column_write rows, which come from the extracted drawn
+column, and the rows of the access run, whose array has the extracted column at column 14 among 15
+schematic columns (signoff's table labels those 'on the schematic' too). No figure comes from a model. A
+row that is missed or not measured stands in `signoff/pending` with its reason; a
 run that stops is never a figure. The march is under Running it (The march).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Checkerboard over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
+| Checkerboard over all 32 words at 25 MHz, every corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Address-in-data over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
-| Clock to valid read data | at most 10 | 6.7406 | ns | fs_hot | 4.796 | 6.7406 | met on the schematic |
-| Clock to valid read data, stretch | at most 6 | 6.7406 | ns | fs_hot | 4.796 | 6.7406 | missed on the schematic (stretch) |
+| Clock to valid read data | at most 10 | 6.7566 | ns | fs_hot | 4.7866 | 6.7566 | met on the schematic |
+| Clock to valid read data, stretch | at most 6 | 6.7566 | ns | fs_hot | 4.7866 | 6.7566 | missed on the schematic (stretch) |
 | hs_mean_tt | at least 50 | 166.95 | mV | tt, mean of 100 samples | 166.95 | 166.95 | met on the schematic |
 | hs_sigma_tt | no limit | 9.2763 | mV | tt, sigma of 100 samples | 9.2763 | 9.2763 | measured on the schematic (stretch) |
 | hs_mean_ss_cold | at least 50 | 128.24 | mV | ss_cold, mean of 100 samples | 128.24 | 128.24 | met on the schematic |
@@ -191,11 +197,11 @@ run that stops is never a figure. The march is under Running it (The march).
 | Trim range beyond 300 mV on its nearer side, with the rhigh spread | at least 0 | 7.466 | mV | fs_hot temp=27 vdd=1.08 | 7.466 | 67.169 | met on the schematic |
 | VGND spread before trim, at the middle code | no limit | -2.612 | mV | tt temp=27 vdd=1.2 | -76.754 | 73.679 | measured on the schematic (stretch) |
 | VGND drift from -40 to 85 C at the trimmed code | no limit | 82.74 | mV | tt temp=27 vdd=1.2 | 77.863 | 87.718 | measured on the schematic (stretch) |
-| Average power, alternating reads and writes at 25 MHz | at most 150 | 153.44 | uW | tt | 153.44 | 153.44 | missed on the schematic |
+| Average power, alternating reads and writes at 25 MHz | at most 150 | 151.3 | uW | tt | 151.3 | 151.3 | missed on the schematic |
 | VGND regulator phase margin, retention bias | at least 45 | 57.623 | deg | ff_hot | 57.623 | 83.551 | met on the schematic |
 | VGND regulator phase margin, active bias | at least 45 | 59.826 | deg | ss_cold | 59.826 | 65.582 | met on the schematic |
-| VGND settling within 5 mV after retention entry | at most 10 | 5.6435 | us | fs_hot | 0.65117 | 5.6435 | met on the schematic (stretch) |
-| VGND settling within 5 mV after a write | at most 20 | 30.781 | ns | tt | 30.781 | 30.781 | missed on the schematic (stretch) |
+| VGND settling within 5 mV after retention entry | at most 10 | 5.6435 | us | fs_hot | 0.65116 | 5.6435 | met on the schematic (stretch) |
+| VGND settling within 5 mV after a write | at most 20 | 30.815 | ns | tt | 30.815 | 30.815 | missed on the schematic (stretch) |
 | Model access time against transistors | at most 15 |  | % |  |  |  | not measured |
 | March test on the model | at most 0 |  | errors |  |  |  | not measured |
 | Inverse checkerboard on the model | at most 0 |  | errors |  |  |  | not measured |
@@ -205,9 +211,9 @@ run that stops is never a figure. The march is under Running it (The march).
 | flow_routed | at most 0 |  | violations |  |  |  | not measured |
 | flow_setup | at least 0 |  | ns |  |  |  | not measured |
 | flow_hold | at least 0 |  | ns |  |  |  | not measured |
-| The other word of a row holds when RET cuts a write at WWL rise, mid-pulse and WWL fall | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| The other word of a row holds when RET cuts a write 1.76, 4.91 and 8.06 ns after CLK rise | at most 0 | 0 | errors | ss_cold | 0 | 0 | met on the schematic |
 | DOUT holds a read 1 through 2 us of clock stopped high and RET | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Every cell powers up in the complement of the checkerboard data written into it | at most 0 |  | cells |  |  |  | not measured |
+| Every cell powers up in the complement of the checkerboard data written into it | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
 | Every cell powers up in the complement of the address-in-data word written into it | at most 0 |  | cells |  |  |  | not measured |
 | Every read of the access run returns the word written, so that its access time counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
@@ -223,27 +229,33 @@ run that stops is never a figure. The march is under Running it (The march).
 | write_margin_sigma_sf_cold | no limit | 7.9931 | mV | sf_cold, sigma of 100 samples | 7.9931 | 7.9931 | measured on the schematic (stretch) |
 | Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 160.17 | mV | fs_hot, mean of 100 samples | 160.17 | 160.17 | met on the schematic |
 | write_margin_sigma_fs_hot | no limit | 9.2793 | mV | fs_hot, sigma of 100 samples | 9.2793 | 9.2793 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 4.0258 | ns | tt, mean of 100 samples | 4.0258 | 4.0258 | met on the schematic |
-| write_time_sigma_tt | no limit | 0.18697 | ns | tt, sigma of 100 samples | 0.18697 | 0.18697 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.4357 | ns | ss_cold, mean of 100 samples | 2.4357 | 2.4357 | met on the schematic |
-| write_time_sigma_ss_cold | no limit | 0.48367 | ns | ss_cold, sigma of 100 samples | 0.48367 | 0.48367 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 2.3588 | ns | ff_hot, mean of 100 samples | 2.3588 | 2.3588 | met on the schematic |
-| write_time_sigma_ff_hot | no limit | 0.39324 | ns | ff_hot, sigma of 100 samples | 0.39324 | 0.39324 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 1.9708 | ns | sf_cold, mean of 100 samples | 1.9708 | 1.9708 | met on the schematic |
-| write_time_sigma_sf_cold | no limit | 0.34125 | ns | sf_cold, sigma of 100 samples | 0.34125 | 0.34125 | measured on the schematic (stretch) |
-| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 100 samples | at least 0 | 5.271 | ns | fs_hot, mean of 100 samples | 5.271 | 5.271 | met on the schematic |
-| write_time_sigma_fs_hot | no limit | 0.22497 | ns | fs_hot, sigma of 100 samples | 0.22497 | 0.22497 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 30 samples | at least 0 | 4.0216 | ns | tt, mean of 30 samples | 4.0216 | 4.0216 | met on the schematic |
+| write_time_sigma_tt | no limit | 0.16521 | ns | tt, sigma of 30 samples | 0.16521 | 0.16521 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 30 samples | at least 0 | 2.4623 | ns | ss_cold, mean of 30 samples | 2.4623 | 2.4623 | met on the schematic |
+| write_time_sigma_ss_cold | no limit | 0.43648 | ns | ss_cold, sigma of 30 samples | 0.43648 | 0.43648 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 30 samples | at least 0 | 2.2662 | ns | ff_hot, mean of 30 samples | 2.2662 | 2.2662 | met on the schematic |
+| write_time_sigma_ff_hot | no limit | 0.29313 | ns | ff_hot, sigma of 30 samples | 0.29313 | 0.29313 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 30 samples | at least 0 | 1.9819 | ns | sf_cold, mean of 30 samples | 1.9819 | 1.9819 | met on the schematic |
+| write_time_sigma_sf_cold | no limit | 0.28891 | ns | sf_cold, sigma of 30 samples | 0.28891 | 0.28891 | measured on the schematic (stretch) |
+| Time from the Q/QB crossing of the written cell to WWL fall, worse direction, mean of 30 samples | at least 0 | 5.2498 | ns | fs_hot, mean of 30 samples | 5.2498 | 5.2498 | met on the schematic |
+| write_time_sigma_fs_hot | no limit | 0.19841 | ns | fs_hot, sigma of 30 samples | 0.19841 | 0.19841 | measured on the schematic (stretch) |
 | The written cell holds its new value and its neighbour its old one once VGND is back at VSS, every sample | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
-| Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.2895 | ns | tt sample 8 | 2.2895 | 2.6035 | met on the schematic |
+| Read window end less the '0' read's sense flip, every one of 30 samples | at least 0 | 2.249 | ns | tt sample 30 | 2.249 | 2.694 | met on the schematic |
 | A '0' and a '1' read of row 15 against 15 cells holding the other value, every one of 30 samples | at most 0 | 0 | errors | tt sample 1 | 0 | 0 | met on the schematic |
-| Read window end less the '0' read's sense flip, every one of 30 samples at ss_cold and at ff_hot | at least 0 | 1.4386 | ns | ss_cold sample 8 | 1.4386 | 3.0632 | met on the schematic |
+| Read window end less the '0' read's sense flip, every one of 30 samples at ss_cold and at ff_hot | at least 0 | 1.411 | ns | ss_cold sample 25 | 1.411 | 3.1324 | met on the schematic |
 | A '0' and a '1' read of row 15 against 15 cells holding the other value, every one of 30 samples at ss_cold and at ff_hot | at most 0 | 0 | errors | ss_cold sample 1 | 0 | 0 | met on the schematic |
 | The drawn column writes a '1' and a '0' into row 15 over cells that hold the complement and reads both back, neighbours held | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | The same write and read of the drawn column, every one of 20 samples at ss_cold and at sf_cold | at most 0 | 0 | errors | ss_cold sample 1 | 0 | 0 | met on the schematic |
-| WWL fall less the later Q/QB crossing of the two written cells of the drawn column, negative when a cell never crosses | at least 0 | 1.4566 | ns | sf_cold | 1.4566 | 5.4471 | met on the schematic |
+| WWL fall less the later Q/QB crossing of the two written cells of the drawn column, negative when a cell never crosses | at least 0 | 1.4677 | ns | sf_cold | 1.4677 | 5.4516 | met on the schematic |
+| WWL fall less the later crossing of the drawn column's written cells, mean of 20 samples | at least 0 | 2.4982 | ns | ss_cold, mean of 20 samples | 2.4982 | 2.4982 | met on the schematic |
+| column_write_sigma_ss_cold | no limit | 0.43527 | ns | ss_cold, sigma of 20 samples | 0.43527 | 0.43527 | measured on the schematic (stretch) |
+| WWL fall less the later crossing of the drawn column's written cells, mean of 20 samples | at least 0 | 1.1571 | ns | sf_cold, mean of 20 samples | 1.1571 | 1.1571 | met on the schematic |
+| column_write_sigma_sf_cold | no limit | 0.35247 | ns | sf_cold, sigma of 20 samples | 0.35247 | 0.35247 | measured on the schematic (stretch) |
 | VGND error from 300 mV after one trim at 27 C, every one of 30 mismatch samples | at most 25 | 20.67 | mV | tt temp=27 vdd=1.2 sample 6 | 4.572 | 20.67 | met on the schematic |
-| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 14.533 | ns | ss_cold | 9.905 | 14.533 | met on the schematic |
-| CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 13.165 | ns | fs_hot | 9.2201 | 13.165 | met on the schematic |
+| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 14.551 | ns | ss_cold | 9.9051 | 14.551 | met on the schematic |
+| CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 13.191 | ns | fs_hot | 9.2365 | 13.191 | met on the schematic |
+| The write extension's end tap stays low through a read cycle, so its stages and its RC stage are charged in writes only | at most 0.1 | 0.00078901 | V | ff_hot | 0.00052265 | 0.00078901 | met on the schematic |
+| RET drops the write word line before retd moves the columns to the bias: WWL's level as retd rises through half the supply | at most 0.1 | 3.9392e-07 | V | fs_hot | -9.2588e-07 | 3.9392e-07 | met on the schematic |
 | The sequencer's outputs through the select drivers, sampled in each cycle of the row-decoder run, are the values that its logic gives | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | CLK rise to the later of wsel and bsel, within the 1.2 ns with which the write_time bench drives its selects | at most 1.2 | 0.98077 | ns | ss_cold | 0.44082 | 0.98077 | met on the schematic |
 | DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
@@ -255,8 +267,27 @@ the sweep. These figures are therefore not the margins at the stated bias, and t
 
 The goals (mean less 4 sigma, from the same run's report, with the same caveat on the half-select margin):
 half-select margin 73.2 mV at sf_cold to 198.9 mV at ff_hot (at least 50); write margin 30.1 mV at ff_hot
-to 123.1 mV at fs_hot (above zero); write time 0.50 ns at ss_cold, 0.61 ns at sf_cold, 0.79 ns at ff_hot,
-3.28 ns at tt and 4.37 ns at fs_hot (above zero).
+to 123.1 mV at fs_hot (above zero); write time (30 samples) 0.72 ns at ss_cold, 0.83 ns at sf_cold,
+1.09 ns at ff_hot, 3.36 ns at tt and 4.46 ns at fs_hot (above zero); the drawn column's write slack
+(`column_write`, 20 samples, extracted) 0.76 ns at ss_cold and -0.25 ns at sf_cold, missed and in
+`signoff/pending` (`doc/design_review.rst`, K6).
+
+### Mismatch samples
+
+Every mismatch row draws fixed seeds, sample N being the same draw in every run. The specification's
+rows take 100 samples a corner (half-select margin, hold SNM), and so do the write-margin rows, which
+read the same half-select runs. `write_time` takes 30 a corner, `read_path` 30 at its three corners and
+`column_write` 20 at ss_cold and sf_cold. `write_time` took 100 until the clean-clone CI run of 4d1a059,
+whose samples 1 to 30 give a mean less 4 sigma within 0.09 ns of all 100 at every corner, while no sample
+of the other 70 came within 1.2 ns of WWL fall and none wrote or held wrongly:
+
+| Corner | Mean less 4 sigma, samples 1 to 30 | The same, all 100 | Least slack, samples 31 to 100 |
+|---|---|---|---|
+| tt | 3.361 ns | 3.428 ns | 3.808 ns |
+| ss_cold | 0.716 ns | 0.785 ns | 1.372 ns |
+| ff_hot | 1.094 ns | 1.170 ns | 1.589 ns |
+| sf_cold | 0.826 ns | 0.877 ns | 1.208 ns |
+| fs_hot | 4.456 ns | 4.544 ns | 4.941 ns |
 
 The drawn column (`signoff/column.toml`):
 
@@ -268,73 +299,71 @@ The drawn column (`signoff/column.toml`):
 
 ### CPU of the CI run
 
-The run of 6a527c1 took 8,150 s for `make check` and 59,370 CPU s in all (user and system of every
-process that it started, from `times` in `.ci/run`): 45,645 CPU s in the whole-macro runs (about 34,900 of
-them in the ten pattern runs) and 11,116 in the mismatch and column_write runs, by `scripts/cpu_meter.py`.
+The run of d9ac6f4 took 7,922 s for `make check` and 60,457 CPU s in all (user and system of every
+process that it started, from `times` in `.ci/run`): 47,061 CPU s in the whole-macro runs (38,493 of
+them in the ten pattern runs) and 10,003 in the mismatch and column_write runs, by `scripts/cpu_meter.py`.
+The run of 4d1a059 before it took 9,539 s and 73,348 CPU s.
 
 Each whole-macro run: the CPU time of its ngspice run (user and system, which `bharm/macro.py` writes
-into the run's `macro.log`, or for a run that passed its limit the CPU that `scripts/cpu_meter.py` saw),
-ngspice's total analysis time, which is wall time with up to 10 of the macro's runs and the column's
-sharing the 8 cores, its time points, rejected points and end.
+into the run's `macro.log`), ngspice's total analysis time, which is wall time with up to 10 of the
+macro's runs and the column's sharing the 8 cores, its time points, rejected points and end.
 
 | Bench | Corner | CPU s | Wall s | Time points | Rejected | End |
 |---|---|---|---|---|---|---|
-| checkerboard | tt | 3,813 | 5,273 | 22,090 | 5,150 | runs to its end |
-| checkerboard | ss_cold | 1,183 | 1,859 | 5,901 | 1,386 | stops at 8.619 us |
-| checkerboard | ff_hot | 3,979 | 5,460 | 22,854 | 5,373 | runs to its end |
-| checkerboard | sf_cold | 3,688 | 5,125 | 21,112 | 4,750 | runs to its end |
-| checkerboard | fs_hot | 3,789 | 5,256 | 21,695 | 5,188 | runs to its end |
-| address | tt | 3,977 | 5,471 | 22,798 | 5,379 | runs to its end |
-| address | ss_cold | 2,508 | 3,658 | 13,199 | 3,145 | stops at 9.621 us |
-| address | ff_hot | 4,131 | 5,647 | 23,560 | 5,532 | runs to its end |
-| address | sf_cold | 3,889 | 5,461 | 21,804 | 4,927 | runs to its end |
-| address | fs_hot | 3,936 | 5,414 | 22,376 | 5,375 | runs to its end |
-| access | tt | 923 | 1,261 | 4,115 | 737 | runs to its end |
-| access | ss_cold | 701 | 881 | 4,021 | 717 | runs to its end |
-| access | ff_hot | 729 | 895 | 4,175 | 754 | runs to its end |
-| access | sf_cold | 688 | 857 | 4,031 | 724 | runs to its end |
-| access | fs_hot | 631 | 746 | 4,025 | 729 | runs to its end |
-| power | tt | 1,226 | 1,516 | 6,274 | 1,495 | runs to its end |
-| retention | tt | 410 | 494 | 2,342 | 470 | runs to its end |
-| retention | ss_cold | 418 | 499 | 2,316 | 471 | runs to its end |
-| retention | ff_hot | 434 | 559 | 2,379 | 488 | runs to its end |
-| retention | sf_cold | 409 | 502 | 2,318 | 472 | runs to its end |
-| retention | fs_hot | 404 | 516 | 2,284 | 453 | runs to its end |
-| ret_write | tt | 771 | 931 | 3,891 | 888 | runs to its end |
-| ret_write | ss_cold | 750 | 927 | 3,762 | 858 | runs to its end |
-| ret_write | ff_hot | 786 | 946 | 4,089 | 990 | runs to its end |
-| ret_write | sf_cold | 751 | 909 | 3,817 | 891 | runs to its end |
-| ret_write | fs_hot | 710 | 864 | 3,763 | 863 | runs to its end |
+| checkerboard | tt | 3,838 | 4,838 | 21,281 | 4,830 | runs to its end |
+| checkerboard | ss_cold | 3,800 | 4,801 | 20,538 | 4,673 | runs to its end |
+| checkerboard | ff_hot | 4,094 | 5,067 | 21,894 | 5,000 | runs to its end |
+| checkerboard | sf_cold | 3,701 | 4,759 | 20,309 | 4,455 | runs to its end |
+| checkerboard | fs_hot | 3,786 | 4,695 | 20,795 | 4,864 | runs to its end |
+| address | tt | 4,073 | 5,143 | 21,832 | 4,999 | runs to its end |
+| address | ss_cold | 4,065 | 5,130 | 20,995 | 4,786 | runs to its end |
+| address | ff_hot | 4,292 | 5,433 | 22,409 | 5,110 | runs to its end |
+| address | sf_cold | 2,892 | 3,679 | 15,499 | 3,538 | stops at 10.024 us |
+| address | fs_hot | 3,952 | 5,035 | 21,229 | 4,923 | runs to its end |
+| access | tt | 690 | 810 | 3,987 | 688 | runs to its end |
+| access | ss_cold | 660 | 803 | 3,896 | 663 | runs to its end |
+| access | ff_hot | 693 | 827 | 4,067 | 715 | runs to its end |
+| access | sf_cold | 686 | 809 | 3,929 | 688 | runs to its end |
+| access | fs_hot | 643 | 757 | 3,900 | 673 | runs to its end |
+| power | tt | 1,187 | 1,459 | 5,996 | 1,369 | runs to its end |
+| retention | tt | 391 | 498 | 2,237 | 425 | runs to its end |
+| retention | ss_cold | 399 | 481 | 2,240 | 440 | runs to its end |
+| retention | ff_hot | 385 | 468 | 2,260 | 441 | runs to its end |
+| retention | sf_cold | 392 | 476 | 2,235 | 435 | runs to its end |
+| retention | fs_hot | 376 | 456 | 2,198 | 416 | runs to its end |
+| ret_write | ss_cold | 671 | 829 | 3,526 | 774 | runs to its end |
+| ret_write | ff_hot | 719 | 866 | 3,768 | 857 | runs to its end |
+| ret_write | sf_cold | 676 | 818 | 3,564 | 786 | runs to its end |
 
 Each mismatch bench, as `scripts/cpu_meter.py` sampled its ngspice runs (every 0.1 s, so that up to
 0.1 s of a run's end may be missed; the SNM arithmetic that follows each halfselect and hold_snm sample,
-about 0.2 s, runs from the project's root and is not in it). Together 11,116 CPU s.
+about 0.2 s, runs from the project's root and is not in it). Together 10,003 CPU s.
 
 | Bench | Corner | Runs | CPU s | CPU s a run |
 |---|---|---|---|---|
-| column_write | ff_hot | 1 | 56 | 55.9 |
-| column_write | fs_hot | 1 | 57 | 57.2 |
-| column_write | sf_cold | 21 | 1,179 | 56.1 |
-| column_write | ss_cold | 21 | 1,241 | 59.1 |
-| column_write | tt | 1 | 57 | 56.8 |
-| halfselect | ff_hot | 100 | 312 | 3.1 |
-| halfselect | fs_hot | 100 | 245 | 2.5 |
-| halfselect | sf_cold | 100 | 292 | 2.9 |
-| halfselect | ss_cold | 100 | 397 | 4.0 |
-| halfselect | tt | 100 | 297 | 3.0 |
-| hold_snm | ff_hot_temp_85_vdd_1.08 | 100 | 167 | 1.7 |
-| hold_snm | fs_hot_temp_85_vdd_1.08 | 100 | 180 | 1.8 |
-| hold_snm | sf_cold_temp_85_vdd_1.08 | 100 | 182 | 1.8 |
-| hold_snm | ss_cold_temp_85_vdd_1.08 | 100 | 201 | 2.0 |
-| hold_snm | tt_temp_85_vdd_1.08 | 100 | 165 | 1.7 |
-| read_path | ff_hot | 30 | 206 | 6.9 |
-| read_path | ss_cold | 30 | 222 | 7.4 |
-| read_path | tt | 30 | 213 | 7.1 |
-| write_time | ff_hot | 100 | 1,006 | 10.1 |
-| write_time | fs_hot | 100 | 1,113 | 11.1 |
-| write_time | sf_cold | 100 | 1,046 | 10.5 |
-| write_time | ss_cold | 100 | 1,167 | 11.7 |
-| write_time | tt | 100 | 1,115 | 11.1 |
+| column_write | ff_hot | 1 | 71 | 70.6 |
+| column_write | fs_hot | 1 | 69 | 69.4 |
+| column_write | sf_cold | 21 | 1,461 | 69.6 |
+| column_write | ss_cold | 21 | 1,422 | 67.7 |
+| column_write | tt | 1 | 65 | 65.0 |
+| halfselect | ff_hot | 100 | 504 | 5.0 |
+| halfselect | fs_hot | 100 | 358 | 3.6 |
+| halfselect | sf_cold | 100 | 457 | 4.6 |
+| halfselect | ss_cold | 100 | 605 | 6.1 |
+| halfselect | tt | 100 | 433 | 4.3 |
+| hold_snm | ff_hot (1.08 V, 85 C) | 100 | 257 | 2.6 |
+| hold_snm | fs_hot (1.08 V, 85 C) | 100 | 295 | 3.0 |
+| hold_snm | sf_cold (1.08 V, 85 C) | 100 | 283 | 2.8 |
+| hold_snm | ss_cold (1.08 V, 85 C) | 100 | 356 | 3.6 |
+| hold_snm | tt (1.08 V, 85 C) | 100 | 272 | 2.7 |
+| read_path | ff_hot | 30 | 267 | 8.9 |
+| read_path | ss_cold | 30 | 305 | 10.2 |
+| read_path | tt | 30 | 261 | 8.7 |
+| write_time | ff_hot | 30 | 432 | 14.4 |
+| write_time | fs_hot | 30 | 454 | 15.1 |
+| write_time | sf_cold | 30 | 439 | 14.6 |
+| write_time | ss_cold | 30 | 486 | 16.2 |
+| write_time | tt | 30 | 451 | 15.0 |
 
 ## Running it
 
@@ -379,43 +408,28 @@ The run took 3,228 CPU s and 24,759 time points (5,688 rejected) and ran to its 
 
 ### Whole-macro runs and the CI's time
 
-The clean-clone run of `.ci/run` on 51248ce (2026-12-27, CI=true, empty HOME) ran on a machine whose
-ngspice takes 2.1 to 2.7 times the CPU of the machine of the CI run of 1d9994d on the same decks: an
-access run about 1,050 CPU s for the same 4,000 time points (450 to 470 s there), a hold_snm sample 3.2
-to 4.2 s (1.2 to 1.5 s there), and the write_time deck of 229b6a7 at tt 11.7 s with nothing else running
-(6.5 s a sample there, trim included). Its ten checkerboard and address runs passed their 110-minute
-wall-clock limit at about 2,700 CPU s each and gave no figure, so that run is no sign-off of the pattern
-rows. The CI needs the speed of the machines of the earlier CI runs.
-
-On the same machine, the ten pattern decks of 7cc15e2 (KLU, one thread each, run with `signoff sim` ten
-at a time on the 8 cores beside up to four other runs, schematic): eight end with 0 errors and every cell
-in its power-up state, and the two ss_cold runs stop on the installed ngspice; their rows stand in
-`signoff/pending` with 'tool:' reasons. At four fifths of a core each, as `make signoff` gives them, the
-runs that end need about 90 to 102 of their 110 minutes here. In the clean-clone CI run of 6a527c1 on this
-machine (CI=true, empty HOME, 10 at a time) the same ten runs ended or stopped at the same points, with
-the same figures, in 3,689 to 4,132 CPU s, the last of them 101 minutes after the start. The whole of
-that run took 59,370 CPU s and 8,150 s, over the CI's 120-minute limit: to fit in 100 minutes on this
-machine the CI would need about a fifth less CPU, or a machine as fast as those of the earlier CI runs.
-
-| Bench | Corner | CPU s | Time points | Rejected | End |
-|---|---|---|---|---|---|
-| checkerboard | tt | 4,468 | 22,090 | 5,150 | ends, 0 errors, 0 cells wrong at power-up |
-| checkerboard | ss_cold | 1,318 | 5,901 | 1,386 | stops at 8.619 us |
-| checkerboard | ff_hot | 4,704 | 22,854 | 5,373 | ends, 0 errors, 0 cells wrong at power-up |
-| checkerboard | sf_cold | 4,342 | 21,112 | 4,750 | ends, 0 errors, 0 cells wrong at power-up |
-| checkerboard | fs_hot | 4,454 | 21,695 | 5,188 | ends, 0 errors, 0 cells wrong at power-up |
-| address | tt | 4,665 | 22,798 | 5,379 | ends, 0 errors, 0 cells wrong at power-up |
-| address | ss_cold | 2,877 | 13,199 | 3,145 | stops at 9.621 us |
-| address | ff_hot | 4,874 | 23,560 | 5,532 | ends, 0 errors, 0 cells wrong at power-up |
-| address | sf_cold | 4,610 | 21,804 | 4,927 | ends, 0 errors, 0 cells wrong at power-up |
-| address | fs_hot | 4,630 | 22,376 | 5,375 | ends, 0 errors, 0 cells wrong at power-up |
+On this machine ngspice takes 2.1 to 2.7 times the CPU of the machine of the CI run of 1d9994d on the same
+decks (an access run about 1,050 CPU s on Sparse for the same 4,000 time points, 450 to 470 s there). The
+clean-clone CI run of d9ac6f4 took 7,922 s and 60,457 CPU s. The specification's own rows took about
+49,500 of them: the ten pattern runs 38,493, the access, retention and power runs 6,502, the half-select
+and hold SNM samples 3,820, the loop and trim runs about 700. On the 8 cores that is about 103 minutes
+before any row of the project's own, so on this machine the CI cannot come under 100 minutes; the
+project's rows took about 11,000 CPU s (`write_time` 2,262, `column_write` 3,088, `read_path` 833, RET
+during a write 2,066, `rowdec` 1,352, the drawn column's configuration about 230). The run of 4d1a059
+took 9,539 s and 73,348 CPU s; the difference is KLU in every whole-macro run and in the `write_time`,
+`column_write` and `read_path` decks, 30 `write_time` samples a corner in place of 100 (Mismatch samples,
+above), and the RET-during-write run at three corners in place of five (`doc/failures.rst`, CI over its
+time limit on a slower machine). The pattern runs ended or stopped at the same points, with the same
+figures, in both runs.
 
 signoff starts a configuration's runs in the order of its rows, the locked rows first, and `make signoff`
 runs the macro's 10 at a time on 8 cores, beside the drawn column's configuration. Its first ten runs are
 the checkerboard and address runs at the five corners, so all of them start at once, each with about four
 fifths of a core (at 16 at a time, half a core: on the machine of the run of 51248ce that put them past
-their 110-minute limit); the access, retention, power and RET-during-write runs and the mismatch samples
-follow as they end, and the 8 cores stay busy. Everything runs
+their 110-minute limit); the access, retention, power and RET-during-write runs, the row decoder's runs
+and the mismatch samples follow as they end, and the 8 cores stay busy. The row decoder's few long runs
+come before the many short mismatch samples, so that the samples fill the end of the run
+(`doc/failures.rst`, CI over its time limit on a slower machine). Everything runs
 at once, so the CI's wall time is its CPU over the 8 cores, and a deck's CPU moves by up to 17% from run
 to run. `scripts/cpu_meter.py` samples the CPU of every run of the CI from /proc every 0.1 s (a run's last
 0.1 s may be missed) and prints it by bench and corner at the end; the tables under Results come from it
@@ -454,11 +468,11 @@ of 1 kOhm: on the same 20 samples at tt the write slack is 3.095 / 0.106 ns and 
 each stopped on the installed ngspice at 1 ns (`doc/failures.rst`, A write_time and a read_path sample
 stopped on the installed ngspice).
 
-The decks hold the cost down without measuring less: in the pattern runs KLU in place of ngspice's
-default Sparse 1.3 to factor the matrix, which on the short runs at tt gave the same time points and the
-same figures to every printed digit in 27 to 31% less CPU (the short runs and the mismatch decks keep
-Sparse, on which all of them ended in the CI run of 51248ce, since the rounding moves where ngspice
-stops; the trim's operating points keep Sparse; `doc/failures.rst`, Cost of the long runs); saves of
+The decks hold the cost down without measuring less: in every whole-macro run and in the `write_time`,
+`column_write` and `read_path` decks KLU in place of ngspice's default Sparse 1.3 to factor the matrix,
+which gave the short runs at every corner the same figures and time points in 21 to 40% less CPU, but
+for the sf_cold access run (5.440 against 5.422 ns, 3,929 points against 3,922; `rowdec`, whose operating point KLU found only after a 'singular
+matrix', and the trim's operating points keep Sparse; `doc/failures.rst`, Cost of the long runs); saves of
 only the measured nodes; a 250 ns supply
 ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz sine cap inside windows
 over the first 16 ns of each access cycle (the decode, the write pulse with its dip, the sense and the DOUT
@@ -484,7 +498,9 @@ that a cut of the step control is checked against.
 
 ngspice-restore ran both decks that stop with KLU to their ends with 0 errors and every cell in its
 power-up state (diagnostic only): the ss_cold checkerboard in 21,214 points (4,752 s), the ss_cold address
-run in 21,815 points (4,662 s). The runs that stopped on the installed ngspice with Sparse (the same points in the
+run in 21,815 points (4,662 s). On the present circuit the one run that stops, the sf_cold address run
+(10.024 us in the CI runs of 4d1a059 and d9ac6f4, the same deck), ended on ngspice-restore with 0 errors
+and every cell in its power-up state in 20,957 points (4,342 CPU s). The runs that stopped on the installed ngspice with Sparse (the same points in the
 CI runs of c4610a6, 28287ac and 1d9994d, before the storage-node wiring and the longer write pulse), with what ngspice-restore (a
 diagnostic build that restarts a retried step from the last accepted solution; its figures are never
 sign-off figures) and the stand-in gave on the same deck (schematic, one thread). On 51248ce the tt power
