@@ -382,6 +382,24 @@ Cost of the long runs
       * - Transparent huge pages for ngspice's heap (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``; tt
           checkerboard deck of d9ac6f4 cut at 8.12 us, schematic, plain ngspice, two runs side by side)
         - The same 1,682 points and 5,337 iterations, 290 against 275 CPU s. Not adopted.
+      * - ``itl4=20`` in place of 10, so that a hard point takes more Newton iterations before its step
+          is cut (tt checkerboard deck of 741b923 cut at 8.2 us, schematic, plain ngspice, three runs
+          side by side; the deck as it is: 2,370 points, 508 rejected, 8,228 iterations, 400 CPU s)
+        - The same 2,370 points and 8,228 iterations, 404 CPU s: no point in that span fails to converge
+          within 10 iterations, so every rejected point is one whose truncation error was too large, and
+          about a fifth of the iterations go into them. Not adopted.
+      * - ``trtol=10`` in place of 7, the same deck and runs
+        - 2,152 points (485 rejected), 7,997 iterations, 370 CPU s: 7.5% less, for a looser truncation
+          error, which moved which runs stop each time it was loosened before (Time step too small,
+          above). Not adopted.
+      * - ngspice-restore on the same deck (a diagnostic)
+        - 2,368 points, 8,538 iterations, 404 CPU s: restoring the last accepted solution before a
+          retried step costs nothing and saves nothing in that span.
+      * - The ``rowdec`` deck with a step limit of 250 or 500 ps in place of its 50 ps (tt, schematic,
+          plain ngspice, three runs side by side; 203 CPU s as it is)
+        - 91 and 72 CPU s, but its delays moved by 4 to 65 ps at 250 ps (``t_en`` 0.980 against
+          1.015 ns, the write-pulse tail 0.336 against 0.272 ns) and by up to 0.30 ns at 500 ps (read
+          window 3.63 against 3.36 ns): the step limit is what holds its delays. Not adopted.
       * - KLU in place of Sparse 1.3 for the whole-macro transients (``option klu``; the trim's operating
           points before each run keep Sparse, on which an early macro's operating point gave a singular
           matrix with KLU). ``signoff sim`` at tt on a copy of a01a153 with the option, 13 to 14 runs on
@@ -436,6 +454,12 @@ CI over its time limit on a slower machine
    points lie (tt checkerboard deck of d9ac6f4 cut at 8.2 us, schematic, plain ngspice): 515 in the 250 ns supply
    ramp, 177 in the rest of the 8 us power-up, 207 in the RET exit and its idle cycle, and 184 to 260 in
    each of the first four writes, so the power-up is about 3% of a pattern run and the cycles are the rest.
+   The clean-clone CI run of 741b923 (the same decks, the row decoder's rows before the mismatch
+   samples) took 6,892 s and 54,737 CPU s: every whole-macro run took the same time points as before, in
+   5 to 18% less CPU on that day's machine; its last runs were the trim's short samples, ending 6,850 to
+   6,861 s after the build, and the runs kept 98% of the 8 cores busy. The locked rows took about 45,700
+   CPU s of it, 95 minutes of the 8 cores, so the run stays over 100 minutes here, though within the CI's
+   120-minute limit.
 
 Word-line loads of the rowdec bench shorter than the cell's WAX
    ``benches/rowdec.sp`` loaded each WWL with 16 WAX gates 2.45 um long, a length from an early cell; the

@@ -156,9 +156,9 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
-Every figure below is the clean-clone run of `.ci/run` on commit d9ac6f4 on 2026-12-28 (CI=true, empty
-HOME, 8 cores, 7,922 s: over the CI's 120-minute limit on this machine, whose ngspice takes about twice
-the CPU of the earlier CI runs'; Whole-macro runs and the CI's time, below), copied from its
+Every figure below is the clean-clone run of `.ci/run` on commit 741b923 on 2026-12-28 (CI=true, empty
+HOME, 8 cores, 6,892 s: within the CI's 120-minute limit, but over the 100 minutes that the CI is kept
+to; Whole-macro runs and the CI's time, below), copied from its
 `build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`. Later commits change
 documents only. signoff gave SIGNOFF OPEN for bharm and for column, and 124 pytest tests passed in it.
 The checkerboard runs end with 0 errors and every cell in its power-up state at all five corners, and the
@@ -219,6 +219,13 @@ run that stops is never a figure. The march is under Running it (The march).
 | DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Every read of the power run returns the word written, so that its power figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | The word read in the retention run returns what was written, so that its current figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 14.551 | ns | ss_cold | 9.9051 | 14.551 | met on the schematic |
+| CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 13.191 | ns | fs_hot | 9.2365 | 13.191 | met on the schematic |
+| The write extension's end tap stays low through a read cycle, so its stages and its RC stage are charged in writes only | at most 0.1 | 0.00078901 | V | ff_hot | 0.00052265 | 0.00078901 | met on the schematic |
+| RET drops the write word line before retd moves the columns to the bias: WWL's level as retd rises through half the supply | at most 0.1 | 3.9392e-07 | V | fs_hot | -9.2588e-07 | 3.9392e-07 | met on the schematic |
+| The sequencer's outputs through the select drivers, sampled in each cycle of the row-decoder run, are the values that its logic gives | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| CLK rise to the later of wsel and bsel, within the 1.2 ns with which the write_time bench drives its selects | at most 1.2 | 0.98077 | ns | ss_cold | 0.44082 | 0.98077 | met on the schematic |
+| DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 | Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 156.31 | mV | tt, mean of 100 samples | 156.31 | 156.31 | met on the schematic |
 | write_margin_sigma_tt | no limit | 9.2525 | mV | tt, sigma of 100 samples | 9.2525 | 9.2525 | measured on the schematic (stretch) |
 | Write margin (dip floor below the write trip), mean of 100 samples | at least 0 | 137.5 | mV | ss_cold, mean of 100 samples | 137.5 | 137.5 | met on the schematic |
@@ -252,13 +259,6 @@ run that stops is never a figure. The march is under Running it (The march).
 | WWL fall less the later crossing of the drawn column's written cells, mean of 20 samples | at least 0 | 1.1571 | ns | sf_cold, mean of 20 samples | 1.1571 | 1.1571 | met on the schematic |
 | column_write_sigma_sf_cold | no limit | 0.35247 | ns | sf_cold, sigma of 20 samples | 0.35247 | 0.35247 | measured on the schematic (stretch) |
 | VGND error from 300 mV after one trim at 27 C, every one of 30 mismatch samples | at most 25 | 20.67 | mV | tt temp=27 vdd=1.2 sample 6 | 4.572 | 20.67 | met on the schematic |
-| CLK rise to the end of the write-driver pulse, inside the 20 ns CLK high phase with margin | at most 17 | 14.551 | ns | ss_cold | 9.9051 | 14.551 | met on the schematic |
-| CLK fall to the reset of the pulse chain's end tap, before the next CLK rise with margin | at most 17 | 13.191 | ns | fs_hot | 9.2365 | 13.191 | met on the schematic |
-| The write extension's end tap stays low through a read cycle, so its stages and its RC stage are charged in writes only | at most 0.1 | 0.00078901 | V | ff_hot | 0.00052265 | 0.00078901 | met on the schematic |
-| RET drops the write word line before retd moves the columns to the bias: WWL's level as retd rises through half the supply | at most 0.1 | 3.9392e-07 | V | fs_hot | -9.2588e-07 | 3.9392e-07 | met on the schematic |
-| The sequencer's outputs through the select drivers, sampled in each cycle of the row-decoder run, are the values that its logic gives | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| CLK rise to the later of wsel and bsel, within the 1.2 ns with which the write_time bench drives its selects | at most 1.2 | 0.98077 | ns | ss_cold | 0.44082 | 0.98077 | met on the schematic |
-| DOUT holds its old value while the read window is open, and holds a read 0 and a read 1 after it | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 
 The hold SNM and half-select figures come from butterfly curves taken by forcing a storage node through
 1 mOhm. The forced node's current flows through the other inverter's pull-down into the cell's VGND, which
@@ -299,10 +299,11 @@ The drawn column (`signoff/column.toml`):
 
 ### CPU of the CI run
 
-The run of d9ac6f4 took 7,922 s for `make check` and 60,457 CPU s in all (user and system of every
-process that it started, from `times` in `.ci/run`): 47,061 CPU s in the whole-macro runs (38,493 of
-them in the ten pattern runs) and 10,003 in the mismatch and column_write runs, by `scripts/cpu_meter.py`.
-The run of 4d1a059 before it took 9,539 s and 73,348 CPU s.
+The run of 741b923 took 6,892 s for `make check` and 54,737 CPU s in all (user and system of every
+process that it started, from `times` in `.ci/run`): 43,760 CPU s in the whole-macro runs (36,391 of
+them in the ten pattern runs) and 8,177 in the mismatch and column_write runs, by `scripts/cpu_meter.py`.
+Every whole-macro run took the same time points, and every row gave the same figure, as in the run of
+d9ac6f4 (7,922 s and 60,457 CPU s), whose decks were the same but for the order of the rows.
 
 Each whole-macro run: the CPU time of its ngspice run (user and system, which `bharm/macro.py` writes
 into the run's `macro.log`), ngspice's total analysis time, which is wall time with up to 10 of the
@@ -310,60 +311,60 @@ macro's runs and the column's sharing the 8 cores, its time points, rejected poi
 
 | Bench | Corner | CPU s | Wall s | Time points | Rejected | End |
 |---|---|---|---|---|---|---|
-| checkerboard | tt | 3,838 | 4,838 | 21,281 | 4,830 | runs to its end |
-| checkerboard | ss_cold | 3,800 | 4,801 | 20,538 | 4,673 | runs to its end |
-| checkerboard | ff_hot | 4,094 | 5,067 | 21,894 | 5,000 | runs to its end |
-| checkerboard | sf_cold | 3,701 | 4,759 | 20,309 | 4,455 | runs to its end |
-| checkerboard | fs_hot | 3,786 | 4,695 | 20,795 | 4,864 | runs to its end |
-| address | tt | 4,073 | 5,143 | 21,832 | 4,999 | runs to its end |
-| address | ss_cold | 4,065 | 5,130 | 20,995 | 4,786 | runs to its end |
-| address | ff_hot | 4,292 | 5,433 | 22,409 | 5,110 | runs to its end |
-| address | sf_cold | 2,892 | 3,679 | 15,499 | 3,538 | stops at 10.024 us |
-| address | fs_hot | 3,952 | 5,035 | 21,229 | 4,923 | runs to its end |
-| access | tt | 690 | 810 | 3,987 | 688 | runs to its end |
-| access | ss_cold | 660 | 803 | 3,896 | 663 | runs to its end |
-| access | ff_hot | 693 | 827 | 4,067 | 715 | runs to its end |
-| access | sf_cold | 686 | 809 | 3,929 | 688 | runs to its end |
-| access | fs_hot | 643 | 757 | 3,900 | 673 | runs to its end |
-| power | tt | 1,187 | 1,459 | 5,996 | 1,369 | runs to its end |
-| retention | tt | 391 | 498 | 2,237 | 425 | runs to its end |
-| retention | ss_cold | 399 | 481 | 2,240 | 440 | runs to its end |
-| retention | ff_hot | 385 | 468 | 2,260 | 441 | runs to its end |
-| retention | sf_cold | 392 | 476 | 2,235 | 435 | runs to its end |
-| retention | fs_hot | 376 | 456 | 2,198 | 416 | runs to its end |
-| ret_write | ss_cold | 671 | 829 | 3,526 | 774 | runs to its end |
-| ret_write | ff_hot | 719 | 866 | 3,768 | 857 | runs to its end |
-| ret_write | sf_cold | 676 | 818 | 3,564 | 786 | runs to its end |
+| checkerboard | tt | 3,653 | 4,565 | 21,281 | 4,830 | runs to its end |
+| checkerboard | ss_cold | 3,612 | 4,626 | 20,538 | 4,673 | runs to its end |
+| checkerboard | ff_hot | 3,844 | 4,817 | 21,894 | 5,000 | runs to its end |
+| checkerboard | sf_cold | 3,493 | 4,417 | 20,309 | 4,455 | runs to its end |
+| checkerboard | fs_hot | 3,583 | 4,475 | 20,795 | 4,864 | runs to its end |
+| address | tt | 3,820 | 4,787 | 21,832 | 4,999 | runs to its end |
+| address | ss_cold | 3,906 | 4,935 | 20,995 | 4,786 | runs to its end |
+| address | ff_hot | 3,995 | 5,022 | 22,409 | 5,110 | runs to its end |
+| address | sf_cold | 2,782 | 3,494 | 15,499 | 3,538 | stops at 10.024 us |
+| address | fs_hot | 3,704 | 4,693 | 21,229 | 4,923 | runs to its end |
+| access | tt | 585 | 711 | 3,987 | 688 | runs to its end |
+| access | ss_cold | 598 | 723 | 3,896 | 663 | runs to its end |
+| access | ff_hot | 631 | 760 | 4,067 | 715 | runs to its end |
+| access | sf_cold | 607 | 717 | 3,929 | 688 | runs to its end |
+| access | fs_hot | 563 | 660 | 3,900 | 673 | runs to its end |
+| power | tt | 1,009 | 1,253 | 5,996 | 1,369 | runs to its end |
+| retention | tt | 319 | 394 | 2,237 | 425 | runs to its end |
+| retention | ss_cold | 329 | 414 | 2,240 | 440 | runs to its end |
+| retention | ff_hot | 328 | 399 | 2,260 | 441 | runs to its end |
+| retention | sf_cold | 327 | 410 | 2,235 | 435 | runs to its end |
+| retention | fs_hot | 317 | 381 | 2,198 | 416 | runs to its end |
+| ret_write | ss_cold | 570 | 665 | 3,526 | 774 | runs to its end |
+| ret_write | ff_hot | 609 | 766 | 3,768 | 857 | runs to its end |
+| ret_write | sf_cold | 577 | 710 | 3,564 | 786 | runs to its end |
 
 Each mismatch bench, as `scripts/cpu_meter.py` sampled its ngspice runs (every 0.1 s, so that up to
 0.1 s of a run's end may be missed; the SNM arithmetic that follows each halfselect and hold_snm sample,
-about 0.2 s, runs from the project's root and is not in it). Together 10,003 CPU s.
+about 0.2 s, runs from the project's root and is not in it). Together 8,177 CPU s.
 
 | Bench | Corner | Runs | CPU s | CPU s a run |
 |---|---|---|---|---|
-| column_write | ff_hot | 1 | 71 | 70.6 |
-| column_write | fs_hot | 1 | 69 | 69.4 |
-| column_write | sf_cold | 21 | 1,461 | 69.6 |
-| column_write | ss_cold | 21 | 1,422 | 67.7 |
-| column_write | tt | 1 | 65 | 65.0 |
-| halfselect | ff_hot | 100 | 504 | 5.0 |
-| halfselect | fs_hot | 100 | 358 | 3.6 |
-| halfselect | sf_cold | 100 | 457 | 4.6 |
-| halfselect | ss_cold | 100 | 605 | 6.1 |
-| halfselect | tt | 100 | 433 | 4.3 |
-| hold_snm | ff_hot (1.08 V, 85 C) | 100 | 257 | 2.6 |
-| hold_snm | fs_hot (1.08 V, 85 C) | 100 | 295 | 3.0 |
-| hold_snm | sf_cold (1.08 V, 85 C) | 100 | 283 | 2.8 |
-| hold_snm | ss_cold (1.08 V, 85 C) | 100 | 356 | 3.6 |
-| hold_snm | tt (1.08 V, 85 C) | 100 | 272 | 2.7 |
-| read_path | ff_hot | 30 | 267 | 8.9 |
-| read_path | ss_cold | 30 | 305 | 10.2 |
-| read_path | tt | 30 | 261 | 8.7 |
-| write_time | ff_hot | 30 | 432 | 14.4 |
-| write_time | fs_hot | 30 | 454 | 15.1 |
-| write_time | sf_cold | 30 | 439 | 14.6 |
-| write_time | ss_cold | 30 | 486 | 16.2 |
-| write_time | tt | 30 | 451 | 15.0 |
+| column_write | ff_hot | 1 | 57 | 56.6 |
+| column_write | fs_hot | 1 | 57 | 57.1 |
+| column_write | sf_cold | 21 | 1,183 | 56.3 |
+| column_write | ss_cold | 21 | 1,243 | 59.2 |
+| column_write | tt | 1 | 58 | 57.6 |
+| halfselect | ff_hot | 100 | 441 | 4.4 |
+| halfselect | fs_hot | 100 | 303 | 3.0 |
+| halfselect | sf_cold | 100 | 382 | 3.8 |
+| halfselect | ss_cold | 100 | 475 | 4.7 |
+| halfselect | tt | 100 | 362 | 3.6 |
+| hold_snm | ff_hot (1.08 V, 85 C) | 100 | 198 | 2.0 |
+| hold_snm | fs_hot (1.08 V, 85 C) | 100 | 225 | 2.2 |
+| hold_snm | sf_cold (1.08 V, 85 C) | 100 | 246 | 2.5 |
+| hold_snm | ss_cold (1.08 V, 85 C) | 100 | 277 | 2.8 |
+| hold_snm | tt (1.08 V, 85 C) | 100 | 226 | 2.3 |
+| read_path | ff_hot | 30 | 179 | 6.0 |
+| read_path | ss_cold | 30 | 222 | 7.4 |
+| read_path | tt | 30 | 233 | 7.8 |
+| write_time | ff_hot | 30 | 336 | 11.2 |
+| write_time | fs_hot | 30 | 412 | 13.7 |
+| write_time | sf_cold | 30 | 349 | 11.6 |
+| write_time | ss_cold | 30 | 368 | 12.3 |
+| write_time | tt | 30 | 345 | 11.5 |
 
 ## Running it
 
@@ -409,18 +410,21 @@ The run took 3,228 CPU s and 24,759 time points (5,688 rejected) and ran to its 
 ### Whole-macro runs and the CI's time
 
 On this machine ngspice takes 2.1 to 2.7 times the CPU of the machine of the CI run of 1d9994d on the same
-decks (an access run about 1,050 CPU s on Sparse for the same 4,000 time points, 450 to 470 s there). The
-clean-clone CI run of d9ac6f4 took 7,922 s and 60,457 CPU s. The specification's own rows took about
-49,500 of them: the ten pattern runs 38,493, the access, retention and power runs 6,502, the half-select
-and hold SNM samples 3,820, the loop and trim runs about 700. On the 8 cores that is about 103 minutes
-before any row of the project's own, so on this machine the CI cannot come under 100 minutes; the
-project's rows took about 11,000 CPU s (`write_time` 2,262, `column_write` 3,088, `read_path` 833, RET
-during a write 2,066, `rowdec` 1,352, the drawn column's configuration about 230). The run of 4d1a059
-took 9,539 s and 73,348 CPU s; the difference is KLU in every whole-macro run and in the `write_time`,
-`column_write` and `read_path` decks, 30 `write_time` samples a corner in place of 100 (Mismatch samples,
-above), and the RET-during-write run at three corners in place of five (`doc/failures.rst`, CI over its
-time limit on a slower machine). The pattern runs ended or stopped at the same points, with the same
-figures, in both runs.
+decks (an access run about 1,050 CPU s on Sparse for the same 4,000 time points, 450 to 470 s there), and
+the same decks took 5 to 18% less CPU in the CI run of 741b923 than in that of d9ac6f4, on
+the same time points. The clean-clone CI run of 741b923 took 6,892 s and 54,737 CPU s. The
+specification's own rows took about 45,700 of them: the ten
+pattern runs 36,391, the access, retention and power runs 5,614, the half-select and hold SNM samples
+3,135, the loop and trim runs about 580. On the 8 cores that is about 95 minutes before any row of the
+project's own; the project's rows took about 8,200 CPU s (`column_write` 2,598, `write_time` 1,810, RET
+during a write 1,755, `rowdec` 1,109, `read_path` 634, the drawn column's configuration about 270), so on
+this machine the CI does not come under 100 minutes. The run of d9ac6f4 on the same decks took 7,922 s
+and 60,457 CPU s: the same time points in every whole-macro run, 10% more CPU, and the row decoder's runs last in the
+order (below). The run of 4d1a059 took 9,539 s and 73,348 CPU s; the difference from it is KLU in every
+whole-macro run and in the `write_time`, `column_write` and `read_path` decks, 30 `write_time` samples a
+corner in place of 100 (Mismatch samples, above), and the RET-during-write run at three corners in place
+of five (`doc/failures.rst`, CI over its time limit on a slower machine). The pattern runs ended or
+stopped at the same points, with the same figures, in all three runs.
 
 signoff starts a configuration's runs in the order of its rows, the locked rows first, and `make signoff`
 runs the macro's 10 at a time on 8 cores, beside the drawn column's configuration. Its first ten runs are
@@ -429,7 +433,9 @@ fifths of a core (at 16 at a time, half a core: on the machine of the run of 512
 their 110-minute limit); the access, retention, power and RET-during-write runs, the row decoder's runs
 and the mismatch samples follow as they end, and the 8 cores stay busy. The row decoder's few long runs
 come before the many short mismatch samples, so that the samples fill the end of the run
-(`doc/failures.rst`, CI over its time limit on a slower machine). Everything runs
+(`doc/failures.rst`, CI over its time limit on a slower machine): in the run of 741b923 the last runs were
+the trim's mismatch samples, which ended 6,850 to 6,861 s after the build, and the runs took 53,964 CPU s
+by `scripts/cpu_meter.py` over signoff's 6,861 s, 98% of the 8 cores. Everything runs
 at once, so the CI's wall time is its CPU over the 8 cores, and a deck's CPU moves by up to 17% from run
 to run. `scripts/cpu_meter.py` samples the CPU of every run of the CI from /proc every 0.1 s (a run's last
 0.1 s may be missed) and prints it by bench and corner at the end; the tables under Results come from it
@@ -499,7 +505,7 @@ that a cut of the step control is checked against.
 ngspice-restore ran both decks that stop with KLU to their ends with 0 errors and every cell in its
 power-up state (diagnostic only): the ss_cold checkerboard in 21,214 points (4,752 s), the ss_cold address
 run in 21,815 points (4,662 s). On the present circuit the one run that stops, the sf_cold address run
-(10.024 us in the CI runs of 4d1a059 and d9ac6f4, the same deck), ended on ngspice-restore with 0 errors
+(10.024 us in the CI runs of 4d1a059, d9ac6f4 and 741b923, the same deck), ended on ngspice-restore with 0 errors
 and every cell in its power-up state in 20,957 points (4,342 CPU s). The runs that stopped on the installed ngspice with Sparse (the same points in the
 CI runs of c4610a6, 28287ac and 1d9994d, before the storage-node wiring and the longer write pulse), with what ngspice-restore (a
 diagnostic build that restarts a retried step from the last accepted solution; its figures are never
