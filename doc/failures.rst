@@ -219,8 +219,9 @@ Time step too small, and bistables landing in their other state (cause in the si
    Fix. The decks cap the step where the circuit switches, with sines on a dummy node that the macro does
    not see: 200 MHz through the 250 ns supply ramp in every run; in the short runs (access, power,
    retention, RET during a write) 400 MHz scaled by CLK; in the pattern runs a 400 MHz sine inside PWL
-   windows with 1 ns ramps, over the first 16 ns of each access cycle (13 ns before the write pulse grew)
-   and from 2 ns before to 30 ns after each RET edge, with a 50 ns step limit outside them. Every run keeps Gear and ngspice's tolerances. A
+   windows with 1 ns ramps, over the first 16 ns of each write and idle cycle (13 ns before the write
+   pulse grew) and the first 10 ns of each read of the checkerboard and address runs (16 ns in the
+   march), and from 2 ns before to 30 ns after each RET edge, with a 50 ns step limit outside them. Every run keeps Gear and ngspice's tolerances. A
    run that still stops is run again with ngspice-restore to tell a simulator stop from a circuit fault;
    its rows stay in ``signoff/pending`` with a reason that starts with 'tool:', and a run of the same deck
    with the windows at 800 MHz (``make standin``) stands in for it outside CI. A stopped run is never a
@@ -278,6 +279,18 @@ Time step too small, and bistables landing in their other state (cause in the si
           8.619 us and the ss_cold address run at 9.621 us. The Sparse decks of this circuit were never
           run to their ends (the CI run of 51248ce passed its wall-clock limit first). Kept, with both
           ss_cold runs in ``signoff/pending``.
+      * - 13
+        - ``trtol=10`` in the pattern runs, for cost (7.5% less CPU over the tt checkerboard's first
+          8.2 us)
+        - The ss_cold checkerboard and address runs stopped at 8.0807 us, in their first write, where
+          they end with ngspice's tolerances. Not adopted.
+      * - 14
+        - The checkerboard and address runs' read windows end 10 ns after CLK rise in place of 16 ns
+          (the read window closes by 6.4 ns at fs_hot), for cost; writes, idle cycles and the march
+          unchanged (``signoff sim`` of a copy of c015026 with the new decks, ten runs side by side)
+        - All ten ended with 0 errors and every cell in its power-up state, the sf_cold address run
+          among them (19,915 points; it had stopped at 10.024 us). Each run took 940 to 1,010 fewer time
+          points (about 5%) and 330 to 420 fewer CPU s than in the CI run of c015026. Kept.
 
 Readout bench stopped on its last step
    The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and
@@ -389,9 +402,16 @@ Cost of the long runs
           within 10 iterations, so every rejected point is one whose truncation error was too large, and
           about a fifth of the iterations go into them. Not adopted.
       * - ``trtol=10`` in place of 7, the same deck and runs
-        - 2,152 points (485 rejected), 7,997 iterations, 370 CPU s: 7.5% less, for a looser truncation
-          error, which moved which runs stop each time it was loosened before (Time step too small,
-          above). Not adopted.
+        - 2,152 points (485 rejected), 7,997 iterations, 370 CPU s: 7.5% less. Over the ten whole
+          decks (``signoff sim`` of a copy of c015026 with ``--tolerances trtol=10``, ten runs side by
+          side) the ss_cold checkerboard and address runs both stopped with 'Timestep too small' at
+          8.0807 us, 0.74 ns after the CLK rise of their first write (1,261 points), where the decks
+          with ngspice's tolerances end; the other eight were ended unfinished. Not adopted (Time step
+          too small, attempt 13).
+      * - The checkerboard and address runs' read windows ended 10 ns after CLK rise in place of 16 ns
+        - All ten ran to their ends with 0 errors (Time step too small, attempt 14), in 5% fewer time
+          points: 19,313 to 21,417 against 20,309 to 22,409, and 3,436 to 3,968 CPU s against 3,770 to
+          4,349 in the CI run of c015026. Kept.
       * - ngspice-restore on the same deck (a diagnostic)
         - 2,368 points, 8,538 iterations, 404 CPU s: restoring the last accepted solution before a
           retried step costs nothing and saves nothing in that span.

@@ -89,6 +89,7 @@ class Sequence:
     def __init__(self, ramp=T_RAMP_SHORT):
         self.ramp = ramp          # supply ramp from 0
         self.active = []          # CLK rises of the access cycles, for the pattern runs' step cap
+        self.read_rises = set()   # the CLK rises of the reads among them
         self.clk = Wave(0)
         self.ret = Wave(1)
         self.we = Wave(0)
@@ -115,6 +116,7 @@ class Sequence:
         self.clk.set(rise + PERIOD / 2, 0)
         self.active.append(rise)
         if not write and not idle:
+            self.read_rises.add(rise)
             self.reads.append((rise + PERIOD - T_SAMPLE, address, expect))
         self.time = rise + PERIOD / 2
         return rise
@@ -155,11 +157,13 @@ class Sequence:
         """Times at which RET starts to move (each edge is two PWL points, EDGE apart)."""
         return [time for time, _ in self.ret.points[1::2]]
 
-    def cap_windows(self):
+    def cap_windows(self, read_on=None):
         """Where the pattern runs cap the step: the first T_CAP_ON of every access cycle, where the decode,
-        the write with its pulse and dip, the sense and the DOUT change lie, and each RET edge. Overlapping
-        windows are merged; each is (full from, full to)."""
-        spans = sorted([(rise - 1e-9, rise + T_CAP_ON) for rise in self.active]
+        the write with its pulse and dip, the sense and the DOUT change lie, or the first read_on of a
+        read, and each RET edge. Overlapping windows are merged; each is (full from, full to)."""
+        read_on = T_CAP_ON if read_on is None else read_on
+        spans = sorted([(rise - 1e-9, rise + (read_on if rise in self.read_rises else T_CAP_ON))
+                        for rise in self.active]
                        + [(edge - 2e-9, edge + 30e-9) for edge in self.ret_edges()])
         merged = []
         for start, stop in spans:
@@ -246,6 +250,14 @@ CAP_CLOCK_HZ = 400e6
 # retention, where only the clock tree moves.
 CAP_WINDOW_HZ = 400e6
 T_CAP_ON = 16e-9
+# In the checkerboard and address runs a read's window ends T_CAP_READ after its CLK rise: the read window
+# closes by 6.4 ns (fs_hot, rowdec bench: RWL 1.73 ns after CLK rise, 4.70 ns wide) and RBL is back up
+# within 2 ns of it, and in a read neither the write pulse nor its extension moves (write_extension_idle),
+# so the 6 ns more of the cap held nothing but the step. With it the ten runs took about 1,000 fewer time
+# points each (5%), all ended with 0 errors and every cell in its power-up state, the sf_cold address run
+# among them, which had stopped in its reads (signoff sim, schematic; doc/failures.rst, Time step too
+# small, attempt 14). The march keeps T_CAP_ON in its reads: its committed deck is the one last run.
+T_CAP_READ = 10e-9
 CAP_EDGE = 1e-9
 # The step limit of every whole-macro run. Outside the windows and the CLK-high cap the edges hold the
 # step down by truncation error; the 8 us power-up, where only VBIAS charges, and the retentions with the
@@ -396,7 +408,7 @@ def pattern_pass(title, pattern, clock_running):
         seq.cycle(address, expect=pattern[address])
     complement = {a: 0xFF ^ d for a, d in pattern.items()}
     control = state_check(complement, first_write - 1e-9) + read_checks(seq)
-    return deck(title, seq, control, initial=complement, windows=seq.cap_windows())
+    return deck(title, seq, control, initial=complement, windows=seq.cap_windows(read_on=T_CAP_READ))
 
 
 def checkerboard():
@@ -632,7 +644,7 @@ def ret_write():
 
 
 def main():
-    global CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON, PATTERN_STEP, PATTERN_TOLERANCES, PATTERN_INTEGRATION
+    global CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON, T_CAP_READ, PATTERN_STEP, PATTERN_TOLERANCES, PATTERN_INTEGRATION
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches")
     # other step control, for runs outside CI only (make standin): a stand-in for a
@@ -641,6 +653,8 @@ def main():
                         help="frequency of the pattern runs' windowed step cap")
     parser.add_argument("--cap-on", type=float, default=T_CAP_ON,
                         help="how long after CLK rise the pattern runs' window stays full, in s")
+    parser.add_argument("--cap-read", type=float, default=T_CAP_READ,
+                        help="the same for a read of the checkerboard and address runs, in s")
     parser.add_argument("--pattern-step", default=PATTERN_STEP, help="the whole-macro runs' step limit, but the access run's")
     parser.add_argument("--tolerances", default=PATTERN_TOLERANCES,
                         help="the pattern runs' ngspice tolerance options, '' for ngspice's defaults")
@@ -649,9 +663,9 @@ def main():
     parser.add_argument("--clock-hz", type=float, default=CAP_CLOCK_HZ,
                         help="frequency of the short runs' CLK-high step cap")
     args = parser.parse_args()
-    if not 0 < args.cap_on < PERIOD / 2:
-        parser.error("--cap-on must lie inside the CLK high phase")
-    CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON = args.clock_hz, args.window_hz, args.cap_on
+    if not 0 < args.cap_on < PERIOD / 2 or not 0 < args.cap_read < PERIOD / 2:
+        parser.error("--cap-on and --cap-read must lie inside the CLK high phase")
+    CAP_CLOCK_HZ, CAP_WINDOW_HZ, T_CAP_ON, T_CAP_READ = args.clock_hz, args.window_hz, args.cap_on, args.cap_read
     if not args.integration.startswith("method="):
         parser.error("--integration must name the method first, e.g. 'method=gear'")
     PATTERN_STEP, PATTERN_TOLERANCES, PATTERN_INTEGRATION = args.pattern_step, args.tolerances, args.integration

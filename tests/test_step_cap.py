@@ -82,14 +82,43 @@ def test_pattern_windows_cover_every_access_cycle_and_ret_edge():
                 assert level_at(window, edge + offset) > 0.999, (name, edge, offset)
         accesses = [rise for rise in rising_edges(clock) if level_at(ret, rise) == 0.0]
         assert accesses, name
+        reads = read_rises(text)
+        assert reads and all(any(abs(rise - read) < 1e-12 for rise in accesses) for read in reads), name
+        # a read's window is shorter in the checkerboard and address runs only
+        read_on = benches.T_CAP_READ if name != "march" else benches.T_CAP_ON
         for rise in accesses:
-            # full from 1 ns before CLK rise to past the write pulse's end and its bit-line dip (14.5 ns
-            # and 0.35 ns after it at ss_cold)
-            for offset in (-1e-9, 0, 6e-9, 14.9e-9):
+            full = read_on if any(abs(rise - read) < 1e-12 for read in reads) else benches.T_CAP_ON
+            # full from 1 ns before CLK rise: in a write and an idle cycle past the write pulse's end and
+            # its bit-line dip (14.5 ns and 0.35 ns after it at ss_cold), in a read past the read
+            # window's end (6.4 ns at fs_hot) and RBL's restore
+            for offset in (-1e-9, 0, 6e-9, full - 0.1e-9):
                 assert level_at(window, rise + offset) > 0.999, (name, rise, offset)
             # closed in the quiet rest of the high phase, and at CLK fall
-            assert level_at(window, rise + 17.5e-9) == 0.0, (name, rise)
+            assert level_at(window, rise + full + 1.5e-9) == 0.0, (name, rise)
             assert level_at(window, rise + benches.PERIOD / 2) == 0.0, (name, rise)
+
+
+def read_rises(text):
+    """CLK rises of the reads that the deck checks: each read's DOUT is sampled T_SAMPLE before the next rise."""
+    samples = {float(t) * 1e-9 for t in re.findall(r"^meas tran r\d+b0 find v\(dout0\) at=([0-9.]+)n$", text, re.M)}
+    return [t + benches.T_SAMPLE - benches.PERIOD for t in sorted(samples)]
+
+
+def test_read_windows():
+    """The checkerboard and address runs cap a read for T_CAP_READ and a write for T_CAP_ON; the value
+    of T_CAP_READ covers the read window's end at every corner (rowdec: 6.44 ns at fs_hot)."""
+    assert 6.5e-9 < benches.T_CAP_READ < benches.T_CAP_ON
+    for name in ("checkerboard", "address_in_data"):
+        text = getattr(benches, name)()
+        window = pwl_points(text, "Vcapwin")
+        we = pwl_points(text, "Vwe")
+        ret = pwl_points(text, "Vret")
+        reads = read_rises(text)
+        writes = [rise for rise in rising_edges(pwl_points(text, "Vclk"))
+                  if level_at(we, rise) == 1.0 and level_at(ret, rise) == 0.0]
+        assert len(reads) == 32 and len(writes) == 32, name
+        assert all(level_at(window, rise + 12e-9) == 0.0 for rise in reads), name
+        assert all(level_at(window, rise + 12e-9) > 0.999 for rise in writes), name
 
 
 def test_address_retention_clock_runs_uncapped():
@@ -147,14 +176,19 @@ def test_other_step_control_for_runs_outside_ci(tmp_path):
     import sys
     script_path = benches.__file__
     run = subprocess.run([sys.executable, script_path, "--out", str(tmp_path), "--window-hz", "800e6",
-                          "--cap-on", "19e-9", "--pattern-step", "10n"], capture_output=True, text=True)
+                          "--cap-on", "19e-9", "--cap-read", "12e-9", "--pattern-step", "10n"],
+                         capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     text = (tmp_path / "checkerboard.sp").read_text()
     assert "v(capwin)*sin(5.0265e+09*time)" in cap_line(text)
     assert re.search(r"^tran 1n \S+ 0 10n uic$", text, re.M)
     window = pwl_points(text, "Vcapwin")
-    rise = rising_edges(pwl_points(text, "Vclk"))[-1]
-    assert level_at(window, rise + 18.9e-9) > 0.999 and level_at(window, rise + 20.5e-9) == 0.0
+    we = pwl_points(text, "Vwe")
+    rises = rising_edges(pwl_points(text, "Vclk"))
+    write = [rise for rise in rises if level_at(we, rise) == 1.0][-1]
+    assert level_at(window, write + 18.9e-9) > 0.999 and level_at(window, write + 20.5e-9) == 0.0
+    read = rises[-1]
+    assert level_at(window, read + 11.9e-9) > 0.999 and level_at(window, read + 13.5e-9) == 0.0
     # the step limit is every whole-macro run's but the access run's, which keeps 10 ns; the window's
     # frequency and length are the pattern runs' only
     assert re.search(r"^tran 1n \S+ 0 10n uic$", (tmp_path / "retention.sp").read_text(), re.M)
@@ -164,10 +198,11 @@ def test_other_step_control_for_runs_outside_ci(tmp_path):
                           "--cap-on", "19e-9"], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert (tmp_path / "access.sp").read_text() == benches.access()
-    # a window past the high phase is refused
-    run = subprocess.run([sys.executable, script_path, "--out", str(tmp_path), "--cap-on", "25e-9"],
-                         capture_output=True, text=True)
-    assert run.returncode != 0
+    # a window past the high phase is refused, for a write and for a read
+    for flag in ("--cap-on", "--cap-read"):
+        run = subprocess.run([sys.executable, script_path, "--out", str(tmp_path), flag, "25e-9"],
+                             capture_output=True, text=True)
+        assert run.returncode != 0, flag
 
 
 def test_integration_method(tmp_path):

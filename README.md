@@ -397,15 +397,15 @@ at tt outside CI, since it costs about an hour of one core and the specification
 real-number model: `make march` (`march/march.toml`, its deck typed out by
 `scripts/make_pattern_benches.py`).
 
-Its last run, `make march` on a clean clone of commit 80c5594 (whose march deck is the one committed now),
-gave SIGNOFF PASS in 3,247 s, sharing the machine with other runs (schematic, installed ngspice):
+Its last run, `make march` on a clean clone of commit c015026 (whose march deck is the one committed now),
+gave SIGNOFF PASS in 5,990 s, sharing the 8 cores with ten pattern runs (schematic, installed ngspice):
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | March C- over both words of rows 0 and 15 in the solid and 0x55 backgrounds, whole macro | at most 0 errors | 0 | met on the schematic |
 | The march words power up in the complement of their first write | at most 0 cells | 0 | met on the schematic |
 
-The run took 3,228 CPU s and 24,759 time points (5,688 rejected) and ran to its end.
+The run took 4,458 CPU s and 25,481 time points (5,755 rejected) and ran to its end.
 
 ### Whole-macro runs and the CI's time
 
@@ -481,8 +481,9 @@ for the sf_cold access run (5.440 against 5.422 ns, 3,929 points against 3,922; 
 matrix', and the trim's operating points keep Sparse; `doc/failures.rst`, Cost of the long runs); saves of
 only the measured nodes; a 250 ns supply
 ramp with a 200 MHz sine step cap on a dummy node; in the pattern runs a 400 MHz sine cap inside windows
-over the first 16 ns of each access cycle (the decode, the write pulse with its dip, the sense and the DOUT
-change) and over each RET edge, with a 50 ns step limit elsewhere, so that the 8 us power-up takes about
+over the first 16 ns of each write (the decode, the write pulse with its dip) and the first 10 ns of each
+read (the sense, the DOUT change and RBL's restore; 16 ns in the march) and over each RET edge, with a
+50 ns step limit elsewhere, so that the 8 us power-up takes about
 180 time points; 4 clock cycles, in place of 24, in the address run's retention with the clock
 running, where only the clock tree moves. The short runs cap the step with a 400 MHz sine while CLK is
 high; the retention, power and RET-during-write runs take the same 50 ns step limit through the
@@ -498,15 +499,16 @@ the time-step stops and the attempts on them.
 
 A run that stops on the installed ngspice is never a figure: its rows stand in `signoff/pending` with a
 reason that starts with 'tool:'. `make standin BENCH=... CORNER=... STANDIN_FLAGS=...` runs one
-whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`, `--pattern-step`,
+whole-macro bench outside CI with other step control (`--window-hz`, `--cap-on`, `--cap-read`, `--pattern-step`,
 `--clock-hz`, `--tolerances`, `--integration` of `scripts/make_pattern_benches.py`), as a stand-in for such a run or as the tighter run
 that a cut of the step control is checked against.
 
 ngspice-restore ran both decks that stop with KLU to their ends with 0 errors and every cell in its
 power-up state (diagnostic only): the ss_cold checkerboard in 21,214 points (4,752 s), the ss_cold address
-run in 21,815 points (4,662 s). On the present circuit the one run that stops, the sf_cold address run
-(10.024 us in the CI runs of 4d1a059, d9ac6f4 and 741b923, the same deck), ended on ngspice-restore with 0 errors
-and every cell in its power-up state in 20,957 points (4,342 CPU s). The runs that stopped on the installed ngspice with Sparse (the same points in the
+run in 21,815 points (4,662 s). The sf_cold address run, which stopped at 10.024 us in the CI runs of
+4d1a059, d9ac6f4, 741b923 and c015026 (the same deck; ngspice-restore ended that deck with 0 errors and every
+cell in its power-up state in 20,957 points, 4,342 CPU s), ends on the installed ngspice since the reads'
+windows end at 10 ns (`doc/failures.rst`, Time step too small, attempt 14). The runs that stopped on the installed ngspice with Sparse (the same points in the
 CI runs of c4610a6, 28287ac and 1d9994d, before the storage-node wiring and the longer write pulse), with what ngspice-restore (a
 diagnostic build that restarts a retried step from the last accepted solution; its figures are never
 sign-off figures) and the stand-in gave on the same deck (schematic, one thread). On 51248ce the tt power
