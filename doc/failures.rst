@@ -480,6 +480,15 @@ CI over its time limit on a slower machine
    6,861 s after the build, and the runs kept 98% of the 8 cores busy. The locked rows took about 45,700
    CPU s of it, 95 minutes of the 8 cores, so the run stays over 100 minutes here, though within the CI's
    120-minute limit.
+   The clean-clone run of c015026 on the same decks took 7,411 s and 58,863 CPU s, past 120 minutes. The
+   run of bc1e58d, whose pattern runs take 5% fewer points (the reads' windows end at 10 ns), took
+   55,247 CPU s over 7,025 s of spec checks on a slower day, and failed on a stale pending row (below).
+
+Stale pending row for a missed stretch row
+   The run of bc1e58d ended SIGNOFF FAIL on ``settle_write`` in ``signoff/pending``: signoff reports a
+   missed stretch row as a note, so nothing failed under that row, and a pending row with nothing under
+   it fails. Earlier runs had rows not measured (the sf_cold address run stopped) and did not reach that
+   check. Fix: the row is gone from the list; the missed stretch rows stand in the README's Results.
 
 Word-line loads of the rowdec bench shorter than the cell's WAX
    ``benches/rowdec.sp`` loaded each WWL with 16 WAX gates 2.45 um long, a length from an early cell; the

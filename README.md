@@ -156,28 +156,28 @@ The "+ 5 fF" is the run from the sequencer or the bias generator to the array, i
 
 ## Results
 
-Every figure below is the clean-clone run of `.ci/run` on commit 741b923 on 2026-12-28 (CI=true, empty
-HOME, 8 cores, 6,892 s: within the CI's 120-minute limit, but over the 100 minutes that the CI is kept
-to; Whole-macro runs and the CI's time, below), copied from its
-`build/signoff/bharm/spec/table.md` and `build/signoff/column/spec/table.md`. Later commits change
-documents only. signoff gave SIGNOFF OPEN for bharm and for column, and 124 pytest tests passed in it.
-The checkerboard runs end with 0 errors and every cell in its power-up state at all five corners, and the
-address runs at tt, ss_cold, ff_hot and fs_hot; the sf_cold address run stops on the installed ngspice at
-10.024 us, so the every-corner address rows read 'not measured' and stand in `signoff/pending` with
-'tool:' reasons. The tt power run ran to its end and misses its limit: 151.30 uW against 150 uW
+Every figure below is the clean-clone run of `.ci/run` on commit bc1e58d on 2026-12-29 (CI=true, empty
+HOME, 8 cores), copied from its `build/signoff/bharm/spec/table.md` and
+`build/signoff/column/spec/table.md`. That run failed: signoff's spec check took 7,025 s and ended SIGNOFF
+FAIL for bharm on one item, the `settle_write` row of `signoff/pending`, under which nothing failed (a
+missed stretch row is a note of signoff's, not a failure; that row is gone from the list since, and no
+CI ran on the commit that removes it); column gave SIGNOFF OPEN, and make stopped before pytest. Every
+checkerboard and address run ends with 0 errors and every cell in its power-up state at all five
+corners. The tt power run ran to its end and misses its limit: 151.30 uW against 150 uW
 (`doc/failures.rst`, Active power over its limit with the longer write pulse). All figures come from the
 schematic (junction areas on every device, wire loads at least the extracted figures, as the kit's
 `cparasitic`), except the column rows and the column_write rows, which come from the extracted drawn
 column, and the rows of the access run, whose array has the extracted column at column 14 among 15
 schematic columns (signoff's table labels those 'on the schematic' too). No figure comes from a model. A
-row that is missed or not measured stands in `signoff/pending` with its reason; a
-run that stops is never a figure. The march is under Running it (The march).
+row that is missed or not measured stands in `signoff/pending` with its reason, but for the missed stretch
+rows (access under 6 ns, VGND settling after a write), which signoff prints as notes; a run that stops is
+never a figure. The march is under Running it (The march).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard over all 32 words at 25 MHz, typical corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Checkerboard over all 32 words at 25 MHz, every corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| Address-in-data over all 32 words at 25 MHz, every corner | at most 0 |  | errors |  |  |  | not measured |
+| Address-in-data over all 32 words at 25 MHz, every corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Clock to valid read data | at most 10 | 6.7566 | ns | fs_hot | 4.7866 | 6.7566 | met on the schematic |
 | Clock to valid read data, stretch | at most 6 | 6.7566 | ns | fs_hot | 4.7866 | 6.7566 | missed on the schematic (stretch) |
 | hs_mean_tt | at least 50 | 166.95 | mV | tt, mean of 100 samples | 166.95 | 166.95 | met on the schematic |
@@ -214,7 +214,7 @@ run that stops is never a figure. The march is under Running it (The march).
 | The other word of a row holds when RET cuts a write 1.76, 4.91 and 8.06 ns after CLK rise | at most 0 | 0 | errors | ss_cold | 0 | 0 | met on the schematic |
 | DOUT holds a read 1 through 2 us of clock stopped high and RET | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | Every cell powers up in the complement of the checkerboard data written into it | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
-| Every cell powers up in the complement of the address-in-data word written into it | at most 0 |  | cells |  |  |  | not measured |
+| Every cell powers up in the complement of the address-in-data word written into it | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
 | Every read of the access run returns the word written, so that its access time counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | DOUT moves at most once in a read: a '1' after a '0', a '0' after a '1', and a '0' after a '0' | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Every read of the power run returns the word written, so that its power figure counts | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
@@ -299,11 +299,11 @@ The drawn column (`signoff/column.toml`):
 
 ### CPU of the CI run
 
-The run of 741b923 took 6,892 s for `make check` and 54,737 CPU s in all (user and system of every
-process that it started, from `times` in `.ci/run`): 43,760 CPU s in the whole-macro runs (36,391 of
-them in the ten pattern runs) and 8,177 in the mismatch and column_write runs, by `scripts/cpu_meter.py`.
-Every whole-macro run took the same time points, and every row gave the same figure, as in the run of
-d9ac6f4 (7,922 s and 60,457 CPU s), whose decks were the same but for the order of the rows.
+The run of bc1e58d took 55,247 CPU s by `scripts/cpu_meter.py` over signoff's 7,025 s of spec checks
+(it failed before `times` in `.ci/run` printed): 45,152 CPU s in the whole-macro runs (38,034 of them in
+the ten pattern runs) and 8,115 in the mismatch and column_write runs. The pattern runs took 5% fewer
+time points than in the run of c015026 (the reads' shorter windows); every other whole-macro run took
+the same time points.
 
 Each whole-macro run: the CPU time of its ngspice run (user and system, which `bharm/macro.py` writes
 into the run's `macro.log`), ngspice's total analysis time, which is wall time with up to 10 of the
@@ -311,60 +311,60 @@ macro's runs and the column's sharing the 8 cores, its time points, rejected poi
 
 | Bench | Corner | CPU s | Wall s | Time points | Rejected | End |
 |---|---|---|---|---|---|---|
-| checkerboard | tt | 3,653 | 4,565 | 21,281 | 4,830 | runs to its end |
-| checkerboard | ss_cold | 3,612 | 4,626 | 20,538 | 4,673 | runs to its end |
-| checkerboard | ff_hot | 3,844 | 4,817 | 21,894 | 5,000 | runs to its end |
-| checkerboard | sf_cold | 3,493 | 4,417 | 20,309 | 4,455 | runs to its end |
-| checkerboard | fs_hot | 3,583 | 4,475 | 20,795 | 4,864 | runs to its end |
-| address | tt | 3,820 | 4,787 | 21,832 | 4,999 | runs to its end |
-| address | ss_cold | 3,906 | 4,935 | 20,995 | 4,786 | runs to its end |
-| address | ff_hot | 3,995 | 5,022 | 22,409 | 5,110 | runs to its end |
-| address | sf_cold | 2,782 | 3,494 | 15,499 | 3,538 | stops at 10.024 us |
-| address | fs_hot | 3,704 | 4,693 | 21,229 | 4,923 | runs to its end |
-| access | tt | 585 | 711 | 3,987 | 688 | runs to its end |
-| access | ss_cold | 598 | 723 | 3,896 | 663 | runs to its end |
-| access | ff_hot | 631 | 760 | 4,067 | 715 | runs to its end |
-| access | sf_cold | 607 | 717 | 3,929 | 688 | runs to its end |
-| access | fs_hot | 563 | 660 | 3,900 | 673 | runs to its end |
-| power | tt | 1,009 | 1,253 | 5,996 | 1,369 | runs to its end |
-| retention | tt | 319 | 394 | 2,237 | 425 | runs to its end |
-| retention | ss_cold | 329 | 414 | 2,240 | 440 | runs to its end |
-| retention | ff_hot | 328 | 399 | 2,260 | 441 | runs to its end |
-| retention | sf_cold | 327 | 410 | 2,235 | 435 | runs to its end |
-| retention | fs_hot | 317 | 381 | 2,198 | 416 | runs to its end |
-| ret_write | ss_cold | 570 | 665 | 3,526 | 774 | runs to its end |
-| ret_write | ff_hot | 609 | 766 | 3,768 | 857 | runs to its end |
-| ret_write | sf_cold | 577 | 710 | 3,564 | 786 | runs to its end |
+| checkerboard | tt | 3,727 | 4,675 | 20,272 | 4,640 | runs to its end |
+| checkerboard | ss_cold | 3,659 | 4,642 | 19,559 | 4,501 | runs to its end |
+| checkerboard | ff_hot | 3,902 | 4,915 | 20,873 | 4,804 | runs to its end |
+| checkerboard | sf_cold | 3,555 | 4,476 | 19,313 | 4,271 | runs to its end |
+| checkerboard | fs_hot | 3,698 | 4,713 | 19,813 | 4,680 | runs to its end |
+| address | tt | 3,866 | 4,878 | 20,813 | 4,795 | runs to its end |
+| address | ss_cold | 3,893 | 4,898 | 19,982 | 4,587 | runs to its end |
+| address | ff_hot | 4,112 | 5,179 | 21,417 | 4,921 | runs to its end |
+| address | sf_cold | 3,822 | 4,796 | 19,915 | 4,413 | runs to its end |
+| address | fs_hot | 3,799 | 4,809 | 20,267 | 4,747 | runs to its end |
+| access | tt | 626 | 773 | 3,987 | 688 | runs to its end |
+| access | ss_cold | 586 | 701 | 3,896 | 663 | runs to its end |
+| access | ff_hot | 608 | 719 | 4,067 | 715 | runs to its end |
+| access | sf_cold | 582 | 675 | 3,929 | 688 | runs to its end |
+| access | fs_hot | 545 | 656 | 3,900 | 673 | runs to its end |
+| power | tt | 981 | 1,202 | 5,996 | 1,369 | runs to its end |
+| retention | tt | 299 | 359 | 2,237 | 425 | runs to its end |
+| retention | ss_cold | 310 | 386 | 2,240 | 440 | runs to its end |
+| retention | ff_hot | 315 | 365 | 2,260 | 441 | runs to its end |
+| retention | sf_cold | 307 | 357 | 2,235 | 435 | runs to its end |
+| retention | fs_hot | 291 | 354 | 2,198 | 416 | runs to its end |
+| ret_write | ss_cold | 535 | 644 | 3,526 | 774 | runs to its end |
+| ret_write | ff_hot | 583 | 721 | 3,768 | 857 | runs to its end |
+| ret_write | sf_cold | 552 | 658 | 3,564 | 786 | runs to its end |
 
 Each mismatch bench, as `scripts/cpu_meter.py` sampled its ngspice runs (every 0.1 s, so that up to
 0.1 s of a run's end may be missed; the SNM arithmetic that follows each halfselect and hold_snm sample,
-about 0.2 s, runs from the project's root and is not in it). Together 8,177 CPU s.
+about 0.2 s, runs from the project's root and is not in it). Together 8,115 CPU s.
 
 | Bench | Corner | Runs | CPU s | CPU s a run |
 |---|---|---|---|---|
-| column_write | ff_hot | 1 | 57 | 56.6 |
-| column_write | fs_hot | 1 | 57 | 57.1 |
-| column_write | sf_cold | 21 | 1,183 | 56.3 |
-| column_write | ss_cold | 21 | 1,243 | 59.2 |
-| column_write | tt | 1 | 58 | 57.6 |
-| halfselect | ff_hot | 100 | 441 | 4.4 |
-| halfselect | fs_hot | 100 | 303 | 3.0 |
-| halfselect | sf_cold | 100 | 382 | 3.8 |
-| halfselect | ss_cold | 100 | 475 | 4.7 |
-| halfselect | tt | 100 | 362 | 3.6 |
-| hold_snm | ff_hot (1.08 V, 85 C) | 100 | 198 | 2.0 |
-| hold_snm | fs_hot (1.08 V, 85 C) | 100 | 225 | 2.2 |
-| hold_snm | sf_cold (1.08 V, 85 C) | 100 | 246 | 2.5 |
-| hold_snm | ss_cold (1.08 V, 85 C) | 100 | 277 | 2.8 |
-| hold_snm | tt (1.08 V, 85 C) | 100 | 226 | 2.3 |
-| read_path | ff_hot | 30 | 179 | 6.0 |
-| read_path | ss_cold | 30 | 222 | 7.4 |
-| read_path | tt | 30 | 233 | 7.8 |
-| write_time | ff_hot | 30 | 336 | 11.2 |
-| write_time | fs_hot | 30 | 412 | 13.7 |
-| write_time | sf_cold | 30 | 349 | 11.6 |
-| write_time | ss_cold | 30 | 368 | 12.3 |
-| write_time | tt | 30 | 345 | 11.5 |
+| column_write | ff_hot | 1 | 53 | 53.2 |
+| column_write | fs_hot | 1 | 58 | 58.4 |
+| column_write | sf_cold | 21 | 1,139 | 54.2 |
+| column_write | ss_cold | 21 | 1,193 | 56.8 |
+| column_write | tt | 1 | 54 | 53.6 |
+| halfselect | ff_hot | 100 | 350 | 3.5 |
+| halfselect | fs_hot | 100 | 259 | 2.6 |
+| halfselect | sf_cold | 100 | 324 | 3.2 |
+| halfselect | ss_cold | 100 | 476 | 4.8 |
+| halfselect | tt | 100 | 404 | 4.0 |
+| hold_snm | ff_hot (1.08 V, 85 C) | 100 | 246 | 2.5 |
+| hold_snm | fs_hot (1.08 V, 85 C) | 100 | 238 | 2.4 |
+| hold_snm | sf_cold (1.08 V, 85 C) | 100 | 252 | 2.5 |
+| hold_snm | ss_cold (1.08 V, 85 C) | 100 | 320 | 3.2 |
+| hold_snm | tt (1.08 V, 85 C) | 100 | 253 | 2.5 |
+| read_path | ff_hot | 30 | 208 | 6.9 |
+| read_path | ss_cold | 30 | 237 | 7.9 |
+| read_path | tt | 30 | 226 | 7.5 |
+| write_time | ff_hot | 30 | 345 | 11.5 |
+| write_time | fs_hot | 30 | 384 | 12.8 |
+| write_time | sf_cold | 30 | 370 | 12.3 |
+| write_time | ss_cold | 30 | 369 | 12.3 |
+| write_time | tt | 30 | 357 | 11.9 |
 
 ## Running it
 
@@ -411,14 +411,16 @@ The run took 4,458 CPU s and 25,481 time points (5,755 rejected) and ran to its 
 
 On this machine ngspice takes 2.1 to 2.7 times the CPU of the machine of the CI run of 1d9994d on the same
 decks (an access run about 1,050 CPU s on Sparse for the same 4,000 time points, 450 to 470 s there), and
-the same decks took 5 to 18% less CPU in the CI run of 741b923 than in that of d9ac6f4, on
-the same time points. The clean-clone CI run of 741b923 took 6,892 s and 54,737 CPU s. The
-specification's own rows took about 45,700 of them: the ten
-pattern runs 36,391, the access, retention and power runs 5,614, the half-select and hold SNM samples
-3,135, the loop and trim runs about 580. On the 8 cores that is about 95 minutes before any row of the
-project's own; the project's rows took about 8,200 CPU s (`column_write` 2,598, `write_time` 1,810, RET
-during a write 1,755, `rowdec` 1,109, `read_path` 634, the drawn column's configuration about 270), so on
-this machine the CI does not come under 100 minutes. The run of d9ac6f4 on the same decks took 7,922 s
+the same decks' CPU moves by 5 to 18% from day to day at the same time points: the clean-clone CI runs of
+741b923 and c015026, the same decks a few hours apart, took 6,892 s (54,737 CPU s) and 7,411 s
+(58,863 CPU s), the second past the CI's 120 minutes. In the first the specification's own rows took
+about 45,700 CPU s (the ten pattern runs 36,391, the access, retention and power runs 5,614, the
+half-select and hold SNM samples 3,135, the loop and trim runs about 580), about 95 minutes of the 8
+cores before any row of the project's own, whose rows took about 8,200 (`column_write` 2,598,
+`write_time` 1,810, RET during a write 1,755, `rowdec` 1,109, `read_path` 634, the drawn column's
+configuration about 270); so on this machine the CI does not come under 100 minutes. The run of bc1e58d,
+with 5% fewer points in the pattern runs, took 55,247 CPU s and 7,025 s of spec checks on a slower day
+(above). The run of d9ac6f4 on the same decks took 7,922 s
 and 60,457 CPU s: the same time points in every whole-macro run, 10% more CPU, and the row decoder's runs last in the
 order (below). The run of 4d1a059 took 9,539 s and 73,348 CPU s; the difference from it is KLU in every
 whole-macro run and in the `write_time`, `column_write` and `read_path` decks, 30 `write_time` samples a
@@ -434,8 +436,8 @@ their 110-minute limit); the access, retention, power and RET-during-write runs,
 and the mismatch samples follow as they end, and the 8 cores stay busy. The row decoder's few long runs
 come before the many short mismatch samples, so that the samples fill the end of the run
 (`doc/failures.rst`, CI over its time limit on a slower machine): in the run of 741b923 the last runs were
-the trim's mismatch samples, which ended 6,850 to 6,861 s after the build, and the runs took 53,964 CPU s
-by `scripts/cpu_meter.py` over signoff's 6,861 s, 98% of the 8 cores. Everything runs
+the trim's mismatch samples, and the runs took 53,964 CPU s by `scripts/cpu_meter.py` over signoff's
+6,861 s, 98% of the 8 cores (in that of bc1e58d 55,247 over 7,025 s). Everything runs
 at once, so the CI's wall time is its CPU over the 8 cores, and a deck's CPU moves by up to 17% from run
 to run. `scripts/cpu_meter.py` samples the CPU of every run of the CI from /proc every 0.1 s (a run's last
 0.1 s may be missed) and prints it by bench and corner at the end; the tables under Results come from it
