@@ -488,7 +488,8 @@ Stale pending row for a missed stretch row
    The run of bc1e58d ended SIGNOFF FAIL on ``settle_write`` in ``signoff/pending``: signoff reports a
    missed stretch row as a note, so nothing failed under that row, and a pending row with nothing under
    it fails. Earlier runs had rows not measured (the sf_cold address run stopped) and did not reach that
-   check. Fix: the row is gone from the list; the missed stretch rows stand in the README's Results.
+   check. Fix: the row is gone; the missed stretch rows stand under the key ``stretch_misses``, which
+   signoff does not hold to a failing item.
 
 Word-line loads of the rowdec bench shorter than the cell's WAX
    ``benches/rowdec.sp`` loaded each WWL with 16 WAX gates 2.45 um long, a length from an early cell; the

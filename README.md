@@ -169,9 +169,9 @@ schematic (junction areas on every device, wire loads at least the extracted fig
 `cparasitic`), except the column rows and the column_write rows, which come from the extracted drawn
 column, and the rows of the access run, whose array has the extracted column at column 14 among 15
 schematic columns (signoff's table labels those 'on the schematic' too). No figure comes from a model. A
-row that is missed or not measured stands in `signoff/pending` with its reason, but for the missed stretch
-rows (access under 6 ns, VGND settling after a write), which signoff prints as notes; a run that stops is
-never a figure. The march is under Running it (The march).
+row that is missed or not measured stands in `signoff/pending` with its reason (the missed stretch rows,
+access under 6 ns and VGND settling after a write, which signoff prints as notes, under the key
+`stretch_misses`); a run that stops is never a figure. The march is under Running it (The march).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
