@@ -287,10 +287,12 @@ Time step too small, and bistables landing in their other state (cause in the si
       * - 14
         - The checkerboard and address runs' read windows end 10 ns after CLK rise in place of 16 ns
           (the read window closes by 6.4 ns at fs_hot), for cost; writes, idle cycles and the march
-          unchanged (``signoff sim`` of a copy of c015026 with the new decks, ten runs side by side)
+          unchanged (``signoff sim`` of a copy of c015026 with the new decks, schematic, ten runs side
+          by side)
         - All ten ended with 0 errors and every cell in its power-up state, the sf_cold address run
-          among them (19,915 points; it had stopped at 10.024 us). Each run took 940 to 1,010 fewer time
-          points (about 5%) and 330 to 420 fewer CPU s than in the CI run of c015026. Kept.
+          among them (19,915 points; it had stopped at 10.024 us). The other nine took 940 to 1,010
+          fewer time points each (about 5%) than in the CI run of c015026, and 330 to 420 fewer CPU s,
+          on another day's machine. Kept.
 
 Readout bench stopped on its last step
    The readout bench stopped with 'Timestep too small' at its end time at sf_cold and fs_hot in CI, and
@@ -409,9 +411,9 @@ Cost of the long runs
           with ngspice's tolerances end; the other eight were ended unfinished. Not adopted (Time step
           too small, attempt 13).
       * - The checkerboard and address runs' read windows ended 10 ns after CLK rise in place of 16 ns
-        - All ten ran to their ends with 0 errors (Time step too small, attempt 14), in 5% fewer time
-          points: 19,313 to 21,417 against 20,309 to 22,409, and 3,436 to 3,968 CPU s against 3,770 to
-          4,349 in the CI run of c015026. Kept.
+        - All ten ran to their ends with 0 errors (Time step too small, attempt 14); the nine that also
+          ended in the CI run of c015026 took 5% fewer time points, 19,313 to 21,417 against 20,309 to
+          22,409, and 3,436 to 3,968 CPU s against 3,770 to 4,349 there, on another day's machine. Kept.
       * - ngspice-restore on the same deck (a diagnostic)
         - 2,368 points, 8,538 iterations, 404 CPU s: restoring the last accepted solution before a
           retried step costs nothing and saves nothing in that span.
@@ -482,7 +484,8 @@ CI over its time limit on a slower machine
    120-minute limit.
    The clean-clone run of c015026 on the same decks took 7,411 s and 58,863 CPU s, past 120 minutes. The
    run of bc1e58d, whose pattern runs take 5% fewer points (the reads' windows end at 10 ns), took
-   55,247 CPU s over 7,025 s of spec checks on a slower day, and failed on a stale pending row (below).
+   55,247 CPU s over 7,025 s of spec checks, at about 7% more CPU a time point than the run of 741b923,
+   and failed on a stale pending row (below).
 
 Stale pending row for a missed stretch row
    The run of bc1e58d ended SIGNOFF FAIL on ``settle_write`` in ``signoff/pending``: signoff reports a

@@ -301,9 +301,10 @@ The drawn column (`signoff/column.toml`):
 
 The run of bc1e58d took 55,247 CPU s by `scripts/cpu_meter.py` over signoff's 7,025 s of spec checks
 (it failed before `times` in `.ci/run` printed): 45,152 CPU s in the whole-macro runs (38,034 of them in
-the ten pattern runs) and 8,115 in the mismatch and column_write runs. The pattern runs took 5% fewer
-time points than in the run of c015026 (the reads' shorter windows); every other whole-macro run took
-the same time points.
+the ten pattern runs) and 8,115 in the mismatch and column_write runs. The nine pattern runs that ended
+in both took about 5% fewer time points than in the run of c015026 (the reads' shorter windows), and the
+sf_cold address run, which stopped there, now ends; every other whole-macro run took the same time
+points.
 
 Each whole-macro run: the CPU time of its ngspice run (user and system, which `bharm/macro.py` writes
 into the run's `macro.log`), ngspice's total analysis time, which is wall time with up to 10 of the
@@ -419,8 +420,9 @@ half-select and hold SNM samples 3,135, the loop and trim runs about 580), about
 cores before any row of the project's own, whose rows took about 8,200 (`column_write` 2,598,
 `write_time` 1,810, RET during a write 1,755, `rowdec` 1,109, `read_path` 634, the drawn column's
 configuration about 270); so on this machine the CI does not come under 100 minutes. The run of bc1e58d,
-with 5% fewer points in the pattern runs, took 55,247 CPU s and 7,025 s of spec checks on a slower day
-(above). The run of d9ac6f4 on the same decks took 7,922 s
+with 5% fewer points in the pattern runs that ended before, took 55,247 CPU s and 7,025 s of spec checks,
+on a day when a time point cost about 7% more CPU than in the run of 741b923 (tt checkerboard 0.184
+against 0.172 CPU s a point; above). The run of d9ac6f4 on the same decks took 7,922 s
 and 60,457 CPU s: the same time points in every whole-macro run, 10% more CPU, and the row decoder's runs last in the
 order (below). The run of 4d1a059 took 9,539 s and 73,348 CPU s; the difference from it is KLU in every
 whole-macro run and in the `write_time`, `column_write` and `read_path` decks, 30 `write_time` samples a
